@@ -1,0 +1,35 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists test function signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem, and several
+# starts in one second can cut a netlist short without undo_type memory
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<) >/dev/null
+	@grep -q '^\.ends' $@ || { echo "netlist $@ is incomplete"; rm -f $@; exit 1; }
+
+test:
+	python3 -m pytest -q tests
+
+function: netlists
+	signoff sim signoff/coqladder.toml function --corner tt
+
+signoff: netlists
+	signoff run signoff/coqladder.toml
+
+clean:
+	rm -rf $(BUILD)
