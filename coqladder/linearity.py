@@ -1,0 +1,215 @@
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+CODES = 256
+FIRST = 16
+LAST = 255
+
+
+class SweepError(ValueError):
+    pass
+
+
+@dataclass
+class Linearity:
+    inl: np.ndarray  # codes first..last
+    dnl: np.ndarray  # codes first+1..last
+    inl_peak: float
+    dnl_peak: float
+    inl_code: int
+    dnl_code: int
+    monotonic: bool
+    falling: list  # codes whose step does not rise
+    lsb: float
+    slope: float
+    first: int
+    last: int
+
+    @property
+    def inl_codes(self):
+        return np.arange(self.first, self.last + 1)
+
+    @property
+    def dnl_codes(self):
+        return np.arange(self.first + 1, self.last + 1)
+
+    def inl_at(self, code):
+        if not self.first <= code <= self.last:
+            raise IndexError(f"INL is formed only for codes {self.first} to {self.last}")
+        return float(self.inl[code - self.first])
+
+    def dnl_at(self, code):
+        if not self.first < code <= self.last:
+            raise IndexError(f"DNL is formed only for codes {self.first + 1} to {self.last}")
+        return float(self.dnl[code - self.first - 1])
+
+
+def _parse_code(text, where):
+    try:
+        return int(text)
+    except ValueError:
+        pass
+    try:
+        value = float(text)
+    except ValueError:
+        raise SweepError(f"{where}: code '{text}' is not a number") from None
+    if not math.isfinite(value) or value != int(value):
+        raise SweepError(f"{where}: code '{text}' is not an integer")
+    return int(value)
+
+
+def _parse_volts(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SweepError(f"{where}: voltage '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise SweepError(f"{where}: voltage '{text}' is not finite")
+    return value
+
+
+def _ranges(codes):
+    spans = []
+    start = previous = codes[0]
+    for code in codes[1:] + [None]:
+        if code is not None and code == previous + 1:
+            previous = code
+            continue
+        spans.append(str(start) if start == previous else f"{start}-{previous}")
+        if code is not None:
+            start = previous = code
+    return ", ".join(spans)
+
+
+def read_sweep(path):
+    """Output voltage at each code 0..255, from a two-column text file in any code order."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.readlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SweepError(f"{path}: cannot read sweep ({error})") from None
+
+    volts = np.full(CODES, np.nan)
+    seen = {}
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if not text or text[0] in "*#":
+            continue
+        where = f"{path} line {number}"
+        fields = text.split()
+        if len(fields) != 2:
+            raise SweepError(f"{where}: expected code and voltage, found {len(fields)} fields")
+        code = _parse_code(fields[0], where)
+        value = _parse_volts(fields[1], where)
+        if not 0 <= code < CODES:
+            raise SweepError(f"{where}: code {code} is outside 0 to {CODES - 1}")
+        if code in seen:
+            raise SweepError(f"{where}: code {code} repeats line {seen[code]}")
+        seen[code] = number
+        volts[code] = value
+
+    if not seen:
+        raise SweepError(f"{path}: no points")
+    missing = [code for code in range(CODES) if code not in seen]
+    if missing:
+        raise SweepError(f"{path}: missing codes {_ranges(missing)}")
+    return volts
+
+
+def analyse(volts, first=FIRST, last=LAST):
+    """Endpoint-fitted INL and DNL in LSB over codes first..last."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim != 1 or not 0 <= first < last < volts.size:
+        raise SweepError(f"sweep of {volts.size} points does not cover codes {first} to {last}")
+    span = volts[first:last + 1]
+    if not np.all(np.isfinite(span)):
+        raise SweepError("sweep holds a non-finite voltage")
+
+    # endpoint line
+    slope = (span[-1] - span[0]) / (last - first)
+    if not slope > 0:
+        raise SweepError(
+            f"endpoint slope {slope:.6g} V per code is not positive, so no LSB can be formed")
+    lsb = slope
+    line = span[0] + slope * np.arange(span.size)
+
+    inl = (span - line) / lsb
+    steps = np.diff(span)
+    dnl = steps / lsb - 1.0
+
+    # worst codes
+    inl_index = int(np.argmax(np.abs(inl)))
+    dnl_index = int(np.argmax(np.abs(dnl)))
+    return Linearity(
+        inl=inl,
+        dnl=dnl,
+        inl_peak=float(abs(inl[inl_index])),
+        dnl_peak=float(abs(dnl[dnl_index])),
+        inl_code=first + inl_index,
+        dnl_code=first + 1 + dnl_index,
+        monotonic=bool(np.all(steps > 0)),
+        falling=[first + 1 + int(index) for index in np.flatnonzero(steps <= 0)],
+        lsb=float(lsb),
+        slope=float(slope),
+        first=first,
+        last=last,
+    )
+
+
+def slope_ratio(low, high):
+    """Endpoint slope of the gain-2 sweep over that of the gain-1 sweep."""
+    if not isinstance(low, Linearity):
+        low = analyse(low)
+    if not isinstance(high, Linearity):
+        high = analyse(high)
+    if (low.first, low.last) != (high.first, high.last):
+        raise SweepError("the two sweeps are fitted over different codes")
+    return high.slope / low.slope
+
+
+def _summary(label, result):
+    lines = [
+        f"* {label}: peak INL {result.inl_at(result.inl_code):+.4f} LSB at code {result.inl_code}",
+        f"* {label}: peak DNL {result.dnl_at(result.dnl_code):+.4f} LSB at code {result.dnl_code}",
+        f"* {label}: LSB {result.lsb * 1e3:.6g} mV",
+    ]
+    falling = result.falling
+    if falling:
+        shown = ", ".join(str(code) for code in falling[:10])
+        more = f" and {len(falling) - 10} more" if len(falling) > 10 else ""
+        lines.append(f"* {label}: output does not rise at codes {shown}{more}")
+    return lines
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 2:
+        print("usage: python3 -m coqladder.linearity GAIN1_FILE GAIN2_FILE", file=sys.stderr)
+        return 2
+
+    # every figure is formed before any is printed
+    try:
+        low = analyse(read_sweep(args[0]))
+        high = analyse(read_sweep(args[1]))
+        ratio = slope_ratio(low, high)
+    except SweepError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+
+    print(f"inl_lsb = {low.inl_peak:.6g}")
+    print(f"inl_lsb = {high.inl_peak:.6g}")
+    print(f"dnl_lsb = {low.dnl_peak:.6g}")
+    print(f"dnl_lsb = {high.dnl_peak:.6g}")
+    print(f"monotonic = {int(low.monotonic)}")
+    print(f"monotonic = {int(high.monotonic)}")
+    print(f"slope_ratio = {ratio:.6g}")
+    for line in _summary("gain 1", low) + _summary("gain 2", high):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

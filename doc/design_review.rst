@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before the design started, by reading and hand
+calculation against the specification alone. No circuit was simulated for the
+review. Each finding below was checked against the kit's device data and the
+plan was fixed before any schematic was drawn. No limit was eased.
+
+A second set of cases came later from another reading of the plan. They are
+kept in the second table with what became of each.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 35 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. The PMOS pair cannot drive a common-source NMOS at code 16, gain 1
+       (75 mV). The pair's common source sits near 0.6 V while the output NMOS
+       needs about 0.8 V of gate drive, so VOUT floors near 0.25 V and codes
+       16 to about 53 read the floor.
+     - blocking
+     - The pair is folded into NMOS cascodes with folding nodes near 0.25 V,
+       and the output NMOS runs near gm/Id 15 with at least 2 mS.
+     - linearity rows at every corner; ``dc_gain_db`` at code 16 in the
+       stability bench
+   * - R2. Phase margin at 50 pF falls to about 54 degrees at ff_cold with
+       gm2 = 1 mS and Cc = 20 pF.
+     - serious
+     - gm2 of at least 2 mS, an rppd nulling resistor that tracks 1/gm2, and
+       the margin budgeted at ff_cold.
+     - phase_margin row at 5 and 50 pF, every corner, codes 16 and 255, both
+       ranges
+   * - R3. Output headroom at code 255, gain 2 (2.39 V out of 2.7 V) was
+       checked at ss_cold, where overdrives are smallest. At ss_hot the
+       output clips near 2.1 V and the slope ratio falls to 1.74.
+     - serious
+     - Load and tail saturation voltage at most 0.12 V at tt, with the check
+       made at ss_hot and at the fast, hot, low-supply crossing.
+     - linearity and slope_ratio rows at ss_hot; the crossing runs outside CI
+       (not yet run, listed in signoff/pending)
+   * - R4. At 3.6 V every conducting ground-side switch, the range switches
+       and the shifters' cross-coupled devices see 3.6 V of gate-source
+       voltage, above the 3.3 V that the process specification allows on hv
+       devices (sections 2.4 and 2.5).
+     - serious
+     - drv_clamp holds the drive rail at 3.3 V, and every device whose gate
+       sees the drive rail is drawn at L of at least 0.6 um (NMOS) or
+       0.5 um (PMOS).
+     - peak ``vgs_max`` figure of the function bench at ff_cold. The
+       lengths are drawn; drv_clamp is not built yet, so the rail still
+       reaches 3.6 V at ff_cold (listed in signoff/pending)
+   * - R5. With VDD up and DVDD absent the shifters have no state, both
+       switches of a leg can conduct and draw 60 to 90 mA from VREF. The same
+       overlap occurs for about 1 ns at every code change.
+     - serious
+     - dvdd_monitor holds every shifter at code 0 and gain 1 until DVDD is
+       valid, and each leg is driven from one shifter through a
+       break-before-make driver.
+     - startup row in both supply orders, with the peak VREF current printed
+   * - R6. Mismatch was run at tt only, while every row must hold at every
+       corner.
+     - serious
+     - The four mismatch rows run 10 samples at each of the four corners,
+       about 95 runs in all.
+     - inl_mismatch, dnl_mismatch, monotonic_mismatch and
+       slope_ratio_mismatch rows
+   * - R7. Capacitance-only extraction never sees wiring resistance. A 1 um
+       Metal1 jumper across 80 um of the array is about 11 ohms, twice the
+       wiring budget.
+     - serious
+     - Straps on Metal2 or above, at least 2 um wide, and the layout script
+       reports every leg's strap resistance for the model.
+     - layout report and model INL (the layout is not drawn yet, listed in
+       signoff/pending)
+   * - R8. The mismatch figures of 0.15 and 0.29 LSB at 3 sigma hold for a
+       unit sigma of 0.083%, not 0.1%.
+     - minor
+     - The design rule is a unit sigma of 0.083%, which the 2 um by 200 um
+       rppd unit gives.
+     - mismatch rows
+   * - R9. Settling and PSRR budgets held only at tt and in gain 1. In gain 2
+       the loop gain at 10 kHz is 40 dB, not 46 dB.
+     - minor
+     - Both budgets restated at the worst corner and for each range.
+     - settling row (both ranges, every corner) and the psrr stretch row

@@ -1,0 +1,39 @@
+* coqladder top level
+
+* ANALOG CORE
+* Q0..Q7 and QRANGE are the register outputs at DVDD level. VDRV is tied to
+* VDD until the drive-rail clamp exists, so every shifter and switch gate swings
+* to VDD here.
+.subckt coqladder_core VDD DVDD VSS VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QRANGE VOUT
+xmonitor DVDD VDD VSS HOLD dvdd_monitor
+
+* level shifters, one per leg and one for the range
+xshift0 Q0 HOLD REF_ON0 GND_ON0 DVDD VDD VSS level_shifter
+xshift1 Q1 HOLD REF_ON1 GND_ON1 DVDD VDD VSS level_shifter
+xshift2 Q2 HOLD REF_ON2 GND_ON2 DVDD VDD VSS level_shifter
+xshift3 Q3 HOLD REF_ON3 GND_ON3 DVDD VDD VSS level_shifter
+xshift4 Q4 HOLD REF_ON4 GND_ON4 DVDD VDD VSS level_shifter
+xshift5 Q5 HOLD REF_ON5 GND_ON5 DVDD VDD VSS level_shifter
+xshift6 Q6 HOLD REF_ON6 GND_ON6 DVDD VDD VSS level_shifter
+xshift7 Q7 HOLD REF_ON7 GND_ON7 DVDD VDD VSS level_shifter
+xshiftr QRANGE HOLD RANGE_ON BYPASS_ON DVDD VDD VSS level_shifter
+
+* ladder, divider and buffer
+xladder VREF LADDER REF_ON0 REF_ON1 REF_ON2 REF_ON3 REF_ON4 REF_ON5 REF_ON6 REF_ON7
++ GND_ON0 GND_ON1 GND_ON2 GND_ON3 GND_ON4 GND_ON5 GND_ON6 GND_ON7 VDD VSS r2r_core
+xdivider VOUT FB RANGE_ON BYPASS_ON VSS gain_divider
+xbias VDD VSS IBIAS bias_ref
+xbuffer LADDER FB VOUT IBIAS VDD VSS buffer_amp
+
+* wire estimates between blocks: 300 um of ladder output and 500 um of VOUT
+cwladder LADDER VSS 30f
+cwout VOUT VSS 50f
+.ends coqladder_core
+
+* WHOLE MACRO WITH ITS REGISTER
+.subckt coqladder VDD DVDD VSS VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
++ RANGE LOAD CLK RST_N VOUT
+xregister CLK RST_N LOAD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 RANGE
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QRANGE DVDD VSS dac_ctrl_cosim
+xcore VDD DVDD VSS VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QRANGE VOUT coqladder_core
+.ends coqladder
