@@ -9,7 +9,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists test function signoff clean
 
-all: netlists
+all: netlists cosim
+
+include rtl/cosim.mk
 
 netlists: $(NETLISTS)
 
@@ -25,10 +27,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 test:
 	python3 -m pytest -q tests
 
-function: netlists
+function: all
 	signoff sim signoff/coqladder.toml function --corner tt
 
-signoff: netlists
+signoff: all
 	signoff run signoff/coqladder.toml
 
 clean:

@@ -1,35 +1,25 @@
 * coqladder supply rejection at 10 kHz
 
+.include ../spice/coqladder.spice
+.include stimulus/gate_drive.spice
+
 vdd vdd 0 dc {vdd} ac 1
-vdvdd dvdd 0 {dvdd}
 vrefsrc vrefsrc 0 1.2
 rref vrefsrc vref 2
 
-* mid-scale code 128, gain 1 first
-vq7 q7s 0 {dvdd}
-vqr qrs 0 0
-rq0 0 q0 1k
-rq1 0 q1 1k
-rq2 0 q2 1k
-rq3 0 q3 1k
-rq4 0 q4 1k
-rq5 0 q5 1k
-rq6 0 q6 1k
-rq7 q7s q7 1k
-rqr qrs qr 1k
-
-xdac vdd dvdd 0 vref q0 q1 q2 q3 q4 q5 q6 q7 qr vout coqladder_core
+xdac vdd 0 vref p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 pr nr vdd vout coqladder_analog
 cload vout 0 20p
 
 .control
-let level = @vdvdd[dc]
-let gain = 1
-while gain < 3
+* mid-scale code 128 in gain 1, then in gain 2; the switch gates follow VDD as the drive rail does
+let code = 128
+while code < 512
+  alter vcode dc = $&code
   ac lin 1 10k 10k
   let rejection = -db(v(vout))
-  echo "psrr_db = $&rejection[0]"
-  alter vqr dc = $&level
-  let gain = gain + 1
+  echo "psrr_db = $&rejection"
+  destroy all
+  let code = code + 256
 end
 .endc
 .end

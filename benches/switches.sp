@@ -1,36 +1,26 @@
 * coqladder MSB switch on-resistance
 
+.include ../spice/coqladder.spice
+.include stimulus/gate_drive.spice
+
 vdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
 vrefsrc vrefsrc 0 1.2
 rref vrefsrc vref 2
 
-* code 128 first, so that only the MSB leg is tied to VREF, then code 127
-vq7 q7s 0 {dvdd}
-vlow low 0 0
-rq0 low q0 1k
-rq1 low q1 1k
-rq2 low q2 1k
-rq3 low q3 1k
-rq4 low q4 1k
-rq5 low q5 1k
-rq6 low q6 1k
-rq7 q7s q7 1k
-rqr 0 qr 1k
-
-xdac vdd dvdd 0 vref q0 q1 q2 q3 q4 q5 q6 q7 qr vout coqladder_core
+xdac vdd 0 vref p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 pr nr vdd vout coqladder_analog
 cload vout 0 20p
 
 .control
+* code 128: only the MSB leg is tied to VREF; the switch drop is set against one unit strip of the leg
+alter vcode dc = 128
 op
-* reference side: the switch drop against one unit strip of the same leg
-let ref_pct = 100*(v(vref) - v(xdac.xladder.l7))/(v(xdac.xladder.l7) - v(xdac.xladder.m7))
-alter vq7 dc = 0
-let level = @vdvdd[dc]
-alter vlow dc = $&level
+
+* code 127: the MSB leg carries current from the ladder output into its ground switch
+alter vcode dc = 127
 op
-* ground side at code 127: the leg's current flows from the ladder output to VSS
+let ref_pct = 100*(op1.v(vref) - op1.v(xdac.xladder.l7))/(op1.v(xdac.xladder.l7) - op1.v(xdac.xladder.m7))
 let gnd_pct = 100*v(xdac.xladder.l7)/(v(xdac.xladder.m7) - v(xdac.xladder.l7))
+
 echo "* reference side $&ref_pct %, ground side $&gnd_pct % of R"
 let worst = ref_pct
 if gnd_pct > ref_pct

@@ -1,6 +1,23 @@
 * coqladder top level
 
-* ANALOG CORE
+* ANALOG SIGNAL PATH
+* Ladder, divider, bias and buffer with their switch gates as ports. The DC and
+* AC benches drive these gates straight from the drive rail, which is exactly
+* the level shifters' static output.
+.subckt coqladder_analog VDD VSS VREF REF_ON0 REF_ON1 REF_ON2 REF_ON3 REF_ON4 REF_ON5 REF_ON6 REF_ON7
++ GND_ON0 GND_ON1 GND_ON2 GND_ON3 GND_ON4 GND_ON5 GND_ON6 GND_ON7 RANGE_ON BYPASS_ON VDRV VOUT
+xladder VREF LADDER REF_ON0 REF_ON1 REF_ON2 REF_ON3 REF_ON4 REF_ON5 REF_ON6 REF_ON7
++ GND_ON0 GND_ON1 GND_ON2 GND_ON3 GND_ON4 GND_ON5 GND_ON6 GND_ON7 VDRV VSS r2r_core
+xdivider VOUT FB RANGE_ON BYPASS_ON VSS gain_divider
+xbias VDD VSS IBIAS bias_ref
+xbuffer LADDER FB VOUT IBIAS VDD VSS buffer_amp
+
+* wire estimates between blocks: 300 um of ladder output and 500 um of VOUT
+cwladder LADDER VSS 30f
+cwout VOUT VSS 50f
+.ends coqladder_analog
+
+* ANALOG CORE WITH ITS DRIVERS
 * Q0..Q7 and QRANGE are the register outputs at DVDD level. VDRV is tied to
 * VDD until the drive-rail clamp exists, so every shifter and switch gate swings
 * to VDD here.
@@ -18,16 +35,8 @@ xshift6 Q6 HOLD REF_ON6 GND_ON6 DVDD VDD VSS level_shifter
 xshift7 Q7 HOLD REF_ON7 GND_ON7 DVDD VDD VSS level_shifter
 xshiftr QRANGE HOLD RANGE_ON BYPASS_ON DVDD VDD VSS level_shifter
 
-* ladder, divider and buffer
-xladder VREF LADDER REF_ON0 REF_ON1 REF_ON2 REF_ON3 REF_ON4 REF_ON5 REF_ON6 REF_ON7
-+ GND_ON0 GND_ON1 GND_ON2 GND_ON3 GND_ON4 GND_ON5 GND_ON6 GND_ON7 VDD VSS r2r_core
-xdivider VOUT FB RANGE_ON BYPASS_ON VSS gain_divider
-xbias VDD VSS IBIAS bias_ref
-xbuffer LADDER FB VOUT IBIAS VDD VSS buffer_amp
-
-* wire estimates between blocks: 300 um of ladder output and 500 um of VOUT
-cwladder LADDER VSS 30f
-cwout VOUT VSS 50f
+xanalog VDD VSS VREF REF_ON0 REF_ON1 REF_ON2 REF_ON3 REF_ON4 REF_ON5 REF_ON6 REF_ON7
++ GND_ON0 GND_ON1 GND_ON2 GND_ON3 GND_ON4 GND_ON5 GND_ON6 GND_ON7 RANGE_ON BYPASS_ON VDD VOUT coqladder_analog
 .ends coqladder_core
 
 * WHOLE MACRO WITH ITS REGISTER

@@ -1,0 +1,35 @@
+* coqladder whole circuit: a code sequence loaded through the register
+
+.include ../spice/dac_ctrl_cosim.spice
+.include ../spice/coqladder.spice
+.include stimulus/function.spice
+
+xdac vdd dvdd 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range load clk rst_n vout coqladder
+cload vout 0 20p
+
+.control
+save v(vout)
+tran 2n 52u 0 10n uic
+* supplies ramp from 0 V, so the run starts from rest; the output is read at the end of each 5 us window after its load
+let codes = vector(8)
+let gains = vector(8)
+compose codes values 16 85 170 255 255 127 128 64
+compose gains values 1 1 1 1 2 2 2 1
+let worst = 0
+let index = 0
+while index < 8
+  let sample_time = 12e-6 + 5e-6*index + 4.8e-6
+  meas tran settled find v(vout) at=$&sample_time
+  let code = codes[index]
+  let gain = gains[index]
+  let lsb = 1.2*gain/256
+  let error = abs(settled - code*lsb)/lsb
+  echo "* code $&code gain $&gain: $&settled V, error $&error LSB"
+  if error > worst
+    let worst = error
+  end
+  let index = index + 1
+end
+echo "error_lsb = $&worst"
+.endc
+.end

@@ -1,0 +1,36 @@
+* coqladder settling after 64-code steps into 20 pF, timed from the clock edge
+
+.include ../spice/dac_ctrl_cosim.spice
+.include ../spice/coqladder.spice
+.include stimulus/settling.spice
+
+xdac vdd dvdd 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range load clk rst_n vout coqladder
+cload vout 0 20p
+
+.control
+save v(vout)
+tran 1n 47u 0 5n uic
+* steps 0 to 64, 64 to 128 and 128 to 64 in each range; the fourth window changes the range
+let gains = vector(7)
+compose gains values 1 1 1 2 2 2 2
+let index = 0
+while index < 7
+  if index <> 3
+    let edge = 12.05e-6 + 5e-6*index
+    let finish = edge + 4.9e-6
+    let gain = gains[index]
+    let tolerance = 0.5*1.2*gain/256
+    meas tran final find v(vout) at=$&finish
+    let outside = abs(v(vout) - final) gt tolerance
+    let window = (time ge edge)*(time le finish)
+    let last = vecmax(outside*window*time)
+    let settle = 1e6*(last - edge)
+    if last < edge
+      let settle = 0
+    end
+    echo "settle_us = $&settle"
+  end
+  let index = index + 1
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+* coqladder supply current, from a transient, reference current excluded
+
+.include ../spice/dac_ctrl_cosim.spice
+.include ../spice/coqladder.spice
+.include stimulus/supply.spice
+
+xdac vdd dvdd 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range load clk rst_n vout coqladder
+cload vout 0 20p
+
+.control
+save v(vout) i(vdd) i(vdvdd)
+tran 2n 31u 0 10n uic
+* code 0 gain 1 after reset, then 255 gain 1, 255 gain 2 and 0 gain 2
+let worst = 0
+let index = 0
+while index < 4
+  let begin = 13e-6 + 5e-6*index
+  let finish = begin + 2e-6
+  meas tran analog avg i(vdd) from=$&begin to=$&finish
+  meas tran logic avg i(vdvdd) from=$&begin to=$&finish
+  let total = -1e6*(analog + logic)
+  echo "* state $&index: $&total uA"
+  if total > worst
+    let worst = total
+  end
+  let index = index + 1
+end
+echo "idd_ua = $&worst"
+.endc
+.end

@@ -1,0 +1,19 @@
+// Wrapper that gives dac_ctrl one input and one output vector for the ngspice d_cosim model.
+`timescale 1ns / 1ps
+
+module dac_ctrl_cosim_top (
+    input  wire [11:0] inputs,    // {range_in, code[7:0], load, rst_n, clk}
+    output wire [8:0]  outputs    // {range_q, code_q[7:0]}
+);
+
+    dac_ctrl register (
+        .clk      (inputs[0]),
+        .rst_n    (inputs[1]),
+        .load     (inputs[2]),
+        .code     (inputs[10:3]),
+        .range_in (inputs[11]),
+        .code_q   (outputs[7:0]),
+        .range_q  (outputs[8])
+    );
+
+endmodule
