@@ -1,15 +1,13 @@
 * coqladder whole circuit: a code sequence loaded through the register
 
-.include ../spice/dac_ctrl_cosim.spice
-.include ../spice/coqladder.spice
+.include whole_circuit.spice
+.include ../build/stress/whole_circuit_save.spice
 .include stimulus/function.spice
-
-xdac vdd dvdd 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range load clk rst_n vout coqladder
-cload vout 0 20p
 
 .control
 save v(vout)
 tran 2n 52u 0 10n uic
+write function.raw
 * supplies ramp from 0 V, so the run starts from rest; the output is read at the end of each 5 us window after its load
 let codes = vector(8)
 let gains = vector(8)

@@ -1,11 +1,7 @@
 * coqladder settling after 64-code steps into 20 pF, timed from the clock edge
 
-.include ../spice/dac_ctrl_cosim.spice
-.include ../spice/coqladder.spice
+.include whole_circuit.spice
 .include stimulus/settling.spice
-
-xdac vdd dvdd 0 vref code0 code1 code2 code3 code4 code5 code6 code7 range load clk rst_n vout coqladder
-cload vout 0 20p
 
 .control
 save v(vout)

@@ -1,81 +1,90 @@
-* coqladder start-up in both supply orders, code 240 in gain 2 loaded as soon as DVDD is valid
+* coqladder start-up in both supply orders, with a power cycle between them
 
 .include ../spice/dac_ctrl_cosim.spice
 .include ../spice/coqladder.spice
 
-* ORDER A: VDD FIRST
-* VDD ramps over 1..11 us, DVDD over 15..25 us, the load follows at 28 us
-vdda vdda 0 pwl(0 0 1u 0 11u {vdd})
-vdvdda dvdda 0 pwl(0 0 15u 0 25u {dvdd})
-vrefa vrefa_s 0 1.2
-rrefa vrefa_s vrefa 2
-vrsta rsta_s 0 pwl(0 0 26.998u 0 27u {dvdd})
-rrsta rsta_s rsta 100
-vloada loada_s 0 pwl(0 0 27.998u 0 28u {dvdd} 28.1u {dvdd} 28.102u 0)
-rloada loada_s loada 100
-vclka clka_s 0 pwl(0 0 28.048u 0 28.05u {dvdd} 28.1u {dvdd} 28.102u 0)
-rclka clka_s clka 100
-vhigha higha_s 0 pwl(0 0 27.998u 0 28u {dvdd})
-rhigha higha_s higha 100
-xdaca vdda dvdda 0 vrefa 0 0 0 0 higha higha higha higha higha loada clka rsta vouta coqladder
-cloada vouta 0 20p
+* SUPPLY ORDERS
+* VDD first: VDD ramps over 1..11 us and DVDD over 15..25 us.
+* Both supplies then fall over 80..90 us and stay off until 110 us.
+* DVDD first: DVDD ramps over 110..120 us and VDD over 124..134 us.
+* The later supply reaches 90% at 24 us and at 133 us.
+vdd vdd 0 pwl(0 0 1u 0 11u {vdd} 80u {vdd} 90u 0 124u 0 134u {vdd})
+vdvdd dvdd 0 pwl(0 0 15u 0 25u {dvdd} 80u {dvdd} 90u 0 110u 0 120u {dvdd})
+vrefsrc vrefsrc 0 1.2
+rref vrefsrc vref 2
 
-* ORDER B: DVDD FIRST
-* DVDD ramps over 1..11 us, the load follows at 13 us, VDD ramps over 15..25 us
-vddb vddb 0 pwl(0 0 15u 0 25u {vdd})
-vdvddb dvddb 0 pwl(0 0 1u 0 11u {dvdd})
-vrefb vrefb_s 0 1.2
-rrefb vrefb_s vrefb 2
-vrstb rstb_s 0 pwl(0 0 11.998u 0 12u {dvdd})
-rrstb rstb_s rstb 100
-vloadb loadb_s 0 pwl(0 0 12.998u 0 13u {dvdd} 13.1u {dvdd} 13.102u 0)
-rloadb loadb_s loadb 100
-vclkb clkb_s 0 pwl(0 0 13.048u 0 13.05u {dvdd} 13.1u {dvdd} 13.102u 0)
-rclkb clkb_s clkb 100
-vhighb highb_s 0 pwl(0 0 12.998u 0 13u {dvdd})
-rhighb highb_s highb 100
-xdacb vddb dvddb 0 vrefb 0 0 0 0 highb highb highb highb highb loadb clkb rstb voutb coqladder
-cloadb voutb 0 20p
+* REGISTER
+* Reset is held from the start and again from 78 us, and released once DVDD is valid:
+* at 26 us with a load at 28 us, and at 120.5 us with a load at 122 us, before VDD rises.
+* Two clock edges after each release pass the reset synchroniser.
+vrst rst_s 0 pwl(0 0 25.998u 0 26u {dvdd} 77.998u {dvdd} 78u 0 120.498u 0 120.5u {dvdd})
+rrst rst_s rst_n 100
+vclk clk_s 0 pwl(0 0 26.498u 0 26.5u {dvdd} 26.55u {dvdd} 26.552u 0 26.998u 0 27u {dvdd} 27.05u {dvdd} 27.052u 0
++ 28.048u 0 28.05u {dvdd} 28.1u {dvdd} 28.102u 0
++ 120.998u 0 121u {dvdd} 121.05u {dvdd} 121.052u 0 121.498u 0 121.5u {dvdd} 121.55u {dvdd} 121.552u 0
++ 122.048u 0 122.05u {dvdd} 122.1u {dvdd} 122.102u 0)
+rclk clk_s clk 100
+vload load_s 0 pwl(0 0 27.998u 0 28u {dvdd} 28.1u {dvdd} 28.102u 0 121.998u 0 122u {dvdd} 122.1u {dvdd} 122.102u 0)
+rload load_s load 100
+* code 240 in gain 2 for both loads
+vhigh high_s 0 {dvdd}
+rhigh high_s high 100
+
+xdac vdd dvdd 0 vref 0 0 0 0 high high high high high load clk rst_n vout coqladder
+cload vout 0 20p
 
 .control
-save v(vouta) v(voutb) i(vrefa) i(vrefb)
-tran 2n 75u 0 10n
-* both orders have their later supply at 90% at 24 us
-let later = 24e-6
+save v(vout) i(vrefsrc)
+tran 2n 180u 0 10n uic
 let ideal = 240*1.2*2/256
 let tolerance = 0.5*1.2*2/256
-meas tran finala find v(vouta) at=74u
-meas tran finalb find v(voutb) at=74u
-meas tran peaka max i(vrefa) from=0 to=75u
-meas tran peakb max i(vrefb) from=0 to=75u
-meas tran lowa min i(vrefa) from=0 to=75u
-meas tran lowb min i(vrefb) from=0 to=75u
-let window = time ge later
 
-let outside = abs(v(vouta) - finala) gt tolerance
-let start = 1e6*(vecmax(outside*window*time) - later)
-let offset = (finala - ideal)/(2*tolerance)
-let peak = 1e3*abs(peaka)
-if abs(lowa) > abs(peaka)
-  let peak = 1e3*abs(lowa)
+* START TIMES
+* from the later supply at 90% to the output staying within 0.5 LSB of its final value
+let later = vector(2)
+let finish = vector(2)
+compose later values 24e-6 133e-6
+compose finish values 78e-6 180e-6
+let index = 0
+while index < 2
+  let begin = later[index]
+  let end = finish[index]
+  meas tran final find v(vout) at=$&end
+  let window = (time ge begin)*(time le end)
+  let outside = abs(v(vout) - final) gt tolerance
+  let start = 1e6*(vecmax(outside*window*time) - begin)
+  if start < 0
+    let start = 0
+  end
+  let offset = (final - ideal)/(2*tolerance)
+  echo "* order $&index (0 VDD first, 1 DVDD first): final $&final V, $&offset LSB from ideal"
+  if abs(offset) <= 1
+    echo "start_us = $&start"
+  end
+  let index = index + 1
 end
-echo "* VDD first: final $&finala V, $&offset LSB from ideal, peak VREF current $&peak mA"
-if abs(offset) <= 1
-  echo "start_us = $&start"
-end
-echo "vref_peak_ma = $&peak"
 
-let outside = abs(v(voutb) - finalb) gt tolerance
-let start = 1e6*(vecmax(outside*window*time) - later)
-let offset = (finalb - ideal)/(2*tolerance)
-let peak = 1e3*abs(peakb)
-if abs(lowb) > abs(peakb)
-  let peak = 1e3*abs(lowb)
+* REFERENCE CURRENT
+* largest current drawn from the reference in each phase and over the whole run
+let edges = vector(5)
+compose edges values 0 24e-6 78e-6 133e-6 180e-6
+let worst = 0
+let index = 0
+while index < 4
+  let begin = edges[index]
+  let end = edges[index + 1]
+  meas tran dip min i(vrefsrc) from=$&begin to=$&end
+  meas tran peak max i(vrefsrc) from=$&begin to=$&end
+  let current = 1e3*abs(dip)
+  if abs(peak) > abs(dip)
+    let current = 1e3*abs(peak)
+  end
+  echo "* phase $&index from $&begin s: largest reference current $&current mA"
+  if current > worst
+    let worst = current
+  end
+  let index = index + 1
 end
-echo "* DVDD first: final $&finalb V, $&offset LSB from ideal, peak VREF current $&peak mA"
-if abs(offset) <= 1
-  echo "start_us = $&start"
-end
-echo "vref_peak_ma = $&peak"
+echo "vref_peak_ma = $&worst"
 .endc
 .end

@@ -598,10 +598,27 @@ def report(peaks, plots=1):
     return lines
 
 
+def save_lines(devices, per_line=8):
+    """.save cards for every gate and source net, so that a run writes no more than the measure reads."""
+    nets = sorted({net for device in devices for net in (device.gate, device.source) if net != GROUND})
+    return [".save " + " ".join(f"v({net})" for net in nets[start:start + per_line])
+            for start in range(0, len(nets), per_line)]
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
+    if args[:1] == ["--save"] and len(args) > 1:
+        try:
+            lines = save_lines(read_devices(args[1:]))
+        except StressError as error:
+            print(f"stress: {error}", file=sys.stderr)
+            return 1
+        print("* typed out by python3 -m coqladder.stress --save, do not edit by hand")
+        print("\n".join(lines))
+        return 0
     if len(args) < 2:
-        print("usage: python3 -m coqladder.stress RAWFILE NETLIST [NETLIST ...]", file=sys.stderr)
+        print("usage: python3 -m coqladder.stress RAWFILE NETLIST [NETLIST ...]\n"
+              "       python3 -m coqladder.stress --save NETLIST [NETLIST ...]", file=sys.stderr)
         return 2
 
     try:

@@ -82,24 +82,24 @@ C {lab_pin.sym} 1020 -110 0 0 {name=l41 lab=GND_SENSE}
 C {lab_pin.sym} 980 -80 0 0 {name=l42 lab=GND_ON}
 C {lab_pin.sym} 1020 -50 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 -80 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=M11 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -170 0 0 {name=l45 lab=GND_DELAY}
 C {lab_pin.sym} 1480 -200 0 0 {name=l46 lab=GND_SENSE}
 C {lab_pin.sym} 1520 -230 0 0 {name=l47 lab=VDRV}
 C {lab_pin.sym} 1520 -200 0 0 {name=l48 lab=VDRV}
-T {long devices set 2.5 ns of non-overlap at ff, -40 C} 1560 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -80 0 0 {name=M12 l=3u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {delay from the 0.1 pF MIM on GND_DELAY} 1560 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -80 0 0 {name=M12 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -110 0 0 {name=l49 lab=GND_DELAY}
 C {lab_pin.sym} 1480 -80 0 0 {name=l50 lab=GND_SENSE}
 C {lab_pin.sym} 1520 -50 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 1520 -80 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=M13 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -170 0 0 {name=l53 lab=GND_OFF}
 C {lab_pin.sym} 1980 -200 0 0 {name=l54 lab=GND_DELAY}
 C {lab_pin.sym} 2020 -230 0 0 {name=l55 lab=VDRV}
 C {lab_pin.sym} 2020 -200 0 0 {name=l56 lab=VDRV}
 T {second delay stage} 2060 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -80 0 0 {name=M14 l=3u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -80 0 0 {name=M14 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -110 0 0 {name=l57 lab=GND_OFF}
 C {lab_pin.sym} 1980 -80 0 0 {name=l58 lab=GND_DELAY}
 C {lab_pin.sym} 2020 -50 0 0 {name=l59 lab=VSS}
@@ -115,23 +115,23 @@ C {lab_pin.sym} 1020 210 0 0 {name=l65 lab=REF_SENSE}
 C {lab_pin.sym} 980 240 0 0 {name=l66 lab=REF_ON}
 C {lab_pin.sym} 1020 270 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1020 240 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 120 0 0 {name=M17 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 120 0 0 {name=M17 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 150 0 0 {name=l69 lab=REF_DELAY}
 C {lab_pin.sym} 1480 120 0 0 {name=l70 lab=REF_SENSE}
 C {lab_pin.sym} 1520 90 0 0 {name=l71 lab=VDRV}
 C {lab_pin.sym} 1520 120 0 0 {name=l72 lab=VDRV}
 T {same as M11} 1560 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 240 0 0 {name=M18 l=3u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 240 0 0 {name=M18 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 210 0 0 {name=l73 lab=REF_DELAY}
 C {lab_pin.sym} 1480 240 0 0 {name=l74 lab=REF_SENSE}
 C {lab_pin.sym} 1520 270 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1520 240 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 120 0 0 {name=M19 l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 120 0 0 {name=M19 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 150 0 0 {name=l77 lab=REF_OFF}
 C {lab_pin.sym} 1980 120 0 0 {name=l78 lab=REF_DELAY}
 C {lab_pin.sym} 2020 90 0 0 {name=l79 lab=VDRV}
 C {lab_pin.sym} 2020 120 0 0 {name=l80 lab=VDRV}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 240 0 0 {name=M20 l=3u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 240 0 0 {name=M20 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 210 0 0 {name=l81 lab=REF_OFF}
 C {lab_pin.sym} 1980 240 0 0 {name=l82 lab=REF_DELAY}
 C {lab_pin.sym} 2020 270 0 0 {name=l83 lab=VSS}
@@ -235,3 +235,13 @@ C {lab_pin.sym} 2020 1330 0 0 {name=l149 lab=GND_ON}
 C {lab_pin.sym} 1980 1360 0 0 {name=l150 lab=GND_GATE}
 C {lab_pin.sym} 2020 1390 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 2020 1360 0 0 {name=l152 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1760 -120 0 0 {name=C5 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1760 -150 0 0 {name=l153 lab=GND_DELAY}
+C {lab_pin.sym} 1760 -90 0 0 {name=l154 lab=VSS}
+T {0.1 pF sets the non-overlap and holds
+the node against the gate-drain kick
+of the sense edge (3.3 V limit)} 1800 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1760 200 0 0 {name=C6 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1760 170 0 0 {name=l155 lab=REF_DELAY}
+C {lab_pin.sym} 1760 230 0 0 {name=l156 lab=VSS}
+T {same as C5} 1800 170 0 0 0.15 0.15 {}
