@@ -44,7 +44,7 @@ let tolerance = 0.5*1.2*2/256
 let later = vector(2)
 let finish = vector(2)
 compose later values 24e-6 133e-6
-compose finish values 78e-6 180e-6
+compose finish values 78e-6 179e-6
 let index = 0
 while index < 2
   let begin = later[index]
@@ -67,7 +67,7 @@ end
 * REFERENCE CURRENT
 * largest current drawn from the reference in each phase and over the whole run
 let edges = vector(5)
-compose edges values 0 24e-6 78e-6 133e-6 180e-6
+compose edges values 0 24e-6 78e-6 133e-6 179e-6
 let worst = 0
 let index = 0
 while index < 4

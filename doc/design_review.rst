@@ -89,3 +89,58 @@ Findings on the plan
      - minor
      - Both budgets restated at the worst corner and for each range.
      - settling row (both ranges, every corner) and the psrr stretch row
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 35 28
+
+   * - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1. A load that changes RANGE during a DVS ramp either doubles VOUT on
+       the live load (0.6 V to 1.2 V) or sags it to 0.3 V, depending on when
+       RANGE is applied.
+     - serious
+     - Not built yet. The ramp will apply a load that changes RANGE with its
+       new code on the same clock edge, without a ramp, and its RTL bench
+       will check the applied pair on every clock.
+     - listed in signoff/pending with the ramp
+   * - 2. The shifters are never run with low DVDD and high VDD, their
+       weakest case (1.08 V against 3.6 V, slow devices, -40 C).
+     - serious
+     - The shifter's input NMOS are sized for that case (about 160 uA
+       against 30 uA of pull-up), and the case is a row of the project's own
+       configuration.
+     - row function_low_dvdd (ss_cold with VDD at 3.6 V); the shifter block
+       bench at the same point
+   * - 3. A DVS ramp of one LSB per 100 ns tick needs about 6.4 us for a
+       64-code step, against the 2 us settling limit.
+     - serious
+     - Not built yet. Tick setting 0, the reset default, will apply the
+       loaded code at once. The settling bench already runs through the
+       register and is timed from the load's clock edge.
+     - settling row; the ramp is listed in signoff/pending
+   * - 4. The start-up row passes with a bias that never starts, because
+       reset and the monitor both leave VOUT at 0 V.
+     - serious
+     - The start-up bench loads code 240 in gain 2 as soon as DVDD is valid
+       in both supply orders, and prints no start time when the final output
+       is more than 1 LSB from ideal, so the row fails.
+     - startup row
+   * - 5. A step from code 0 starts with the output NMOS gate saturated high,
+       and slewing it back takes about 1.2 us before the output moves.
+     - serious
+     - The buffer clamps that gate at 1.3 to 1.6 V, and the settling bench
+       includes the step from code 0 to 64 in both ranges.
+     - settling row
+   * - 6. Capacitance-only extraction leaves wiring resistance out of the
+       extracted linearity rows.
+     - serious
+     - Not built yet. The layout script will report every leg's strap
+       resistance, shared VREF and VSS segments included, and insert it into
+       the extracted netlist that the linearity bench simulates.
+     - listed in signoff/pending with the layout

@@ -1,6 +1,8 @@
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -8,7 +10,17 @@ import pytest
 from coqladder.stress import Kit, StressError, measure, read_devices, read_raw, report, worst
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "stress"
+
+
+def _simulated_cases():
+    """The raw files are simulation output, so ngspice makes them afresh in a copy of the cases."""
+    folder = Path(tempfile.mkdtemp(prefix="coqladder-stress-")) / "stress"
+    shutil.copytree(ROOT / "tests" / "cases" / "stress", folder)
+    subprocess.run([sys.executable, str(folder / "make_raw.py")], check=True, capture_output=True)
+    return folder
+
+
+CASES = _simulated_cases()
 VOLTS = 1e-9
 SECONDS = 1e-12
 

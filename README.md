@@ -1,0 +1,96 @@
+# coqladder
+
+coqladder is an 8-bit voltage-mode R-2R reference DAC for IHP SG13G2. It sets the output voltage of a buck converter under dynamic voltage scaling, with a gain-1 range (0 to 1.2 V) and a gain-2 range (0 to 2.4 V) selected by a pin. It runs from 2.7 to 3.6 V over -40 to 125 C and takes its 1.2 V reference from outside.
+
+Accuracy comes from ratios, not from absolute values. The ladder is built from identical rppd unit strips (2 um by 200 um, about 26 kOhm), and 2R is always two units in series. Each leg is switched between VREF and VSS by a pair of hv NMOS switches whose widths halve from each leg to the next lower one, so every leg stays an exact multiple of the unit with the switches included, and the on-resistance and its drift cancel in the ratio. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output, and a divider of the same unit strips sets its gain to 1 or 2.
+
+## Block diagram
+
+```
+                 DVDD domain                    VDD domain
+CODE[7:0] ─┐                  ┌────────────────┐    ┌──────────┐  LADDER
+RANGE ─────┤ dac_ctrl ────────┤ level_shifter  ├────┤ r2r_core ├────────────┐
+LOAD, CLK ─┤ (register)       │ x9, break-     │    │ 25 units │            │
+RST_N ─────┘                  │ before-make    │    │ 9 switch │  VREF ──── │
+                              └───────▲────────┘    │ pairs    │      ┌─────▼──────┐
+                  dvdd_monitor ─ HOLD ┘             └──────────┘      │ buffer_amp ├──┬── VOUT
+                  bias_ref ── IBIAS ───────────────────────────────► └─────▲──────┘  │
+                  (beta multiplier, start-up)            gain_divider ─────┘ ◄───────┘
+                                                         (RANGE_ON, BYPASS_ON)
+```
+
+| Block | Source | Contents |
+|---|---|---|
+| r2r_core | xschem/r2r_core.sch (typed out by xschem/make_r2r_core.py) | 8 legs of two units, 7 series units, a terminating 2R leg with a copy of the LSB ground switch, two dummy strips, 9 binary-scaled switch pairs |
+| gain_divider | xschem/gain_divider.sch (typed out by xschem/make_gain_divider.py) | two halves of 8 units (4 in series, 2 in parallel), range switch under the lower half, bypass switch for gain 1 |
+| buffer_amp | xschem/buffer_amp.sch | folded-cascode first stage with a PMOS input pair, NMOS common-source output stage, Miller MIM capacitor with an rppd nulling resistor, gate clamp |
+| bias_ref | xschem/bias_ref.sch | beta multiplier with an rppd resistor and a start-up device that turns off once the core runs |
+| level_shifter | xschem/level_shifter.sch | DVDD to VDRV cross-coupled shifter with a break-before-make driver and a HOLD override |
+| dvdd_monitor | xschem/dvdd_monitor.sch | holds every shifter at code 0 and gain 1 while DVDD is below about 0.8 V |
+| dac_ctrl | rtl/dac_ctrl.sv | CODE and RANGE register, asynchronous reset with synchronous release |
+| coqladder | spice/coqladder.spice | hand-written levels above the leaves: `coqladder_analog`, `coqladder_core` and `coqladder` |
+
+The drive rail VDRV is tied to VDD until the drive-rail clamp is built.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 2.7 to 3.6 V | analog supply and, for now, the switch drive rail |
+| DVDD | supply | 1.08 to 1.32 V | register and shifter inputs |
+| VSS | ground | 0 V | one ground for both domains |
+| VREF | input | 1.2 V | ladder reference |
+| CODE[7:0] | input | DVDD | output code |
+| RANGE | input | DVDD | 0 for gain 1, 1 for gain 2 |
+| LOAD | input | DVDD | CODE and RANGE are taken at the rising CLK edge while LOAD is high |
+| CLK | input | DVDD | register clock, 10 MHz at most |
+| RST_N | input | DVDD | asynchronous reset to code 0 and gain 1, released on the second CLK edge |
+| VOUT | output | 0 to 2.4 V | buffered output, 5 to 50 pF |
+
+## Results
+
+All figures below come from one run of `signoff run signoff/coqladder.toml` on 2026-12-25 at the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows. Every block is simulated from its schematic netlist with estimated wire loads. Nothing is extracted yet and the model does not exist yet.
+
+| Row | Limit | Worst over corners | Source |
+|---|---|---|---|
+| INL, codes 16 to 255, both ranges | 0.5 LSB | 0.023 LSB | schematic |
+| INL, mismatch samples | 0.5 LSB | 0.093 LSB | schematic |
+| DNL | 0.5 LSB | 0.011 LSB | schematic |
+| DNL, mismatch samples | 0.5 LSB | 0.161 LSB | schematic |
+| Monotonic, nominal and mismatch | 1 | 1 | schematic |
+| Slope ratio, gain 2 over gain 1 | 1.994 to 2.006 | 1.9996 (1.9993 in mismatch) | schematic |
+| MSB switch on-resistance at ss_hot | 0.2% of R | 0.096% | schematic |
+| Full-scale drift, -40 to 125 C | 30 ppm/C | 0.62 ppm/C | schematic |
+| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 1.09 us | schematic |
+| Phase margin, 5 and 50 pF, codes 16 and 255, both ranges | 55 deg | 61.4 deg | schematic |
+| Supply current at tt | 360 uA | 228 uA | schematic |
+| PSRR at 10 kHz (stretch) | 40 dB | 64.3 dB | schematic |
+| Whole circuit through the register, tt | 1 LSB | 0.067 LSB | schematic |
+| Whole circuit through the register, every corner | 1 LSB | 0.083 LSB | schematic |
+| Whole circuit at ss, -40 C, VDD 3.6 V, DVDD 1.08 V (own row) | 1 LSB | 0.069 LSB | schematic |
+| Start-up, either supply order | 50 us | 6.3 us | schematic |
+| Model agreement, noise, logic bench, reset test, flow | | not built yet | |
+
+The function bench also prints the largest |VGS| over all devices: 3.64 V at tt and 3.99 V at ff_cold, above the 3.3 V that the process specification allows on hv devices. The drive-rail clamp that fixes it is not built yet, and signoff/pending lists it with every other part not yet built.
+
+## Set-up and use
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. Until every part is built the run ends in SIGNOFF OPEN or SIGNOFF FAIL, and signoff/pending says why.
+
+```
+python3 -m pip install pytest numpy && make all
+```
+
+Run the main job, the whole circuit loaded through its register at the typical corner:
+
+```
+make function
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does.
