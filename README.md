@@ -49,7 +49,7 @@ The drive rail VDRV is tied to VDD until the drive-rail clamp is built.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/coqladder.toml` on 2026-12-25 at the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows. Every block is simulated from its schematic netlist with estimated wire loads. Nothing is extracted yet and the model does not exist yet.
+All figures below come from the run of `.ci/run` on 2026-12-25 (its `signoff run signoff/coqladder.toml`) at the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows. Every block is simulated from its schematic netlist with estimated wire loads. Nothing is extracted yet and the model does not exist yet.
 
 | Row | Limit | Worst over corners | Source |
 |---|---|---|---|
@@ -68,10 +68,10 @@ All figures below come from one run of `signoff run signoff/coqladder.toml` on 2
 | Whole circuit through the register, tt | 1 LSB | 0.067 LSB | schematic |
 | Whole circuit through the register, every corner | 1 LSB | 0.083 LSB | schematic |
 | Whole circuit at ss, -40 C, VDD 3.6 V, DVDD 1.08 V (own row) | 1 LSB | 0.069 LSB | schematic |
-| Start-up, either supply order | 50 us | 6.3 us | schematic |
+| Start-up, either supply order | 50 us | 6.3 us (VDD first, ss_cold) | schematic |
 | Model agreement, noise, logic bench, reset test, flow | | not built yet | |
 
-The function bench also prints the largest |VGS| over all devices: 3.64 V at tt and 3.99 V at ff_cold, above the 3.3 V that the process specification allows on hv devices. The drive-rail clamp that fixes it is not built yet, and signoff/pending lists it with every other part not yet built.
+The function bench of the same run also prints the largest |VGS| over all devices: 3.64 V at tt and 3.99 V at ff_cold, above the 3.3 V that the process specification allows on hv devices. The drive-rail clamp that fixes it is not built yet, and signoff/pending lists it with every other part not yet built.
 
 ## Set-up and use
 
