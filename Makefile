@@ -8,12 +8,23 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists test function signoff clean
+.DELETE_ON_ERROR:
 
 all: netlists cosim $(BUILD)/stress/whole_circuit_save.spice
 
 include rtl/cosim.mk
 
 netlists: $(NETLISTS)
+
+# regular schematics and stimuli, typed out by their scripts
+xschem/r2r_core.sch: xschem/make_r2r_core.py xschem/schematic_writer.py
+	python3 $<
+
+xschem/gain_divider.sch: xschem/make_gain_divider.py xschem/schematic_writer.py
+	python3 $<
+
+benches/stimulus/%.spice: benches/make_stimulus.py
+	python3 $<
 
 # xschem exits 1 without a netlist where HOME has no .xschem, and several
 # starts in one second can cut a netlist short without undo_type memory
