@@ -6,11 +6,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+STIMULI := $(addprefix benches/stimulus/,function.spice settling.spice supply.spice gate_drive.spice)
 
 .PHONY: all netlists test function signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists cosim $(BUILD)/stress/whole_circuit_save.spice
+all: netlists $(STIMULI) cosim $(BUILD)/stress/whole_circuit_save.spice
 
 include rtl/cosim.mk
 
@@ -23,7 +24,7 @@ xschem/r2r_core.sch: xschem/make_r2r_core.py xschem/schematic_writer.py
 xschem/gain_divider.sch: xschem/make_gain_divider.py xschem/schematic_writer.py
 	python3 $<
 
-benches/stimulus/%.spice: benches/make_stimulus.py
+$(STIMULI) &: benches/make_stimulus.py
 	python3 $<
 
 # xschem exits 1 without a netlist where HOME has no .xschem, and several
