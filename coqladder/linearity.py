@@ -1,6 +1,7 @@
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -184,14 +185,33 @@ def _summary(label, result):
     return lines
 
 
+TRANSIENT_FALLBACK = "Transient op started"
+
+
+def check_log(path):
+    """A point that ngspice settled by its transient fallback leaves latches unsettled, so the sweep is refused."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read the simulation log ({error.strerror})") from None
+    count = text.count(TRANSIENT_FALLBACK)
+    if count:
+        raise SweepError(f"{path}: {count} operating point(s) fell back to a transient")
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
+    log = None
+    if args[:1] == ["--log"] and len(args) > 1:
+        log, args = args[1], args[2:]
     if len(args) != 2:
-        print("usage: python3 -m coqladder.linearity GAIN1_FILE GAIN2_FILE", file=sys.stderr)
+        print("usage: python3 -m coqladder.linearity [--log RUN_LOG] GAIN1_FILE GAIN2_FILE", file=sys.stderr)
         return 2
 
     # every figure is formed before any is printed
     try:
+        if log is not None:
+            check_log(log)
         low = analyse(read_sweep(args[0]))
         high = analyse(read_sweep(args[1]))
         ratio = slope_ratio(low, high)

@@ -17,7 +17,8 @@ def sweep(name):
 
 
 def run(*names):
-    command = [sys.executable, "-m", "coqladder.linearity"] + [str(CASES / name) for name in names]
+    command = [sys.executable, "-m", "coqladder.linearity"]
+    command += [name if name.startswith("--") else str(CASES / name) for name in names]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -152,6 +153,25 @@ def test_command_line_figures():
         "slope_ratio = 2.01",
     ]
     assert all(line.startswith("* ") for line in done.stdout.splitlines()[7:])
+
+
+def test_log_without_transient_fallback_passes():
+    done = run("--log", "log_converged.txt", "bow_plus.txt", "ratio_gain2_error.txt")
+    assert done.returncode == 0
+    assert done.stdout.splitlines()[0] == "inl_lsb = 0.3"
+
+
+def test_log_with_transient_fallback_fails():
+    done = run("--log", "log_transient_fallback.txt", "bow_plus.txt", "ratio_gain2_error.txt")
+    assert done.returncode == 1
+    assert " = " not in done.stdout
+    assert "1 operating point(s) fell back to a transient" in done.stderr
+
+
+def test_missing_log_fails():
+    done = run("--log", "no_such_log.txt", "bow_plus.txt", "ratio_gain2_error.txt")
+    assert done.returncode == 1
+    assert " = " not in done.stdout
 
 
 # GARBLED INPUT

@@ -53,7 +53,7 @@ The re-hold point was 0.597 V at ff, 125 C, 2.7 V. A narrower sense NMOS and six
 ### Operating points of the whole core
 With the nine shifters and the monitor in the deck, ngspice's operating point failed gmin and source stepping at every corner and fell back to a transient, which leaves the latches unsettled. A DC sweep through the shifters in quarter-code steps still fell back eight times at ss_hot and took 6 minutes.
 
-Fix: the DC and AC benches drive the switch gates of `coqladder_analog` straight from the drive rail through 1 kOhm, which is exactly the shifters' static output, and the linearity bench sweeps one code node in quarter steps whose bits move linearly between whole codes. Every point then converges without the transient fallback, and a corner takes about 8 s. The shifters run in every transient bench.
+Fix: the DC and AC benches drive the switch gates of `coqladder_analog` straight from the drive rail through 1 kOhm, which is exactly the shifters' static output, and the linearity bench sweeps one code node in quarter steps whose bits move linearly between whole codes. Every point then converges without the transient fallback, and a corner takes about 8 s. The linearity measure reads the run's log and refuses the sweep if any point fell back to a transient. The shifters run in every transient bench.
 
 ### Transient benches start from rest
 The whole circuit with its register has no operating point that ngspice can find, even with the transient fallback. The transient benches therefore ramp VDD, DVDD and the reference from 0 V and start with `uic`, so every run begins with a real power-up.
