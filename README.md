@@ -49,7 +49,7 @@ The drive rail VDRV is tied to VDD until the drive-rail clamp is built.
 
 ## Results
 
-All figures below come from the run of `.ci/run` on 2026-12-25 (its `signoff run signoff/coqladder.toml`) at the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows. Every block is simulated from its schematic netlist with estimated wire loads. Nothing is extracted yet and the model does not exist yet.
+All figures below come from the run of `.ci/run` on 2026-12-25 (its `signoff run signoff/coqladder.toml`) at the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows. Every block is simulated from its schematic netlist with estimated wire loads, and the kit's MOS subcircuit computes each device's junction areas from its width and finger count. Nothing is extracted yet and the model does not exist yet.
 
 | Row | Limit | Worst over corners | Source |
 |---|---|---|---|
