@@ -1,14 +1,8 @@
 * coqladder full-scale drift from -40 to 125 C
 
-.include ../spice/coqladder.spice
-.include stimulus/gate_drive.spice
+.include analog_circuit.spice
 
 vdd vdd 0 {vdd}
-vrefsrc vrefsrc 0 1.2
-rref vrefsrc vref 2
-
-xdac vdd 0 vref p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 pr nr vdd vout coqladder_analog
-cload vout 0 20p
 
 .control
 * code 255 in gain 1, then in gain 2 (code 511 of the sweep)
