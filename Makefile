@@ -17,13 +17,7 @@ include rtl/cosim.mk
 
 netlists: $(NETLISTS)
 
-# regular schematics and stimuli, typed out by their scripts
-xschem/r2r_core.sch: xschem/make_r2r_core.py xschem/schematic_writer.py
-	python3 $<
-
-xschem/gain_divider.sch: xschem/make_gain_divider.py xschem/schematic_writer.py
-	python3 $<
-
+# stimuli, typed out by their script
 $(STIMULI) &: benches/make_stimulus.py
 	python3 $<
 

@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/make_r2r_core.py, do not edit by hand} -400 -700 0 0 0.3 0.3 {}
-T {Every leg is an exact multiple of the unit, switches included: switch fingers halve from each leg to the next lower one.} -400 -660 0 0 0.2 0.2 {}
-T {2R is always two unit strips in series. L = 0.6 um because the gates see the drive rail.} -400 -630 0 0 0.2 0.2 {}
+T {Every leg is an exact multiple of the unit, switches included. Switch fingers halve from each leg to the next lower one,
+so the on-resistance doubles as the leg conductance halves and the network stays exact as it drifts.} -400 -660 0 0 0.2 0.2 {}
+T {Unit strip rppd 2u x 200u, about 26 kOhm: a unit sigma of 0.083% from the kit's matching. 2R is always two units in series.
+L = 0.6u on every switch because the gates see the drive rail (3.3 V rating of hv NMOS).} -400 -610 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -560 0 0 {name=p1 lab=VREF}
 C {opin.sym} -400 -540 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=REF_ON0}
@@ -43,10 +44,7 @@ C {lab_pin.sym} 2120 130 0 0 {name=l10 lab=M0}
 C {sg13g2_pr/rppd.sym} 2120 200 0 0 {name=RLEGB0 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2120 170 0 0 {name=l11 lab=M0}
 C {lab_pin.sym} 2120 230 0 0 {name=l12 lab=N0}
-T {leg 0: 1 finger(s) a side} 1960 260 0 0 0.2 0.2 {}
-C {capa.sym} 2200 400 0 0 {name=CW0 value=10f m=1}
-C {lab_pin.sym} 2200 370 0 0 {name=l13 lab=N0}
-C {lab_pin.sym} 2200 430 0 0 {name=l14 lab=VSS}
+T {leg 0: one unit finger a side, so its on-resistance is 128 times the MSB's} 1960 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -300 0 0 {name=MREF1 l=0.6u w=5.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -330 0 0 {name=l15 lab=VREF}
 C {lab_pin.sym} 1740 -300 0 0 {name=l16 lab=REF_ON1}
@@ -63,13 +61,10 @@ C {lab_pin.sym} 1880 130 0 0 {name=l24 lab=M1}
 C {sg13g2_pr/rppd.sym} 1880 200 0 0 {name=RLEGB1 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 170 0 0 {name=l25 lab=M1}
 C {lab_pin.sym} 1880 230 0 0 {name=l26 lab=N1}
-T {leg 1: 2 finger(s) a side} 1720 260 0 0 0.2 0.2 {}
+T {leg 1: 2 unit fingers a side, half of leg 2} 1720 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 400 0 0 {name=RSER1 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 370 0 0 {name=l27 lab=N1}
 C {lab_pin.sym} 1800 430 0 0 {name=l28 lab=N0}
-C {capa.sym} 1960 400 0 0 {name=CW1 value=10f m=1}
-C {lab_pin.sym} 1960 370 0 0 {name=l29 lab=N1}
-C {lab_pin.sym} 1960 430 0 0 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1520 -300 0 0 {name=MREF2 l=0.6u w=11.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 -330 0 0 {name=l31 lab=VREF}
 C {lab_pin.sym} 1500 -300 0 0 {name=l32 lab=REF_ON2}
@@ -86,13 +81,10 @@ C {lab_pin.sym} 1640 130 0 0 {name=l40 lab=M2}
 C {sg13g2_pr/rppd.sym} 1640 200 0 0 {name=RLEGB2 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 170 0 0 {name=l41 lab=M2}
 C {lab_pin.sym} 1640 230 0 0 {name=l42 lab=N2}
-T {leg 2: 4 finger(s) a side} 1480 260 0 0 0.2 0.2 {}
+T {leg 2: 4 unit fingers a side, half of leg 3} 1480 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1560 400 0 0 {name=RSER2 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 370 0 0 {name=l43 lab=N2}
 C {lab_pin.sym} 1560 430 0 0 {name=l44 lab=N1}
-C {capa.sym} 1720 400 0 0 {name=CW2 value=10f m=1}
-C {lab_pin.sym} 1720 370 0 0 {name=l45 lab=N2}
-C {lab_pin.sym} 1720 430 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -300 0 0 {name=MREF3 l=0.6u w=22.4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 0 {name=l47 lab=VREF}
 C {lab_pin.sym} 1260 -300 0 0 {name=l48 lab=REF_ON3}
@@ -109,13 +101,10 @@ C {lab_pin.sym} 1400 130 0 0 {name=l56 lab=M3}
 C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RLEGB3 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l57 lab=M3}
 C {lab_pin.sym} 1400 230 0 0 {name=l58 lab=N3}
-T {leg 3: 8 finger(s) a side} 1240 260 0 0 0.2 0.2 {}
+T {leg 3: 8 unit fingers a side, half of leg 4} 1240 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1320 400 0 0 {name=RSER3 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1320 370 0 0 {name=l59 lab=N3}
 C {lab_pin.sym} 1320 430 0 0 {name=l60 lab=N2}
-C {capa.sym} 1480 400 0 0 {name=CW3 value=10f m=1}
-C {lab_pin.sym} 1480 370 0 0 {name=l61 lab=N3}
-C {lab_pin.sym} 1480 430 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -300 0 0 {name=MREF4 l=0.6u w=44.8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -330 0 0 {name=l63 lab=VREF}
 C {lab_pin.sym} 1020 -300 0 0 {name=l64 lab=REF_ON4}
@@ -132,13 +121,10 @@ C {lab_pin.sym} 1160 130 0 0 {name=l72 lab=M4}
 C {sg13g2_pr/rppd.sym} 1160 200 0 0 {name=RLEGB4 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 170 0 0 {name=l73 lab=M4}
 C {lab_pin.sym} 1160 230 0 0 {name=l74 lab=N4}
-T {leg 4: 16 finger(s) a side} 1000 260 0 0 0.2 0.2 {}
+T {leg 4: 16 unit fingers a side, half of leg 5} 1000 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1080 400 0 0 {name=RSER4 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 370 0 0 {name=l75 lab=N4}
 C {lab_pin.sym} 1080 430 0 0 {name=l76 lab=N3}
-C {capa.sym} 1240 400 0 0 {name=CW4 value=10f m=1}
-C {lab_pin.sym} 1240 370 0 0 {name=l77 lab=N4}
-C {lab_pin.sym} 1240 430 0 0 {name=l78 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -300 0 0 {name=MREF5 l=0.6u w=89.6u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l79 lab=VREF}
 C {lab_pin.sym} 780 -300 0 0 {name=l80 lab=REF_ON5}
@@ -155,13 +141,10 @@ C {lab_pin.sym} 920 130 0 0 {name=l88 lab=M5}
 C {sg13g2_pr/rppd.sym} 920 200 0 0 {name=RLEGB5 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 170 0 0 {name=l89 lab=M5}
 C {lab_pin.sym} 920 230 0 0 {name=l90 lab=N5}
-T {leg 5: 32 finger(s) a side} 760 260 0 0 0.2 0.2 {}
+T {leg 5: 32 unit fingers a side, half of leg 6} 760 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=RSER5 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 370 0 0 {name=l91 lab=N5}
 C {lab_pin.sym} 840 430 0 0 {name=l92 lab=N4}
-C {capa.sym} 1000 400 0 0 {name=CW5 value=10f m=1}
-C {lab_pin.sym} 1000 370 0 0 {name=l93 lab=N5}
-C {lab_pin.sym} 1000 430 0 0 {name=l94 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -300 0 0 {name=MREF6 l=0.6u w=179.2u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 0 {name=l95 lab=VREF}
 C {lab_pin.sym} 540 -300 0 0 {name=l96 lab=REF_ON6}
@@ -178,13 +161,10 @@ C {lab_pin.sym} 680 130 0 0 {name=l104 lab=M6}
 C {sg13g2_pr/rppd.sym} 680 200 0 0 {name=RLEGB6 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 170 0 0 {name=l105 lab=M6}
 C {lab_pin.sym} 680 230 0 0 {name=l106 lab=N6}
-T {leg 6: 64 finger(s) a side} 520 260 0 0 0.2 0.2 {}
+T {leg 6: 64 unit fingers a side, half of leg 7} 520 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RSER6 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l107 lab=N6}
 C {lab_pin.sym} 600 430 0 0 {name=l108 lab=N5}
-C {capa.sym} 760 400 0 0 {name=CW6 value=10f m=1}
-C {lab_pin.sym} 760 370 0 0 {name=l109 lab=N6}
-C {lab_pin.sym} 760 430 0 0 {name=l110 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -300 0 0 {name=MREF7 l=0.6u w=358.4u ng=128 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -330 0 0 {name=l111 lab=VREF}
 C {lab_pin.sym} 300 -300 0 0 {name=l112 lab=REF_ON7}
@@ -201,14 +181,11 @@ C {lab_pin.sym} 440 130 0 0 {name=l120 lab=M7}
 C {sg13g2_pr/rppd.sym} 440 200 0 0 {name=RLEGB7 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 170 0 0 {name=l121 lab=M7}
 C {lab_pin.sym} 440 230 0 0 {name=l122 lab=OUT}
-T {leg 7: 128 finger(s) a side} 280 260 0 0 0.2 0.2 {}
+T {leg 7: 128 unit fingers a side. Ground side 1.2u a finger, 0.09% of R at ss_hot;
+reference side 2.8u a finger against its 1.2 V source and body effect, 0.13% of R} 280 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 360 400 0 0 {name=RSER7 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 370 0 0 {name=l123 lab=OUT}
 C {lab_pin.sym} 360 430 0 0 {name=l124 lab=N6}
-C {capa.sym} 520 400 0 0 {name=CW7 value=20f m=1}
-C {lab_pin.sym} 520 370 0 0 {name=l125 lab=OUT}
-C {lab_pin.sym} 520 430 0 0 {name=l126 lab=VSS}
-T {wire estimate: 100 um a node, 200 um on OUT} 1960 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 -100 0 0 {name=MTERM l=0.6u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 -130 0 0 {name=l127 lab=LT}
 C {lab_pin.sym} 60 -100 0 0 {name=l128 lab=VDRV}
