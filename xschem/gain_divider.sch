@@ -4,77 +4,52 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/make_gain_divider.py, do not edit by hand} -400 -700 0 0 0.3 0.3 {}
-T {Each half is two strings of four unit strips (2R). Gain 2: RANGE_ON high, BYPASS_ON low.} -400 -660 0 0 0.2 0.2 {}
-T {Gain 1: BYPASS_ON high and RANGE_ON low, so no current flows through the bypass switch.} -400 -630 0 0 0.2 0.2 {}
+T {The divider stays connected from OUT to VSS in both ranges. Two tap switches into the buffer's inverting input pick
+OUT (gain 1, BYPASS_ON high) or MID (gain 2, RANGE_ON high). FB draws no current, so neither switch carries divider current
+and the gain is a ratio of unit strips alone. The selected tap never rises above 1.2 V.} -400 -700 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -560 0 0 {name=p1 lab=OUT}
 C {iopin.sym} -400 -540 0 0 {name=p2 lab=FB}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=RANGE_ON}
 C {ipin.sym} -400 -500 0 0 {name=p4 lab=BYPASS_ON}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RU00 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=OUT}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=U0_1}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RU01 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 70 0 0 {name=l3 lab=U0_1}
-C {lab_pin.sym} 0 130 0 0 {name=l4 lab=U0_2}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RU02 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 170 0 0 {name=l5 lab=U0_2}
-C {lab_pin.sym} 0 230 0 0 {name=l6 lab=U0_3}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RU03 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l7 lab=U0_3}
-C {lab_pin.sym} 0 330 0 0 {name=l8 lab=FB}
-C {sg13g2_pr/rppd.sym} 120 0 0 0 {name=RU10 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 -30 0 0 {name=l9 lab=OUT}
-C {lab_pin.sym} 120 30 0 0 {name=l10 lab=U1_1}
-C {sg13g2_pr/rppd.sym} 120 100 0 0 {name=RU11 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 70 0 0 {name=l11 lab=U1_1}
-C {lab_pin.sym} 120 130 0 0 {name=l12 lab=U1_2}
-C {sg13g2_pr/rppd.sym} 120 200 0 0 {name=RU12 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 170 0 0 {name=l13 lab=U1_2}
-C {lab_pin.sym} 120 230 0 0 {name=l14 lab=U1_3}
-C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=RU13 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 270 0 0 {name=l15 lab=U1_3}
-C {lab_pin.sym} 120 330 0 0 {name=l16 lab=FB}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RD00 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=FB}
-C {lab_pin.sym} 400 30 0 0 {name=l18 lab=D0_1}
-C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=RD01 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 70 0 0 {name=l19 lab=D0_1}
-C {lab_pin.sym} 400 130 0 0 {name=l20 lab=D0_2}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RD02 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 170 0 0 {name=l21 lab=D0_2}
-C {lab_pin.sym} 400 230 0 0 {name=l22 lab=D0_3}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RD03 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 270 0 0 {name=l23 lab=D0_3}
-C {lab_pin.sym} 400 330 0 0 {name=l24 lab=BOT}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RD10 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 -30 0 0 {name=l25 lab=FB}
-C {lab_pin.sym} 520 30 0 0 {name=l26 lab=D1_1}
-C {sg13g2_pr/rppd.sym} 520 100 0 0 {name=RD11 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 70 0 0 {name=l27 lab=D1_1}
-C {lab_pin.sym} 520 130 0 0 {name=l28 lab=D1_2}
-C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=RD12 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 170 0 0 {name=l29 lab=D1_2}
-C {lab_pin.sym} 520 230 0 0 {name=l30 lab=D1_3}
-C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=RD13 w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 270 0 0 {name=l31 lab=D1_3}
-C {lab_pin.sym} 520 330 0 0 {name=l32 lab=BOT}
-T {upper half, OUT to FB} 0 380 0 0 0.2 0.2 {}
-T {lower half, FB to BOT} 400 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=MRANGE l=0.6u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 70 0 0 {name=l33 lab=BOT}
-C {lab_pin.sym} 780 100 0 0 {name=l34 lab=RANGE_ON}
-C {lab_pin.sym} 820 130 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 820 100 0 0 {name=l36 lab=VSS}
-T {range switch, 0.05% of the lower half} 860 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MBYPASS l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 0 {name=l37 lab=OUT}
-C {lab_pin.sym} 780 -200 0 0 {name=l38 lab=BYPASS_ON}
-C {lab_pin.sym} 820 -170 0 0 {name=l39 lab=FB}
-C {lab_pin.sym} 820 -200 0 0 {name=l40 lab=VSS}
-T {bypass for gain 1, no DC current} 860 -240 0 0 0.2 0.2 {}
-C {capa.sym} 1100 -200 0 0 {name=CWFB value=20f m=1}
-C {lab_pin.sym} 1100 -230 0 0 {name=l41 lab=FB}
-C {lab_pin.sym} 1100 -170 0 0 {name=l42 lab=VSS}
-T {wire estimate: 200 um} 1140 -200 0 0 0.2 0.2 {}
+T {UPPER HALF, OUT TO MID} -20 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RUA[3:0] w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=OUT,UA1,UA2,UA3}
+C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=UA1,UA2,UA3,MID}
+C {sg13g2_pr/rppd.sym} 160 -200 0 0 {name=RUB[3:0] w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 -230 0 0 {name=l3 lab=OUT,UB1,UB2,UB3}
+C {lab_pin.sym} 160 -170 0 0 {name=l4 lab=UB1,UB2,UB3,MID}
+T {two strings of four unit strips (2R each), in parallel: 52 kOhm.
+The same unit as the ladder, 2u x 200u, so the halves match to 0.04%} -40 -130 0 0 0.2 0.2 {}
+T {LOWER HALF, MID TO VSS} -20 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=RDA[3:0] w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 90 0 0 {name=l5 lab=MID,DA1,DA2,DA3}
+C {lab_pin.sym} 0 150 0 0 {name=l6 lab=DA1,DA2,DA3,VSS}
+C {sg13g2_pr/rppd.sym} 160 120 0 0 {name=RDB[3:0] w=2e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 90 0 0 {name=l7 lab=MID,DB1,DB2,DB3}
+C {lab_pin.sym} 160 150 0 0 {name=l8 lab=DB1,DB2,DB3,VSS}
+T {same as the upper half; 11.5 uA from OUT at 1.2 V in gain 1, 23 uA at 2.4 V in gain 2} -40 190 0 0 0.2 0.2 {}
+T {TAP SWITCHES} 580 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MTAP1 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 0 {name=l9 lab=OUT}
+C {lab_pin.sym} 580 -200 0 0 {name=l10 lab=BYPASS_ON}
+C {lab_pin.sym} 620 -170 0 0 {name=l11 lab=FB}
+C {lab_pin.sym} 620 -200 0 0 {name=l12 lab=VSS}
+T {gain 1: about 1 kOhm at ss_hot against the 1.2 V tap, in series with the
+buffer's gate only; L = 0.6u because the gate sees the drive rail} 660 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 120 0 0 {name=MTAP2 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 90 0 0 {name=l13 lab=MID}
+C {lab_pin.sym} 580 120 0 0 {name=l14 lab=RANGE_ON}
+C {lab_pin.sym} 620 150 0 0 {name=l15 lab=FB}
+C {lab_pin.sym} 620 120 0 0 {name=l16 lab=VSS}
+T {gain 2: same as MTAP1, so both taps inject the same charge; its 1 kOhm adds
+to the 26 kOhm Thevenin resistance of MID, a pole near 6 MHz with the input pair} 660 90 0 0 0.2 0.2 {}
+T {WIRE LOAD ESTIMATES} 580 280 0 0 0.3 0.3 {}
+C {capa.sym} 600 400 0 0 {name=CWFB value=20f m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l17 lab=FB}
+C {lab_pin.sym} 600 430 0 0 {name=l18 lab=VSS}
+T {200 um to the buffer input} 640 390 0 0 0.2 0.2 {}
+C {capa.sym} 900 400 0 0 {name=CWMID value=10f m=1}
+C {lab_pin.sym} 900 370 0 0 {name=l19 lab=MID}
+C {lab_pin.sym} 900 430 0 0 {name=l20 lab=VSS}
+T {100 um between the halves} 940 390 0 0 0.2 0.2 {}
