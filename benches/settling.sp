@@ -16,6 +16,8 @@ while index < 7
     let finish = edge + 4.9e-6
     let gain = gains[index]
     let tolerance = 0.5*1.2*gain/256
+    * a failed meas keeps its old value, so clear it first and a failure voids the run
+    unlet final
     meas tran final find v(vout) at=$&finish
     let outside = abs(v(vout) - final) gt tolerance
     let window = (time ge edge)*(time le finish)

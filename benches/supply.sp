@@ -12,6 +12,8 @@ let index = 0
 while index < 4
   let begin = 13e-6 + 5e-6*index
   let finish = begin + 2e-6
+  * a failed meas keeps its old value, so clear both first and a failure voids the run
+  unlet analog logic
   meas tran analog avg i(vdd) from=$&begin to=$&finish
   meas tran logic avg i(vdvdd) from=$&begin to=$&finish
   let total = -1e6*(analog + logic)

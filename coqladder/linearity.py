@@ -204,30 +204,32 @@ def main(argv=None):
     log = None
     if args[:1] == ["--log"] and len(args) > 1:
         log, args = args[1], args[2:]
-    if len(args) != 2:
-        print("usage: python3 -m coqladder.linearity [--log RUN_LOG] GAIN1_FILE GAIN2_FILE", file=sys.stderr)
+    if len(args) not in (1, 2):
+        print("usage: python3 -m coqladder.linearity [--log RUN_LOG] SWEEP | GAIN1_FILE GAIN2_FILE", file=sys.stderr)
         return 2
 
     # every figure is formed before any is printed
     try:
         if log is not None:
             check_log(log)
-        low = analyse(read_sweep(args[0]))
-        high = analyse(read_sweep(args[1]))
-        ratio = slope_ratio(low, high)
+        results = [analyse(read_sweep(path)) for path in args]
+        ratio = slope_ratio(*results) if len(results) == 2 else None
     except SweepError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
 
-    print(f"inl_lsb = {low.inl_peak:.6g}")
-    print(f"inl_lsb = {high.inl_peak:.6g}")
-    print(f"dnl_lsb = {low.dnl_peak:.6g}")
-    print(f"dnl_lsb = {high.dnl_peak:.6g}")
-    print(f"monotonic = {int(low.monotonic)}")
-    print(f"monotonic = {int(high.monotonic)}")
-    print(f"slope_ratio = {ratio:.6g}")
-    for line in _summary("gain 1", low) + _summary("gain 2", high):
-        print(line)
+    for result in results:
+        print(f"inl_lsb = {result.inl_peak:.6g}")
+    for result in results:
+        print(f"dnl_lsb = {result.dnl_peak:.6g}")
+    for result in results:
+        print(f"monotonic = {int(result.monotonic)}")
+    if ratio is not None:
+        print(f"slope_ratio = {ratio:.6g}")
+    labels = ["gain 1", "gain 2"] if len(results) == 2 else ["sweep"]
+    for label, result in zip(labels, results):
+        for line in _summary(label, result):
+            print(line)
     return 0
 
 

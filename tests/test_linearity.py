@@ -155,6 +155,23 @@ def test_command_line_figures():
     assert all(line.startswith("* ") for line in done.stdout.splitlines()[7:])
 
 
+def test_command_line_single_sweep():
+    done = run("bow_minus.txt")
+    assert done.returncode == 0
+    figures = [line for line in done.stdout.splitlines() if not line.startswith("* ")]
+    assert figures == ["inl_lsb = 0.3", "dnl_lsb = 0.005", "monotonic = 1"]
+
+
+def test_command_line_single_garbled_sweep_fails():
+    done = run("truncated.txt")
+    assert done.returncode == 1
+    assert " = " not in done.stdout
+
+
+def test_command_line_three_sweeps_is_usage():
+    assert run("bow_plus.txt", "bow_plus.txt", "bow_plus.txt").returncode == 2
+
+
 def test_log_without_transient_fallback_passes():
     done = run("--log", "log_converged.txt", "bow_plus.txt", "ratio_gain2_error.txt")
     assert done.returncode == 0
