@@ -11,7 +11,7 @@ STIMULI := $(addprefix benches/stimulus/,function.spice settling.spice supply.sp
 .PHONY: all netlists test function signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists $(STIMULI) cosim $(BUILD)/stress/whole_circuit_save.spice
+all: netlists $(STIMULI) cosim
 
 include rtl/cosim.mk
 
@@ -29,11 +29,6 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<) >/dev/null
 	@grep -q '^\.ends' $@ || { echo "netlist $@ is incomplete"; rm -f $@; exit 1; }
-
-# gate and source nets that the function bench saves for its gate-stress measure
-$(BUILD)/stress/whole_circuit_save.spice: benches/whole_circuit.spice spice/coqladder.spice spice/dac_ctrl_cosim.spice $(NETLISTS)
-	@mkdir -p $(@D)
-	python3 -m coqladder.stress --save $< $(NETLISTS) > $@
 
 test:
 	python3 -m pytest -q tests

@@ -1,11 +1,13 @@
 * coqladder whole circuit: a code sequence loaded through the register
 
 .include whole_circuit.spice
-.include ../build/stress/whole_circuit_save.spice
 .include stimulus/function.spice
 
 .control
-save v(vout)
+* the gate-stress post reads every MOS from this listing and its nodes from function.raw;
+* nointernals leaves out the seven internal nodes of each PSP device
+listing e
+save nointernals
 tran 2n 52u 0 10n uic
 write function.raw
 * supplies ramp from 0 V, so the run starts from rest; the output is read at the end of each 5 us window after its load

@@ -34,8 +34,11 @@ xdac vdd dvdd 0 vref 0 0 0 0 high high high high high load clk rst_n vout coqlad
 cload vout 0 20p
 
 .control
-save v(vout) i(vrefsrc)
+* the gate-stress post reads every MOS from this listing and its nodes from startup.raw
+listing e
+save nointernals
 tran 2n 180u 0 10n uic
+write startup.raw
 let ideal = 240*1.2*2/256
 let tolerance = 0.5*1.2*2/256
 

@@ -1,28 +1,38 @@
+import os
 import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import pytest
 
-from coqladder.stress import Kit, StressError, measure, read_devices, read_raw, report, worst
+from coqladder.stress import TRUNCATION, measure, read_devices, read_raw, report
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def _simulated_cases():
-    """The raw files are simulation output, so ngspice makes them afresh in a copy of the cases."""
-    folder = Path(tempfile.mkdtemp(prefix="coqladder-stress-")) / "stress"
-    shutil.copytree(ROOT / "tests" / "cases" / "stress", folder)
-    subprocess.run([sys.executable, str(folder / "make_raw.py")], check=True, capture_output=True)
-    return folder
-
-
-CASES = _simulated_cases()
+CASES = ROOT / "tests" / "cases" / "stress"
+KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+DECKS = ["known", "order_first", "order_last", "no_mos", "native"]
 VOLTS = 1e-9
 SECONDS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every case deck run through ngspice with the kit, output and errors in one log as signoff keeps them."""
+    folder = tmp_path_factory.mktemp("stress")
+    for path in CASES.iterdir():
+        shutil.copy(path, folder)
+    init = (KIT_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    environment = dict(os.environ, PDK_ROOT=str(KIT_ROOT), PDK="ihp-sg13g2")
+    for deck in DECKS:
+        with open(folder / f"{deck}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=60)
+        text = (folder / f"{deck}.log").read_text()
+        assert result.returncode == 0 and "error" not in text.lower(), text[-2000:]
+    return folder
 
 
 def run(*args):
@@ -30,257 +40,192 @@ def run(*args):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
-def peaks(raw, *netlists):
-    devices = read_devices([CASES / name for name in netlists])
-    return {peak.device.name: peak for peak in measure(devices, read_raw(CASES / raw))}
+def peaks(runs, log, raw):
+    devices = read_devices(runs / log)
+    return devices, measure(devices, read_raw(runs / raw), raw)
 
 
 def assert_fails(result, *words):
-    assert result.returncode != 0
+    assert result.returncode == 1
     assert " = " not in result.stdout
     assert result.stderr.startswith("stress: "), result.stderr  # a message, not a traceback
     for word in words:
         assert word in result.stderr
 
 
-# TWO-LEVEL HIERARCHY
-# vdd rises to 3.3 V at 2 us, in1 to 2.9 V at 3 us, the tap of each block to
-# 0.5 V at 1 us and back to 0.2 V from 2 us. Each PMOS gate sits at its bias.
+# KNOWN ANSWERS
+# See known.sp for the waveforms.
 
-HIERARCHY = {
-    # device: model, gate, source, signed VGS at the worst time, time or None on a plateau
-    "xone.xfirst.xn": ("sg13_hv_nmos", "in1", "xone.tap", 2.7, 3e-6),  # 2.9 - 0.2
-    "xone.xfirst.xp": ("sg13_hv_pmos", "xone.xfirst.bias", "vdd", -3.1, 2e-6),  # 0.2 - 3.3
-    "xone.xsecond.xn": ("sg13_hv_nmos", "xone.tap", "out1", -0.3, 0.0),
-    "xone.xsecond.xp": ("sg13_hv_pmos", "xone.xsecond.bias", "vdd", -2.85, 2e-6),
-    "xtwo.xfirst.xn": ("sg13_hv_nmos", "in2", "xtwo.tap", 0.8, None),
-    "xtwo.xfirst.xp": ("sg13_hv_pmos", "xtwo.xfirst.bias", "vdd", -2.9, 2e-6),
-    "xtwo.xsecond.xn": ("sg13_hv_nmos", "xtwo.tap", "out2", -1.6, None),  # 0.2 - 1.8
-    "xtwo.xsecond.xp": ("sg13_hv_pmos", "xtwo.xsecond.bias", "vdd", -2.65, 2e-6),
+KNOWN = {
+    # device: drain, gate, source, bulk, model, signed vgs at the worst time, that time or None on a plateau
+    "n.xp.nsg13_hv_pmos": ("pout", "pgate", "vdd", "vdd", "sg13g2_hv_pmos_psp", -2.9, 2e-6),
+    "n.xstage.xn.nsg13_hv_nmos": ("sout", "in", "low", "low", "sg13g2_hv_nmos_psp", 2.3, 3e-6),
+    "n.xstage.xk.nsg13_hv_nmos": ("sout", "xstage.inner", "low", "low", "sg13g2_hv_nmos_psp", 1.5, None),
+    "n.xlv.nsg13_lv_nmos": ("lvout", "lvgate", "0", "0", "sg13g2_lv_nmos_psp", 1.2, None),
 }
 
 
-def test_hierarchy_nets():
-    devices = read_devices([CASES / "hierarchy.spice"])
-    assert [device.name for device in devices] == list(HIERARCHY)
+def test_listing(runs):
+    devices = read_devices(runs / "known.log")
+    assert sorted(device.name for device in devices) == sorted(KNOWN)
     for device in devices:
-        model, gate, source, _, _ = HIERARCHY[device.name]
-        assert (device.model, device.gate, device.source) == (model, gate, source)
+        drain, gate, source, bulk, model, _, _ = KNOWN[device.name]
+        assert (device.drain, device.gate, device.source, device.bulk, device.model) == (
+            drain, gate, source, bulk, model)
 
 
-@pytest.mark.parametrize("raw", ["hierarchy.raw", "hierarchy_ascii.raw"])
-def test_hierarchy_each_device(raw):
-    found = peaks(raw, "hierarchy.spice")
-    for name, (_, _, _, vgs, time) in HIERARCHY.items():
-        assert found[name].vgs == pytest.approx(vgs, abs=VOLTS), name
+@pytest.mark.parametrize("raw", ["known.raw", "known_ascii.raw"])
+def test_known_answers(runs, raw):
+    _, found = peaks(runs, "known.log", raw)
+    for name, (*_, vgs, time) in KNOWN.items():
+        assert found[name][0] == pytest.approx(vgs, abs=VOLTS), name
         if time is not None:
-            assert found[name].time == pytest.approx(time, abs=SECONDS), name
+            assert found[name][1] == pytest.approx(time, abs=SECONDS), name
 
 
-def test_hierarchy_worst_is_a_pmos():
-    found = peaks("hierarchy.raw", "hierarchy.spice")
-    top = worst(found.values())
-    assert top.device.name == "xone.xfirst.xp"
-    assert top.vgs == pytest.approx(-3.1, abs=VOLTS)
-    assert top.time == pytest.approx(2e-6, abs=SECONDS)
-
-
-def test_hierarchy_command():
-    result = run(CASES / "hierarchy.raw", CASES / "hierarchy.spice")
+def test_known_command(runs):
+    result = run(runs / "known.log", runs / "known.raw")
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert lines[0] == "vgs_max = 3.1"
-    assert lines[1] == ("* worst xone.xfirst.xp (sg13_hv_pmos): vgs -3.1 V at 2e-06 s, "
-                        "gate xone.xfirst.bias, source vdd")
-    assert lines[2] == "* 8 devices read"
-    assert lines[3:] == [
-        "* sg13_hv_nmos: 2.7 V on xone.xfirst.xn at 3e-06 s",
-        "* sg13_hv_pmos: 3.1 V on xone.xfirst.xp at 2e-06 s",
+    assert result.stdout.splitlines() == [
+        "vgs_max = 2.9",
+        "* worst n.xp.nsg13_hv_pmos (sg13g2_hv_pmos_psp): vgs -2.9 V at 2e-06 s, gate pgate, source vdd",
+        "* 4 MOS devices listed",
+        "* sg13g2_hv_nmos_psp: 2.3 V on n.xstage.xn.nsg13_hv_nmos at 3e-06 s",
+        "* sg13g2_hv_pmos_psp: 2.9 V on n.xp.nsg13_hv_pmos at 2e-06 s",
+        "* sg13g2_lv_nmos_psp: 1.2 V on n.xlv.nsg13_lv_nmos at 1e-06 s",
     ]
-    assert sum(" = " in line for line in lines) == 1
 
 
-def test_deck_with_includes_and_control():
-    # the deck pulls in kit_stubs.spice, which defines the MOS names, and holds a .control section
-    result = run(CASES / "hierarchy.raw", CASES / "hierarchy.sp")
-    reference = run(CASES / "hierarchy.raw", CASES / "hierarchy.spice")
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == reference.stdout
-
-
-def test_bare_node_names(tmp_path):
-    # older ngspice releases write node voltages without v()
-    text = (CASES / "hierarchy_ascii.raw").read_text()
-    head, values = text.split("Values:\n", 1)
-    bare = tmp_path / "bare.raw"
-    bare.write_text(head.replace("\tv(", "\t").replace(")\tvoltage", "\tvoltage") + "Values:\n" + values)
-    assert "\tv(" not in bare.read_text()
-    result = run(bare, CASES / "hierarchy.spice")
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines()[0] == "vgs_max = 3.1"
+def test_warning_inside_a_card(runs, tmp_path):
+    # ngspice's warning on the long .model cards goes to stderr, which can land inside a device card
+    text = (runs / "known.log").read_text()
+    assert TRUNCATION in text
+    split = tmp_path / "split.log"
+    split.write_text(text.replace(" pout pgate ", " pout pg" + TRUNCATION + "ate ", 1))
+    assert read_devices(split) == read_devices(runs / "known.log")
 
 
 # ORDER OF CANDIDATES
-# g1 3.2 V at 3 us, g2 3.1 V at 1 us, g3 2.0 V at 2 us, sp 3.15 V at 2.5 us, sq 2.5 V at 1.5 us
+# See order_stimuli.spice for the waveforms.
 
-@pytest.mark.parametrize("netlist", ["order_worst_first.spice", "order_worst_last.spice"])
-def test_worst_in_either_order(netlist):
-    found = peaks("order.raw", netlist)
-    top = worst(found.values())
-    assert top.device.name == "xm1"
-    assert top.vgs == pytest.approx(3.2, abs=VOLTS)
-    assert top.time == pytest.approx(3e-6, abs=SECONDS)
+@pytest.mark.parametrize("deck, position", [("order_first", 0), ("order_last", -1)])
+def test_worst_in_either_order(runs, deck, position):
+    devices, found = peaks(runs, f"{deck}.log", f"{deck}.raw")
+    assert devices[position].name == "n.xm1.nsg13_hv_nmos"
 
-    lines = report(list(found.values()))
+    lines = report(devices, found)
     assert lines[0] == "vgs_max = 3.2"
-    assert "* sg13_hv_nmos: 3.2 V on xm1 at 3e-06 s" in lines
-    assert "* sg13_hv_pmos: 3.15 V on xp1 at 2.5e-06 s" in lines
+    assert lines[1] == "* worst n.xm1.nsg13_hv_nmos (sg13g2_hv_nmos_psp): vgs 3.2 V at 3e-06 s, gate g1, source 0"
+    assert "* sg13g2_hv_pmos_psp: 3.15 V on n.xp1.nsg13_hv_pmos at 2.5e-06 s" in lines
 
-    assert found["xm2"].vgs == pytest.approx(3.1, abs=VOLTS)
-    assert found["xm2"].time == pytest.approx(1e-6, abs=SECONDS)
-    assert found["xp1"].vgs == pytest.approx(-3.15, abs=VOLTS)
-    assert found["xp2"].vgs == pytest.approx(-2.5, abs=VOLTS)
-    assert found["xp2"].time == pytest.approx(1.5e-6, abs=SECONDS)
+    for name, vgs, time in [("n.xm2.nsg13_hv_nmos", 3.1, 1e-6), ("n.xm3.nsg13_hv_nmos", 2.0, 2e-6),
+                            ("n.xp2.nsg13_hv_pmos", -2.5, 1.5e-6)]:
+        assert found[name][0] == pytest.approx(vgs, abs=VOLTS), name
+        assert found[name][1] == pytest.approx(time, abs=SECONDS), name
 
 
-@pytest.mark.parametrize("netlist", ["order_worst_first.spice", "order_worst_last.spice"])
-def test_worst_over_two_plots(netlist):
+def test_worst_over_two_plots(runs):
     # the second run lowers g1 to 3.0 V and raises g2 to 3.3 V
-    found = peaks("order_two_plots.raw", netlist)
-    assert (found["xm1"].vgs, found["xm1"].plot) == (pytest.approx(3.2, abs=VOLTS), 0)
-    assert (found["xm2"].vgs, found["xm2"].plot) == (pytest.approx(3.3, abs=VOLTS), 1)
-    assert found["xm2"].time == pytest.approx(1e-6, abs=SECONDS)
+    _, found = peaks(runs, "order_first.log", "order_two_plots.raw")
+    for name, vgs, time, plot in [("n.xm1.nsg13_hv_nmos", 3.2, 3e-6, 1), ("n.xm2.nsg13_hv_nmos", 3.3, 1e-6, 2)]:
+        assert found[name][0] == pytest.approx(vgs, abs=VOLTS), name
+        assert found[name][1:] == (pytest.approx(time, abs=SECONDS), plot), name
 
-    result = run(CASES / "order_two_plots.raw", CASES / netlist)
+    result = run(runs / "order_first.log", runs / "order_two_plots.raw")
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert lines[0] == "vgs_max = 3.3"
-    assert lines[1] == "* worst xm2 (sg13_hv_nmos): vgs 3.3 V at 1e-06 s of plot 2, gate g2, source 0"
-
-
-# CONTINUATION LINES AND PARAMETER TAILS
-
-def test_continuation_and_params():
-    devices = {device.name: device for device in read_devices([CASES / "continuation.spice"])}
-    assert list(devices) == ["xd1.xm1", "xd1.xm2", "xd2.xm1", "xd2.xm2"]
-    assert (devices["xd1.xm1"].gate, devices["xd1.xm1"].source) == ("a", "0")
-    assert (devices["xd1.xm2"].gate, devices["xd1.xm2"].source) == ("xd1.high", "0")
-    assert (devices["xd2.xm1"].gate, devices["xd2.xm1"].source) == ("b", "0")  # VSS on gnd
-    assert (devices["xd2.xm2"].gate, devices["xd2.xm2"].source) == ("xd2.high", "0")
-
-    found = peaks("continuation.raw", "continuation.spice")
-    assert found["xd1.xm2"].vgs == pytest.approx(2.4, abs=VOLTS)
-    assert found["xd1.xm2"].time == pytest.approx(1e-6, abs=SECONDS)
-    assert found["xd2.xm1"].vgs == pytest.approx(2.2, abs=VOLTS)
-    assert found["xd1.xm1"].vgs == pytest.approx(1.9, abs=VOLTS)
-    assert found["xd2.xm2"].vgs == pytest.approx(1.2, abs=VOLTS)
-    assert worst(found.values()).device.name == "xd1.xm2"
-
-
-# KIT STANDARD CELL
-# The cell's transistors come from the kit library, net1 from the stand-in that made the raw file.
-
-def test_standard_cell_from_kit():
-    devices = {device.name: device for device in read_devices([CASES / "stdcell.spice"])}
-    assert {name: (device.model, device.gate, device.source) for name, device in devices.items()} == {
-        "xbuf.xn0": ("sg13_lv_nmos", "a", "0"),
-        "xbuf.xn1": ("sg13_lv_nmos", "xbuf.net1", "0"),
-        "xbuf.xp1": ("sg13_lv_pmos", "xbuf.net1", "dvdd"),
-        "xbuf.xp0": ("sg13_lv_pmos", "a", "dvdd"),
-    }
-
-    found = peaks("stdcell.raw", "stdcell.spice")
-    assert found["xbuf.xn0"].vgs == pytest.approx(1.3, abs=VOLTS)
-    assert found["xbuf.xn0"].time == pytest.approx(1e-6, abs=SECONDS)
-    assert found["xbuf.xn1"].vgs == pytest.approx(1.25, abs=VOLTS)
-    assert found["xbuf.xn1"].time == pytest.approx(3e-6, abs=SECONDS)
-    assert found["xbuf.xp1"].vgs == pytest.approx(-1.1, abs=VOLTS)  # 0.1 - 1.2
-    assert found["xbuf.xp0"].vgs == pytest.approx(-1.2, abs=VOLTS)
-
-
-def test_kit_lookup_without_pdk_root():
-    with pytest.raises(StressError, match="PDK_ROOT"):
-        read_devices([CASES / "stdcell.spice"], Kit(None))
+    assert result.stdout.splitlines()[:2] == [
+        "vgs_max = 3.3",
+        "* worst n.xm2.nsg13_hv_nmos (sg13g2_hv_nmos_psp): vgs 3.3 V at 1e-06 s of plot 2, gate g2, source 0",
+    ]
 
 
 # FAILURES
 
-def test_missing_net():
-    result = run(CASES / "hierarchy_missing.raw", CASES / "hierarchy.spice")
-    assert_fails(result, "xone.tap")
+def test_missing_files(runs, tmp_path):
+    assert_fails(run(tmp_path / "none.log", runs / "known.raw"), "cannot read", "none.log")
+    assert_fails(run(runs / "known.log", tmp_path / "none.raw"), "cannot read", "none.raw")
 
 
-@pytest.mark.parametrize("raw", ["hierarchy_truncated.raw", "hierarchy_ascii_truncated.raw"])
-def test_truncated_raw(raw):
-    assert_fails(run(CASES / raw, CASES / "hierarchy.spice"), "truncated")
+def test_log_without_listing(runs, tmp_path):
+    text = re.sub(r"(?m)^\s*\d+ : .*\n", "", (runs / "known.log").read_text())
+    assert "vdd vdd 0 3.3" not in text
+    (tmp_path / "run.log").write_text(text)
+    assert_fails(run(tmp_path / "run.log", runs / "known.raw"), "no expanded listing")
 
 
-@pytest.mark.parametrize("raw", ["hierarchy.raw", "hierarchy_ascii.raw"])
+def test_listing_without_mos(runs):
+    assert_fails(run(runs / "no_mos.log", runs / "no_mos.raw"), "no MOS device")
+
+
+def test_native_mos(runs):
+    assert_fails(run(runs / "native.log", runs / "native.raw"), "m1 is a native MOS element")
+
+
+GARBLED_LISTING = {
+    # name: card in known.log, its replacement, expected message
+    "three_nodes": (" pout pgate vdd vdd ", " pout pgate vdd ", "lists 3 nodes"),
+    "twice": ("n.xstage.xk.nsg13_hv_nmos sout", "n.xp.nsg13_hv_pmos sout", "listed twice"),
+    "unknown_model": (" xlv:sg13g2_lv_nmos_psp w=", " xlv:sg13g2_lv_nmos_pspx w=", "no model"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED_LISTING))
+def test_garbled_listing(runs, tmp_path, case):
+    card, replacement, message = GARBLED_LISTING[case]
+    text = (runs / "known.log").read_text()
+    assert text.count(card) == 1
+    (tmp_path / "run.log").write_text(text.replace(card, replacement))
+    assert_fails(run(tmp_path / "run.log", runs / "known.raw"), message)
+
+
+def test_node_missing_from_raw(runs):
+    # the deck wrote only v(vdd), v(pgate) and v(in) to this file
+    assert_fails(run(runs / "known.log", runs / "known_partial.raw"), "lacks 3 gate or source nodes",
+                 "low, lvgate, xstage.inner")
+
+
+def test_operating_point_raw(runs):
+    assert_fails(run(runs / "known.log", runs / "known_op.raw"), "no transient")
+
+
+def test_log_given_as_raw(runs):
+    assert_fails(run(runs / "known.log", runs / "known.log"), "not an ngspice raw file")
+
+
+@pytest.mark.parametrize("raw", ["known.raw", "known_ascii.raw"])
 @pytest.mark.parametrize("fraction", [0.0, 0.02, 0.1, 0.3, 0.5, 0.7, 0.9, 0.99])
-def test_cut_raw(tmp_path, raw, fraction):
-    blob = (CASES / raw).read_bytes()
+def test_cut_raw(runs, tmp_path, raw, fraction):
+    blob = (runs / raw).read_bytes()
     cut = tmp_path / raw
     cut.write_bytes(blob[:int(len(blob) * fraction)])
-    assert_fails(run(cut, CASES / "hierarchy.spice"))
+    assert_fails(run(runs / "known.log", cut))
 
 
 GARBLED_RAW = {
-    # name: pattern in hierarchy_ascii.raw, its replacement, expected message
+    # name: pattern in known_ascii.raw, its replacement, expected message
     "time_falls": (r"\n 6\t\S+\n", r"\n 6\t1e-12\n", "rising"),
     "time_nan": (r"\n 6\t\S+\n", r"\n 6\tnan\n", "rising"),
-    "word_value": (r"\n 6\t\S+\n", r"\n 6\tvolts\n", "not a number"),
-    "point_index": (r"\n 6\t(\S+)\n", r"\n 7\t\1\n", "malformed"),
-    "variable_count": (r"No\. Variables: 12\n", r"No. Variables: 13\n", "listed as"),
-    "point_count": (r"No\. Points: \d+\n", r"No. Points: many\n", "not a count"),
+    "gate_nan": (r"(\n 6\t\S+\n\t\S+\n)\t\S+\n", r"\1\tnan\n", "not finite"),
+    "word_value": (r"(\n 6\t\S+\n)\t\S+\n", r"\1\tvolts\n", "truncated or garbled"),
+    "extra_value": (r"(\n 6\t\S+\n)", r"\1\t0.5\n", "truncated or garbled"),
+    "point_index": (r"\n 6\t", r"\n 7\t", "not numbered in order"),
+    "variable_count": (r"No\. Variables: (\d+)\n", r"No. Variables: 99\n", "listed as"),
+    "point_count": (r"No\. Points: \d+\n", r"No. Points: many\n", "no count"),
     "data_marker": (r"\nValues:\n", r"\nNumbers:\n", "expected 'Binary:' or 'Values:'"),
-    "variable_line": (r"\t6\tv\(xone\.tap\)\tvoltage\n", r"\tv(xone.tap)\n", "listed as"),
+    "variable_line": (r"\t2\tv\(in\)\tvoltage\n", r"\tv(in)\n", "listed as"),
+    "complex": (r"Flags: real\n", r"Flags: complex\n", "not a real transient"),
 }
 
 
 @pytest.mark.parametrize("case", sorted(GARBLED_RAW))
-def test_garbled_raw(tmp_path, case):
+def test_garbled_raw(runs, tmp_path, case):
     pattern, replacement, message = GARBLED_RAW[case]
-    text, count = re.subn(pattern, replacement, (CASES / "hierarchy_ascii.raw").read_text())
+    text, count = re.subn(pattern, replacement, (runs / "known_ascii.raw").read_text(), count=1)
     assert count == 1
     garbled = tmp_path / f"{case}.raw"
     garbled.write_text(text)
-    assert_fails(run(garbled, CASES / "hierarchy.spice"), message)
+    assert_fails(run(runs / "known.log", garbled), message)
 
 
-def test_operating_point_raw():
-    assert_fails(run(CASES / "operating_point.raw", CASES / "hierarchy.spice"), "no transient")
-
-
-def test_netlist_given_as_raw():
-    assert_fails(run(CASES / "hierarchy.spice", CASES / "hierarchy.spice"), "not an ngspice raw file")
-
-
-def test_unknown_subckt():
-    assert_fails(run(CASES / "hierarchy.raw", CASES / "unknown_subckt.spice"), "nosuch_cell")
-
-
-def test_no_devices():
-    assert_fails(run(CASES / "order.raw", CASES / "order_stimuli.spice"), "no MOS devices")
-
-
-GARBLED = {
-    "garbled_pins.spice": "4 pins",
-    "garbled_brace.spice": "unclosed",
-    "garbled_parameter_order.spice": "among the parameters",
-    "garbled_continuation.spice": "continuation",
-    "garbled_ends.spice": ".ends outside",
-    "garbled_unclosed.spice": "no .ends",
-    "garbled_ports.spice": "has 2 ports",
-    "garbled_line.spice": "cannot read",
-    "garbled_ends_name.spice": "does not close",
-    "garbled_include.spice": "does not exist",
-}
-
-
-@pytest.mark.parametrize("netlist", sorted(GARBLED))
-def test_garbled_netlist(netlist):
-    assert_fails(run(CASES / "order.raw", CASES / netlist), netlist, GARBLED[netlist])
-
-
-def test_usage():
-    assert run(CASES / "order.raw").returncode == 2
+def test_usage(runs):
+    assert run(runs / "known.log").returncode == 2

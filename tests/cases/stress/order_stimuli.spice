@@ -1,6 +1,7 @@
-* Gate and source waveforms shared by both orders, peaks by hand:
+* Gate and source waveforms of both orders, peaks by hand:
 * g1 3.2 V at 3 us, g2 3.1 V at 1 us, g3 2.0 V at 2 us,
 * sp 3.15 V at 2.5 us and sq 2.5 V at 1.5 us on PMOS sources with grounded gates.
+.lib cornerMOShv.lib mos_tt
 .param g1_peak=3.2 g2_peak=3.1
 vg1 g1 0 pwl(0 0 3u {g1_peak} 4u 0)
 vg2 g2 0 pwl(0 0 1u {g2_peak} 2u 0 4u 0)

@@ -1,2 +1,0 @@
-* An unclosed brace in a parameter.
-xm1 d g 0 0 sg13_hv_nmos w={1u l=0.6u

@@ -1,3 +1,0 @@
-* A line that is neither an element nor a command.
-xm1 d g 0 0 sg13_hv_nmos w=1u l=0.6u
-= d g 0 0

@@ -1,2 +1,0 @@
-* A MOS instance with three nets.
-xm1 d g 0 sg13_hv_nmos w=1u l=0.6u

@@ -1,5 +1,0 @@
-* An instance with one net too few for its subcircuit.
-.subckt cell g s
-xm1 d g s 0 sg13_hv_nmos w=1u l=0.6u
-.ends cell
-xc g cell

@@ -1,4 +1,0 @@
-* A .subckt that is never closed.
-.subckt cell g s
-xm1 d g s 0 sg13_hv_nmos w=1u l=0.6u
-xc g 0 cell
