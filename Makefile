@@ -11,9 +11,10 @@ STIMULI := $(addprefix benches/stimulus/,function.spice settling.spice supply.sp
 .PHONY: all netlists test function signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists $(STIMULI) cosim
+all: netlists $(STIMULI) cosim layout
 
 include rtl/cosim.mk
+include layout/layout.mk
 
 netlists: $(NETLISTS)
 

@@ -131,7 +131,8 @@ def insert(netlist, straps, cell=CELL):
     # the switch-side taps are new nets; the rails and leg heads keep their names
     taps = tap_nodes() - {"VREF", "VSS", "LT"} - {f"L{k}" for k in range(BITS)}
     body = lines[start + 1:end]
-    nets = {token for line in body for token in line.split()[1:] if "=" not in token}
+    # ngspice ignores case, and Magic writes inner nets in lower case
+    nets = {token.upper() for line in body for token in line.split()[1:] if "=" not in token}
     clash = sorted(taps & nets)
     if clash:
         raise StrapError(f"{cell} already has nets named {', '.join(clash)}")
@@ -141,12 +142,12 @@ def insert(netlist, straps, cell=CELL):
         fields = line.split()
         if not fields or fields[0][0] not in "Xx" or len(fields) < 6 or "nmos" not in line.lower():
             continue
-        moves = _switch_taps(fields[2])
+        moves = _switch_taps(fields[2].upper())
         if moves is None:
             continue
         for pin in (1, 3):
-            if fields[pin] in moves:
-                fields[pin] = moves[fields[pin]]
+            if fields[pin].upper() in moves:
+                fields[pin] = moves[fields[pin].upper()]
                 used.add(fields[pin])
         body[position] = " ".join(fields)
     if taps - used:

@@ -150,3 +150,13 @@ def test_tap_apart_from_its_rail_fails(tmp_path):
     text = chain_network().replace("Rvref0 VREF_1 VREF_0 0.5", "Rvref0 FLOATING VREF_0 0.5")
     with pytest.raises(StrapError, match="VREF and VREF_0 are not joined"):
         leg_paths(read_network(write(tmp_path, text)))
+
+
+def test_inner_nets_in_lower_case(tmp_path):
+    network = read_network(write(tmp_path, chain_network()))
+    netlist = core_netlist().replace(" L7 ", " l7 ").replace(" LT ", " lt ")
+    lines = insert(netlist, network).splitlines()
+    ref7 = next(line.split() for line in lines if line.startswith("X14 "))
+    term = next(line.split() for line in lines if line.startswith("X99 "))
+    assert ref7[1:4] == ["VREF_7", "REF_ON7", "L7_SW"]
+    assert term[1] == "LT_SW"
