@@ -29,6 +29,11 @@ Fix: longer sinks (60/4) and a 16/4 PMOS mirror with 0.65 V of headroom brought 
 ### Start-up pull-up under gate stress
 The bias start-up pull-up with its gate on VSS would see 3.6 V of |VGS| at ff_cold. A diode-plus-PMOS stack fixed that but slowed start-up to 10 us at ss_cold. Its gate is now on the core's NMOS gate node (VN), so it turns itself off once the core runs.
 
+## Gain divider
+
+### Range switch in the divider's current path
+In gain 2 the first divider put its range switch in series with the lower half, so the switch carried the divider current and its on-resistance and drift entered the slope ratio as an absolute value. The divider now stays connected from VOUT to VSS in both ranges, and two equal tap switches into the buffer's inverting input pick VOUT (gain 1) or the midpoint (gain 2). No switch carries divider current, and the selected tap never rises above 1.2 V. The schematic slope ratio at tt went from 1.99978 to 2.00001 (`signoff sim signoff/coqladder.toml linearity --corner tt`, before and after). The divider now draws 11.5 uA in gain 1 as well, which comes out of the fixed output-stage load current, so the supply bench at tt still reads 227.9 uA.
+
 ## Level shifter and DVDD monitor
 
 ### Non-overlap too short at ff_cold
@@ -66,3 +71,33 @@ A start-up deck with two instances of the circuit failed, because the second d_c
 
 ### Control vectors named like nodes
 In the stability deck a loop variable called `code` read the AC plot's node vector `code` after each analysis and printed zeros. Loop variables in the decks no longer share names with nodes.
+
+### Saving every node of the whole circuit
+The first gate-stress measure parsed the netlists itself to build a save list. It now reads every MOS device from ngspice's `listing e` and the node voltages from the raw file. `save all` would add seven internal nodes for every PSP device and take the function run's raw file near 260 MB (estimated), so the decks use `save nointernals`, which keeps every node voltage and branch current in 30 MB. ngspice prints a warning for each `.model` card that `listing` cuts short, and without line-buffered output it can land inside a listing line, so the measure removes that text before reading.
+
+### A loop vector named like a node, again
+The first core bench named its ladder output `out` and read it in a loop vector also called `out`, so every point failed with "indexing a scalar". The node is now `ladder`.
+
+## Ladder layout
+
+### Common-centroid order
+The 27 strips run left to right at a 3.4 um pitch in this order, where A and B are a leg's two units, T the terminating leg, S a series unit and D a VSS dummy:
+
+D, B1, A5, B3, A4, AT, A0, A2, B6, A7, S2, S4, S6, S7, S5, S3, S1, B7, A6, B2, B0, BT, B4, A3, B5, A1, D
+
+Each leg's two units sit at 13 - d and 13 + d (d = 4 to 12, the MSB innermost), so every 2R leg has zero first-order error for a linear gradient across the strips. The seven series units fill positions 10 to 16 with RSER7 at the centre. Their first-order errors, in ppm of R for each ppm/um of gradient, are 0 (RSER7), -3.4 and +3.4 (RSER6, RSER5), -6.8 and +6.8 (RSER4, RSER3), -10.2 and +10.2 (RSER2, RSER1). A gradient along the strips cancels for every unit, because all strips span the same rows. A nodal sweep of the ladder over all 5040 orders of the series units puts this one within 1% of the best, at a peak INL of 7.9e-5 LSB for each ppm/um of gradient, where a monotonic series order gives 3.9e-4 LSB.
+
+### Metal3 strips shorted three legs
+The 1.3 um Metal3 strips that carry the reference switches' leg side shorted L7, L5 and L3, because the end columns of neighbouring switches were only 1.3 um apart. LVS found it. The strips are now 1.0 um wide, and switches of one or two columns get a single plate as wide as the switch.
+
+### Leg 0 at the strap limit
+With its single finger, leg 0's path was 3.98 ohm at the process specification's target sheet and via resistances and 5.29 ohm at their maxima, over the 5.2 ohm limit (0.02% of R). The small switches now carry their leg side on a wide Metal3 plate and their far side on an equally wide Metal2 plate, which brought leg 0 to 3.14 ohm at target values and 4.93 ohm at the maxima (layout script's strap report, and a copy of the script run with the maximum values).
+
+### EXTBlock missing from Magic's GDS
+Magic writes rppd without EXTBlock (111/0), so LVS saw no resistors. The layout's make step adds it over each resistor's poly, 0.18 um wider, as the kit's PCell draws it, and writes the GDS flat so that the thick-oxide marker and implants form across cell edges.
+
+### Inner node tracks are not in the strap report
+The strap report covers the VREF and VSS straps and each leg's link, as the extracted rows need. The M and N tracks between units add about 3 to 6 ohm in series with some units, which neither the report nor the capacitance-only extraction carries. A hand estimate puts it at about 0.004 LSB on the MSB leg. It is not simulated.
+
+### Layout rules that the kit's deck leaves out
+The layout script measures LU.b and the wide-line spacing from its own placement (8.01 um against 20 um, and a least margin of 0.020 um beside a wide line). signoff refuses a command figure that does not come from the netlist, so these two are gated in the layout's make step, which fails when either is broken or missing, and are not rows of the configuration.
