@@ -68,6 +68,7 @@ foreach gain 1 2
       let loop = forward/(1 + zsource*ia1/vy1)
       let loop_db = db(loop)
       let loop_deg = 180/pi*cph(loop)
+      unlet f_unity phase_unity
       meas ac f_unity when loop_db=0
       meas ac phase_unity find loop_deg at=f_unity
       let pm = 180 + phase_unity
@@ -104,6 +105,7 @@ foreach gain 1 2
   destroy all
   alter vsup acmag = 1
   ac dec 10 100 1meg
+  unlet supply_gain
   meas ac supply_gain find vdb(out) at=10k
   let psrr = -supply_gain
   echo "psrr_db_g{$gain} = $&psrr"

@@ -43,6 +43,8 @@ foreach gain 1 2
   let tolerance = 0.5*lsb*$gain
 
   * settling, each step measured against the level held at its end
+  * a failed meas keeps its old value, so clear every one first and a failure voids the run
+  unlet final_up t_up final_rise t_rise final_fall t_fall tr_low tr_high tf_high tf_low gate_code0
   meas tran final_up find v(out) at=7.99u
   let error_up = abs(v(out) - final_up)
   meas tran t_up when error_up=tolerance fall=last from=4u to=7.99u
