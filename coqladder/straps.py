@@ -117,7 +117,9 @@ def insert(netlist, straps, cell=CELL):
     """Netlist text with the strap network put into the cell's subcircuit.
 
     Each switch's drain and source move from the shared net onto its own tap
-    of the network, selected by the switch's gate net; bulk terminals stay.
+    of the network, selected by the switch's gate net. Each unit's end on net
+    X, where its other end is on net Y, moves onto node X_Y where the network
+    has one (the end of its stub to the node's track). Bulk terminals stay.
     """
     lines = netlist.replace("\n+", " ").splitlines()
     start = next((n for n, line in enumerate(lines)
@@ -137,9 +139,17 @@ def insert(netlist, straps, cell=CELL):
     if clash:
         raise StrapError(f"{cell} already has nets named {', '.join(clash)}")
 
+    nodes = {node for strap in straps for node in (strap.node_a, strap.node_b)}
     used = set()
     for position, line in enumerate(body):
         fields = line.split()
+        if len(fields) >= 5 and fields[0][0] in "Xx" and "rppd" in line.lower():
+            ends = [fields[1].upper(), fields[2].upper()]
+            for pin, (net, other) in zip((1, 2), (ends, ends[::-1])):
+                if f"{net}_{other}" in nodes:
+                    fields[pin] = f"{net}_{other}"
+            body[position] = " ".join(fields)
+            continue
         if not fields or fields[0][0] not in "Xx" or len(fields) < 6 or "nmos" not in line.lower():
             continue
         moves = _switch_taps(fields[2].upper())
@@ -152,6 +162,24 @@ def insert(netlist, straps, cell=CELL):
         body[position] = " ".join(fields)
     if taps - used:
         raise StrapError(f"no switch of {cell} lands on {', '.join(sorted(taps - used))}")
+
+    # every loose end of the network must reach a device, and no unit end may bypass its stub
+    degree = {}
+    for strap in straps:
+        for node in (strap.node_a, strap.node_b):
+            degree[node] = degree.get(node, 0) + 1
+    terminals = {token.upper() for line in [lines[start]] + body for token in line.split()[1:] if "=" not in token}
+    loose = sorted(node for node, count in degree.items() if count == 1 and node.upper() not in terminals)
+    if loose:
+        raise StrapError(f"the strap network's {', '.join(loose[:5])} reach no device of {cell}")
+    units = [line.split() for line in body if line[:1] in "Xx" and "rppd" in line.lower()]
+    unit_nets = {net.upper() for fields in units for net in fields[1:3]}
+    stubs = {node.upper() for node in nodes
+             if "_" in node and {node.split("_", 1)[0].upper(), node.split("_", 1)[1].upper()} <= unit_nets}
+    for fields in units:
+        bypass = [net for net in fields[1:3] if any(stub.startswith(f"{net.upper()}_") for stub in stubs)]
+        if bypass:
+            raise StrapError(f"{fields[0]} of {cell} meets net {bypass[0]} without its stub in the strap network")
 
     network = [f"Rstrap_{strap.name} {strap.node_a} {strap.node_b} {strap.ohms:.6g}" for strap in straps]
     return "\n".join(lines[:start + 1] + body + network + lines[end:]) + "\n"

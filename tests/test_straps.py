@@ -38,8 +38,13 @@ def core_netlist(swap=False, drop=None):
             lines.append(f"X{2 * k} {ref[0]} REF_ON{k} {ref[1]} VSS sg13_hv_nmos w=2.8u l=0.6u")
         if drop != f"GND_ON{k}":
             lines.append(f"X{2 * k + 1} L{k} GND_ON{k} VSS VSS sg13_hv_nmos w=1.2u l=0.6u")
+        top = "OUT" if k == BITS - 1 else f"N{k}"
         lines.append(f"X{100 + k} L{k} M{k} VSS rppd w=2e-6 l=200e-6 b=0")
-    lines += ["X99 LT VDRV VSS VSS sg13_hv_nmos w=1.2u l=0.6u", "C1 L7 VSS 1.5f", ".ends"]
+        lines.append(f"X{110 + k} M{k} {top} VSS rppd w=2e-6 l=200e-6 b=0")
+        if k:
+            lines.append(f"X{120 + k} {top} N{k - 1} VSS rppd w=2e-6 l=200e-6 b=0")
+    lines += ["X130 LT MT VSS rppd w=2e-6 l=200e-6 b=0", "X131 MT N0 VSS rppd w=2e-6 l=200e-6 b=0",
+              "X99 LT VDRV VSS VSS sg13_hv_nmos w=1.2u l=0.6u", "C1 L7 VSS 1.5f", ".ends"]
     return "* extracted\n" + "\n".join(lines) + "\n"
 
 
@@ -160,3 +165,31 @@ def test_inner_nets_in_lower_case(tmp_path):
     term = next(line.split() for line in lines if line.startswith("X99 "))
     assert ref7[1:4] == ["VREF_7", "REF_ON7", "L7_SW"]
     assert term[1] == "LT_SW"
+
+
+# NODE TRACKS
+
+M7_TRACK = "RM7_STUB_9 M7 M7_L7 1.3\nRM7_TRACK_17 M7 M7_TRACK_17 1.5\nRM7_STUB_17 M7_TRACK_17 M7_OUT 1.3\n"
+
+
+def test_unit_ends_move_onto_their_stubs(tmp_path):
+    network = read_network(write(tmp_path, chain_network() + M7_TRACK))
+    lines = insert(core_netlist().replace(" M7 ", " m7 "), network).splitlines()
+    unit_a = next(line.split() for line in lines if line.startswith("X107 "))
+    unit_b = next(line.split() for line in lines if line.startswith("X117 "))
+    assert unit_a[1:4] == ["L7", "M7_L7", "VSS"]
+    assert unit_b[1:4] == ["M7_OUT", "OUT", "VSS"]
+    assert "Rstrap_RM7_TRACK_17 M7 M7_TRACK_17 1.5" in lines
+
+
+def test_loose_end_of_the_network_fails(tmp_path):
+    network = read_network(write(tmp_path, chain_network() + M7_TRACK.replace("M7_OUT", "M7_N9")))
+    with pytest.raises(StrapError, match="M7_N9 reach no device"):
+        insert(core_netlist(), network)
+
+
+def test_unit_bypassing_its_stub_fails(tmp_path):
+    network = read_network(write(tmp_path, chain_network() + M7_TRACK))
+    netlist = core_netlist().replace(".ends", "X140 M7 N3 VSS rppd w=2e-6 l=200e-6 b=0\n.ends")
+    with pytest.raises(StrapError, match="X140 of r2r_core meets net M7 without its stub"):
+        insert(netlist, network)

@@ -96,8 +96,8 @@ With its single finger, leg 0's path was 3.98 ohm at the process specification's
 ### EXTBlock missing from Magic's GDS
 Magic writes rppd without EXTBlock (111/0), so LVS saw no resistors. The layout's make step adds it over each resistor's poly, 0.18 um wider, as the kit's PCell draws it, and writes the GDS flat so that the thick-oxide marker and implants form across cell edges.
 
-### Inner node tracks are not in the strap report
-The strap report covers the VREF and VSS straps and each leg's link, as the extracted rows need. The M and N tracks between units add about 3 to 6 ohm in series with some units, which neither the report nor the capacitance-only extraction carries. A hand estimate puts it at about 0.004 LSB on the MSB leg. It is not simulated.
+### Inner node tracks left out of the first strap report
+The first strap report covered the VREF and VSS straps and each leg's link. The M and N tracks between units add 2 to 7 ohm in series with each unit end, which the capacitance-only extraction does not carry either, so the extracted rows did not see them. The layout script now also reports every unit end's stub and the track between stubs, and the linearity benches move each unit's end onto its own stub node, so every resistance of the drawn wiring between the rails and the ladder output is simulated. The core bench at tt read 0.0120 LSB before and 0.0087 LSB after (`signoff sim signoff/r2r_core.toml core --corner tt`).
 
 ### Layout rules that the kit's deck leaves out
 The layout script measures LU.b and the wide-line spacing from its own placement (8.01 um against 20 um, and a least margin of 0.020 um beside a wide line). signoff refuses a command figure that does not come from the netlist, so these two are gated in the layout's make step, which fails when either is broken or missing, and are not rows of the configuration.
