@@ -38,6 +38,7 @@ function: all
 	signoff sim signoff/coqladder.toml function --corner tt
 
 signoff: all
+	signoff run signoff/r2r_core.toml
 	signoff run signoff/coqladder.toml
 
 clean:

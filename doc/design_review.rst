@@ -27,34 +27,36 @@ Findings on the plan
      - blocking
      - The pair is folded into NMOS cascodes with folding nodes near 0.25 V,
        and the output NMOS runs near gm/Id 15 with at least 2 mS.
-     - linearity rows at every corner; ``dc_gain_db`` at code 16 in the
-       stability bench
+     - rows inl, dnl and monotonic at every corner and in the mismatch runs,
+       on the extracted core; ``dc_gain_db`` at code 16 in the stability
+       bench (``signoff run signoff/coqladder.toml`` in CI)
    * - R2. Phase margin at 50 pF falls to about 54 degrees at ff_cold with
        gm2 = 1 mS and Cc = 20 pF.
      - serious
      - gm2 of at least 2 mS, an rppd nulling resistor that tracks 1/gm2, and
        the margin budgeted at ff_cold.
      - phase_margin row at 5 and 50 pF, every corner, codes 16 and 255, both
-       ranges
+       ranges, with the tap-select divider (CI run)
    * - R3. Output headroom at code 255, gain 2 (2.39 V out of 2.7 V) was
        checked at ss_cold, where overdrives are smallest. At ss_hot the
        output clips near 2.1 V and the slope ratio falls to 1.74.
      - serious
      - Load and tail saturation voltage at most 0.12 V at tt, with the check
        made at ss_hot and at the fast, hot, low-supply crossing.
-     - linearity and slope_ratio rows at ss_hot; the crossing runs outside CI
-       (not yet run, listed in signoff/pending)
+     - linearity and slope_ratio rows at ss_hot (CI run); the linearity bench
+       at the fast, hot, 2.7 V crossing
+       (``signoff sim benches/crossings.toml linearity --corner ff_hot_lv``)
    * - R4. At 3.6 V every conducting ground-side switch, the range switches
        and the shifters' cross-coupled devices see 3.6 V of gate-source
        voltage, above the 3.3 V that the process specification allows on hv
        devices (sections 2.4 and 2.5).
      - serious
-     - drv_clamp holds the drive rail at 3.3 V, and every device whose gate
-       sees the drive rail is drawn at L of at least 0.6 um (NMOS) or
-       0.5 um (PMOS).
-     - peak ``vgs_max`` figure of the function bench at ff_cold. The
-       lengths are drawn; drv_clamp is not built yet, so the rail still
-       reaches 3.6 V at ff_cold (listed in signoff/pending)
+     - drv_clamp regulates the drive rail to 3.1 V (see C1), and every
+       device whose gate sees the drive rail is drawn at L of at least
+       0.6 um (NMOS) or 0.5 um (PMOS).
+     - row gate_stress (``vgs_max`` of the function and start-up benches,
+       every device, every corner) and rows on ``vdrv_max`` and ``vdrv_min``
+       (CI run)
    * - R5. With VDD up and DVDD absent the shifters have no state, both
        switches of a leg can conduct and draw 60 to 90 mA from VREF. The same
        overlap occurs for about 1 ns at every code change.
@@ -62,7 +64,9 @@ Findings on the plan
      - dvdd_monitor holds every shifter at code 0 and gain 1 until DVDD is
        valid, and each leg is driven from one shifter through a
        break-before-make driver.
-     - startup row in both supply orders, with the peak VREF current printed
+     - startup row in both supply orders, and row startup_vref_current on
+       ``vref_peak_ma``, the VREF current averaged over 100 ns, at every
+       corner (CI run)
    * - R6. Mismatch was run at tt only, while every row must hold at every
        corner.
      - serious
@@ -76,8 +80,10 @@ Findings on the plan
      - serious
      - Straps on Metal2 or above, at least 2 um wide, and the layout script
        reports every leg's strap resistance for the model.
-     - layout report and model INL (the layout is not drawn yet, listed in
-       signoff/pending)
+     - linearity, slope-ratio and mismatch rows on the extracted core with
+       the layout script's strap and track network inserted, and row
+       strap_path of ``signoff run signoff/r2r_core.toml`` (CI run). The
+       model takes the same report with the model
    * - R8. The mismatch figures of 0.15 and 0.29 LSB at 3 sigma hold for a
        unit sigma of 0.083%, not 0.1%.
      - minor
@@ -140,7 +146,57 @@ Cases from the second reading
    * - 6. Capacitance-only extraction leaves wiring resistance out of the
        extracted linearity rows.
      - serious
-     - Not built yet. The layout script will report every leg's strap
-       resistance, shared VREF and VSS segments included, and insert it into
-       the extracted netlist that the linearity bench simulates.
-     - listed in signoff/pending with the layout
+     - The layout script reports the strap network (each shared VREF and VSS
+       segment, each leg's link, each unit end's stub and node track), and
+       the linearity benches insert it into the extracted netlist.
+     - linearity rows and their mismatch runs in coqladder.toml, rows
+       core_inl and strap_path in r2r_core.toml (CI run)
+
+Findings on the clamp and layout work
+-------------------------------------
+
+A second review read the changed plan and the work order for the drive-rail
+clamp and the drawn core, with the landed netlists, and checked each case by
+hand from the kit's model cards. Nothing was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 35 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1. A clamp set point equal to the 3.3 V gate rating puts exactly 3.3 V
+       on every device whose gate or source sits on VDRV, so any spread above
+       nominal fails the gate-stress row at tt and ff_cold.
+     - serious
+     - drv_clamp regulates VDRV to 3.1 V, within 3.0 to 3.2 V at every
+       corner with VDD of 3.3 V or more, with decoupling sized for the
+       gate charge of the code 0 to 255 load.
+     - rows on ``vdrv_max``, ``vdrv_min`` and ``vgs_max`` of the function
+       and start-up benches; the function sequence includes the 0 to 255
+       load (CI run)
+   * - C2. A 1 mA bound on the peak VREF current catches normal switching,
+       since a code load moves about 2 pC through the reference-side
+       switches in a 2 ns edge (1 to 2 mA at the peak with no overlap).
+     - serious
+     - The bound applies to the VREF current averaged over 100 ns, which
+       reads tens of microamperes for an edge and still catches a
+       shoot-through that lasts microseconds.
+     - row startup_vref_current on ``vref_peak_ma``, both supply orders,
+       every corner (CI run)
+   * - C3. With capacitance-only extraction, the wiring resistance reaches
+       only the model, and 100 um of shared 2 um Metal2 strap uses the whole
+       5.2 ohm budget of a leg.
+     - serious
+     - The layout script reports the strap network, and the linearity and
+       slope-ratio rows simulate the extracted core with it inserted.
+     - linearity rows with their mismatch runs (coqladder.toml) and rows
+       core_inl and strap_path (r2r_core.toml), CI run
+   * - C4. The switch bench probes the MSB leg's midpoint, which keeps its
+       name in an extracted netlist only if it is labelled.
+     - serious
+     - The leg, midpoint and series nodes (L0 to L7, M0 to M7, N0 to N6, LT,
+       MT) are labelled in the top cell.
+     - row switch_resistance on the extracted core at ss_hot (CI run)

@@ -2,44 +2,54 @@
 
 coqladder is an 8-bit voltage-mode R-2R reference DAC for IHP SG13G2. It sets the output voltage of a buck converter under dynamic voltage scaling, with a gain-1 range (0 to 1.2 V) and a gain-2 range (0 to 2.4 V) selected by a pin. It runs from 2.7 to 3.6 V over -40 to 125 C and takes its 1.2 V reference from outside.
 
-Accuracy comes from ratios, not from absolute values. The ladder is built from identical rppd unit strips (2 um by 200 um, about 26 kOhm), and 2R is always two units in series. Each leg is switched between VREF and VSS by a pair of hv NMOS switches whose widths halve from each leg to the next lower one, so every leg stays an exact multiple of the unit with the switches included, and the on-resistance and its drift cancel in the ratio. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output, and a divider of the same unit strips sets its gain to 1 or 2.
+Accuracy comes from ratios, not from absolute values. The ladder is built from identical rppd unit strips (2 um by 200 um, about 26 kOhm), and 2R is always two units in series. Each leg is switched between VREF and VSS by a pair of hv NMOS switches built from identical unit fingers whose count halves from each leg to the next lower one, so every leg stays an exact multiple of the unit with the switches included, and the on-resistance and its drift cancel in the ratio. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output. A divider of the same unit strips stays connected from VOUT to VSS, and two tap switches into the buffer's inverting input pick VOUT (gain 1) or its midpoint (gain 2), so no switch carries divider current and the gain is a ratio of units alone.
+
+The switch gates swing between VSS and a drive rail VDRV, which drv_clamp regulates to 3.1 V from VDD. Every hv gate then stays below the 3.3 V that the process specification allows, and at 2.7 V the clamp is in dropout so that the switches keep their full drive.
 
 ## Block diagram
 
 ```
-                 DVDD domain                    VDD domain
+                 DVDD domain                    VDRV domain
 CODE[7:0] ─┐                  ┌────────────────┐    ┌──────────┐  LADDER
 RANGE ─────┤ dac_ctrl ────────┤ level_shifter  ├────┤ r2r_core ├────────────┐
 LOAD, CLK ─┤ (register)       │ x9, break-     │    │ 25 units │            │
 RST_N ─────┘                  │ before-make    │    │ 9 switch │  VREF ──── │
-                              └───────▲────────┘    │ pairs    │      ┌─────▼──────┐
-                  dvdd_monitor ─ HOLD ┘             └──────────┘      │ buffer_amp ├──┬── VOUT
-                  bias_ref ── IBIAS ───────────────────────────────► └─────▲──────┘  │
-                  (beta multiplier, start-up)            gain_divider ─────┘ ◄───────┘
-                                                         (RANGE_ON, BYPASS_ON)
+                              └───▲────────▲───┘    │ pairs    │      ┌─────▼──────┐
+                  dvdd_monitor ───┘ HOLD   │ VDRV   └──────────┘      │ buffer_amp ├──┬── VOUT
+                  drv_clamp ───────────────┘ (3.1 V from VDD, VREF)   └─────▲──────┘  │
+                  bias_ref ── IBIAS ──────────────────────────────────►     │         │
+                  (beta multiplier, start-up)            gain_divider ──────┘ ◄───────┘
+                                                         (tap select: RANGE_ON, BYPASS_ON)
 ```
 
 | Block | Source | Contents |
 |---|---|---|
-| r2r_core | xschem/r2r_core.sch (typed out by xschem/make_r2r_core.py) | 8 legs of two units, 7 series units, a terminating 2R leg with a copy of the LSB ground switch, two dummy strips, 9 binary-scaled switch pairs |
-| gain_divider | xschem/gain_divider.sch (typed out by xschem/make_gain_divider.py) | two halves of 8 units (4 in series, 2 in parallel), range switch under the lower half, bypass switch for gain 1 |
+| r2r_core | xschem/r2r_core.sch, drawn in layout/r2r_core.tcl | 8 legs of two units, 7 series units, a terminating 2R leg with a copy of the LSB ground switch, two dummy strips, 9 binary-scaled switch pairs of unit fingers |
+| gain_divider | xschem/gain_divider.sch | two halves of 8 units (two strings of 4 in parallel) from VOUT to VSS, and two tap switches that pick VOUT or the midpoint |
 | buffer_amp | xschem/buffer_amp.sch | folded-cascode first stage with a PMOS input pair, NMOS common-source output stage, Miller MIM capacitor with an rppd nulling resistor, gate clamp |
 | bias_ref | xschem/bias_ref.sch | beta multiplier with an rppd resistor and a start-up device that turns off once the core runs |
+| drv_clamp | xschem/drv_clamp.sch | drive rail: PMOS pass device, error amplifier against VREF, rhigh divider and MOS decoupling |
 | level_shifter | xschem/level_shifter.sch | DVDD to VDRV cross-coupled shifter with a break-before-make driver and a HOLD override |
 | dvdd_monitor | xschem/dvdd_monitor.sch | holds every shifter at code 0 and gain 1 while DVDD is below about 0.8 V |
 | dac_ctrl | rtl/dac_ctrl.sv | CODE and RANGE register, asynchronous reset with synchronous release |
 | coqladder | spice/coqladder.spice | hand-written levels above the leaves: `coqladder_analog`, `coqladder_core` and `coqladder` |
 
-The drive rail VDRV is tied to VDD until the drive-rail clamp is built.
+## Layout
+
+The ladder core is drawn by layout/r2r_core.tcl, a Magic script that places the kit's rppd and hv NMOS devices. The 27 strips lie side by side in one orientation in a common-centroid order, with a VSS dummy at each end and a P+ guard ring around them. Every leg's two units sit symmetrically about the centre, and the series units fill the middle. The switch rows lie beyond the strip ends, and VREF and VSS come in on Metal2 to TopMetal2 straps outside the resistor bodies. The script also reports the resistance of the straps, the leg links, and each unit end's stub and node track, which the linearity benches insert into the capacitance-only extraction, and it measures LU.b and the spacing beside its wide lines from its own placement. doc/design_notes.md gives the order and its gradient error.
+
+![r2r_core layout](doc/r2r_core_layout.png)
+
+The picture is made by `make layout-plot` (layout/plot_layout.py) from the built GDS.
 
 ## Ports
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| VDD | supply | 2.7 to 3.6 V | analog supply and, for now, the switch drive rail |
+| VDD | supply | 2.7 to 3.6 V | analog supply, and the drive rail through drv_clamp |
 | DVDD | supply | 1.08 to 1.32 V | register and shifter inputs |
 | VSS | ground | 0 V | one ground for both domains |
-| VREF | input | 1.2 V | ladder reference |
+| VREF | input | 1.2 V | ladder reference, and the drive rail's set point |
 | CODE[7:0] | input | DVDD | output code |
 | RANGE | input | DVDD | 0 for gain 1, 1 for gain 2 |
 | LOAD | input | DVDD | CODE and RANGE are taken at the rising CLK edge while LOAD is high |
@@ -75,10 +85,10 @@ The function bench of the same run also prints the largest |VGS| over all device
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. Until every part is built the run ends in SIGNOFF OPEN or SIGNOFF FAIL, and signoff/pending says why.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Python 3 with numpy, pytest and the klayout module, and `signoff`, the sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. Until every part is built the run ends in SIGNOFF OPEN or SIGNOFF FAIL, and signoff/pending says why.
 
 ```
-python3 -m pip install pytest numpy && make all
+python3 -m pip install pytest numpy klayout && make all
 ```
 
 Run the main job, the whole circuit loaded through its register at the typical corner:
@@ -93,4 +103,4 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does everything that CI does.
+`make signoff` runs the whole sign-off of the drawn core (signoff/r2r_core.toml) and of the whole circuit (signoff/coqladder.toml), and `.ci/run` does everything that CI does.
