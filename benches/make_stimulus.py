@@ -14,7 +14,7 @@ RELEASE_CLOCKS = (10e-6, 10.5e-6)  # the reset synchroniser needs two edges befo
 # (code, range) loaded at start + index * window; reset leaves code 0, gain 1
 SEQUENCES = {
     "function": dict(start=12e-6, window=5e-6, loads=[
-        (16, 0), (85, 0), (170, 0), (255, 0), (255, 1), (127, 1), (128, 1), (64, 0)]),
+        (255, 0), (16, 0), (85, 0), (170, 0), (255, 1), (127, 1), (128, 1), (64, 0)]),
     "settling": dict(start=12e-6, window=5e-6, loads=[
         (64, 0), (128, 0), (64, 0), (0, 1), (64, 1), (128, 1), (64, 1)]),
     "supply": dict(start=16e-6, window=5e-6, loads=[(255, 0), (255, 1), (0, 1)]),
@@ -63,7 +63,7 @@ def bit(value, weight):
 
 
 def write_gate_drive():
-    """Bits of v(code) at the drive-rail level, bit 8 being the range.
+    """Bits of v(code) at the level of the clamp's rail v(vdrv), bit 8 being the range.
 
     Between whole codes every bit moves linearly from its value at the code
     below to its value at the code above, so a DC sweep in fractional steps
@@ -77,8 +77,8 @@ def write_gate_drive():
     for index, name in enumerate(names):
         weight = 2 ** index
         here, above = bit(lower, weight), bit(lower + "+1", weight)
-        lines.append(f"bp{name} p{name}s 0 v = {{vdd}}*({here} + (v(code) - {lower})*({above} - {here}))")
-        lines.append(f"bn{name} n{name}s 0 v = {{vdd}} - v(p{name}s)")
+        lines.append(f"bp{name} p{name}s 0 v = v(vdrv)*({here} + (v(code) - {lower})*({above} - {here}))")
+        lines.append(f"bn{name} n{name}s 0 v = v(vdrv) - v(p{name}s)")
     for name in names:
         lines.append(f"rp{name} p{name}s p{name} 1k")
         lines.append(f"rn{name} n{name}s n{name} 1k")

@@ -7,10 +7,11 @@ vrefsrc vrefsrc 0 1.2
 rref vrefsrc vref 2
 
 * the blocks of coqladder_analog, wired as there but for the break
-xladder vref ladder p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 r2r_core
+xladder vref ladder p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdrv 0 r2r_core
 xdivider vout fb pr nr 0 gain_divider
 xbias vdd 0 ibias bias_ref
 xbuffer ladder inn vout ibias vdd 0 buffer_amp
+xclamp vdd vref vdrv 0 drv_clamp
 cwladder ladder 0 30f
 cwout vout 0 50f
 cload vout 0 {cload}
@@ -41,6 +42,8 @@ while index < 4
   let loop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  * a failed meas keeps its old value, so clear both first and a failure voids the run
+  unlet crossover phase
   meas ac crossover when loop_db=0 fall=1
   meas ac phase find loop_deg when loop_db=0 fall=1
   let margin = 180 + phase

@@ -52,6 +52,8 @@ let index = 0
 while index < 2
   let begin = later[index]
   let end = finish[index]
+  * a failed meas keeps its old value, so clear it first and a failure voids the run
+  unlet final
   meas tran final find v(vout) at=$&end
   let window = (time ge begin)*(time le end)
   let outside = abs(v(vout) - final) gt tolerance
@@ -67,27 +69,38 @@ while index < 2
   let index = index + 1
 end
 
+* DRIVE RAIL
+* vdrv_max covers the whole run. vdrv_min runs from the later supply at its full level
+* (25 us and 134 us) to the power-down and to the end.
+let rail = v(xdac.xcore.vdrv)
+let vdrv_max = vecmax(rail)
+let steady = ((time ge 25e-6)*(time le 80e-6) + (time ge 134e-6)) gt 0
+let vdrv_min = vecmin(rail*steady + 10*(1 - steady))
+echo "vdrv_max = $&vdrv_max"
+echo "vdrv_min = $&vdrv_min"
+
 * REFERENCE CURRENT
-* largest current drawn from the reference in each phase and over the whole run
-let edges = vector(5)
-compose edges values 0 24e-6 78e-6 133e-6 179e-6
-let worst = 0
+* Averaged over 100 ns, so that the 1 to 2 mA spike of a code load (about 2 ns) reads
+* tens of uA while a shoot-through of microseconds keeps its full value. The charge is
+* resampled on the run's uniform step and differenced over 100 ns. The VDD-first order
+* runs to the power-down at 78 us, which counts with the DVDD-first order.
+let charge = integ(i(vrefsrc))
+linearize charge
+let last = length(charge) - 1
+let shift = floor(100e-9/(time[1] - time[0]) + 0.5)
+let average = (charge[shift,last] - charge[0,last - shift])/(time[shift] - time[0])
+let moment = time[shift,last]
+let edges = vector(3)
+compose edges values 0 78e-6 180e-6
 let index = 0
-while index < 4
+while index < 2
   let begin = edges[index]
   let end = edges[index + 1]
-  meas tran dip min i(vrefsrc) from=$&begin to=$&end
-  meas tran peak max i(vrefsrc) from=$&begin to=$&end
-  let current = 1e3*abs(dip)
-  if abs(peak) > abs(dip)
-    let current = 1e3*abs(peak)
-  end
-  echo "* phase $&index from $&begin s: largest reference current $&current mA"
-  if current > worst
-    let worst = current
-  end
+  let window = (moment gt begin)*(moment le end)
+  let vref_peak_ma = 1e3*vecmax(abs(average)*window)
+  echo "* order $&index (0 VDD first, 1 DVDD first with the power cycle before it)"
+  echo "vref_peak_ma = $&vref_peak_ma"
   let index = index + 1
 end
-echo "vref_peak_ma = $&worst"
 .endc
 .end

@@ -1,9 +1,9 @@
 * coqladder top level
 
 * ANALOG SIGNAL PATH
-* Ladder, divider, bias and buffer with their switch gates as ports. The DC and
-* AC benches drive these gates straight from the drive rail, which is exactly
-* the level shifters' static output.
+* Ladder, divider, bias, buffer and drive-rail clamp with their switch gates as
+* ports. VDRV is the clamp's output. The DC and AC benches drive the gates
+* straight from it, which is exactly the level shifters' static output.
 .subckt coqladder_analog VDD VSS VREF REF_ON0 REF_ON1 REF_ON2 REF_ON3 REF_ON4 REF_ON5 REF_ON6 REF_ON7
 + GND_ON0 GND_ON1 GND_ON2 GND_ON3 GND_ON4 GND_ON5 GND_ON6 GND_ON7 RANGE_ON BYPASS_ON VDRV VOUT
 xladder VREF LADDER REF_ON0 REF_ON1 REF_ON2 REF_ON3 REF_ON4 REF_ON5 REF_ON6 REF_ON7
@@ -11,6 +11,7 @@ xladder VREF LADDER REF_ON0 REF_ON1 REF_ON2 REF_ON3 REF_ON4 REF_ON5 REF_ON6 REF_
 xdivider VOUT FB RANGE_ON BYPASS_ON VSS gain_divider
 xbias VDD VSS IBIAS bias_ref
 xbuffer LADDER FB VOUT IBIAS VDD VSS buffer_amp
+xclamp VDD VREF VDRV VSS drv_clamp
 
 * wire estimates between blocks: 300 um of ladder output and 500 um of VOUT
 cwladder LADDER VSS 30f
@@ -18,25 +19,24 @@ cwout VOUT VSS 50f
 .ends coqladder_analog
 
 * ANALOG CORE WITH ITS DRIVERS
-* Q0..Q7 and QRANGE are the register outputs at DVDD level. VDRV is tied to
-* VDD until the drive-rail clamp exists, so every shifter and switch gate swings
-* to VDD here.
+* Q0..Q7 and QRANGE are the register outputs at DVDD level. The shifters and
+* the monitor run from the clamp's rail VDRV.
 .subckt coqladder_core VDD DVDD VSS VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QRANGE VOUT
-xmonitor DVDD VDD VSS HOLD dvdd_monitor
+xmonitor DVDD VDRV VSS HOLD dvdd_monitor
 
 * level shifters, one per leg and one for the range
-xshift0 Q0 HOLD REF_ON0 GND_ON0 DVDD VDD VSS level_shifter
-xshift1 Q1 HOLD REF_ON1 GND_ON1 DVDD VDD VSS level_shifter
-xshift2 Q2 HOLD REF_ON2 GND_ON2 DVDD VDD VSS level_shifter
-xshift3 Q3 HOLD REF_ON3 GND_ON3 DVDD VDD VSS level_shifter
-xshift4 Q4 HOLD REF_ON4 GND_ON4 DVDD VDD VSS level_shifter
-xshift5 Q5 HOLD REF_ON5 GND_ON5 DVDD VDD VSS level_shifter
-xshift6 Q6 HOLD REF_ON6 GND_ON6 DVDD VDD VSS level_shifter
-xshift7 Q7 HOLD REF_ON7 GND_ON7 DVDD VDD VSS level_shifter
-xshiftr QRANGE HOLD RANGE_ON BYPASS_ON DVDD VDD VSS level_shifter
+xshift0 Q0 HOLD REF_ON0 GND_ON0 DVDD VDRV VSS level_shifter
+xshift1 Q1 HOLD REF_ON1 GND_ON1 DVDD VDRV VSS level_shifter
+xshift2 Q2 HOLD REF_ON2 GND_ON2 DVDD VDRV VSS level_shifter
+xshift3 Q3 HOLD REF_ON3 GND_ON3 DVDD VDRV VSS level_shifter
+xshift4 Q4 HOLD REF_ON4 GND_ON4 DVDD VDRV VSS level_shifter
+xshift5 Q5 HOLD REF_ON5 GND_ON5 DVDD VDRV VSS level_shifter
+xshift6 Q6 HOLD REF_ON6 GND_ON6 DVDD VDRV VSS level_shifter
+xshift7 Q7 HOLD REF_ON7 GND_ON7 DVDD VDRV VSS level_shifter
+xshiftr QRANGE HOLD RANGE_ON BYPASS_ON DVDD VDRV VSS level_shifter
 
 xanalog VDD VSS VREF REF_ON0 REF_ON1 REF_ON2 REF_ON3 REF_ON4 REF_ON5 REF_ON6 REF_ON7
-+ GND_ON0 GND_ON1 GND_ON2 GND_ON3 GND_ON4 GND_ON5 GND_ON6 GND_ON7 RANGE_ON BYPASS_ON VDD VOUT coqladder_analog
++ GND_ON0 GND_ON1 GND_ON2 GND_ON3 GND_ON4 GND_ON5 GND_ON6 GND_ON7 RANGE_ON BYPASS_ON VDRV VOUT coqladder_analog
 .ends coqladder_core
 
 * WHOLE MACRO WITH ITS REGISTER

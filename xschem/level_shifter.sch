@@ -24,13 +24,16 @@ C {lab_pin.sym} -20 -80 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 -50 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -80 0 0 {name=l8 lab=VSS}
 T {LATCH} -20 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=M3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=M3 l=1.2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l9 lab=X}
 C {lab_pin.sym} -20 120 0 0 {name=l10 lab=XB}
 C {lab_pin.sym} 20 90 0 0 {name=l11 lab=VDRV}
 C {lab_pin.sym} 20 120 0 0 {name=l12 lab=VDRV}
-T {weak pull-up: 30 uA at 3.6 V, ss, -40 C} 60 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 120 0 0 {name=M4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak pull-up, W/L = 1/4: 30 uA at 3.6 V, ss, -40 C.
+0.3u/1.2u rather than 0.5u/2u: a third of the gate
+area, since while M4 conducts its gate-channel
+capacitance couples the falling XB into the floating X} 60 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 120 0 0 {name=M4 l=1.2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 150 0 0 {name=l13 lab=XB}
 C {lab_pin.sym} 480 120 0 0 {name=l14 lab=X}
 C {lab_pin.sym} 520 90 0 0 {name=l15 lab=VDRV}
@@ -57,6 +60,21 @@ C {capa.sym} 760 400 0 0 {name=C2 m=1 value=2f}
 C {lab_pin.sym} 760 370 0 0 {name=l27 lab=XB}
 C {lab_pin.sym} 760 430 0 0 {name=l28 lab=VSS}
 T {wire estimate, 20 um} 790 390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M37 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l157 lab=X}
+C {lab_pin.sym} -20 400 0 0 {name=l158 lab=XB}
+C {lab_pin.sym} 20 430 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l160 lab=VSS}
+T {keeper: holds X low while M5 turns off and XB
+has not yet fallen, so the falling INB edge cannot
+kick X below VSS through M5's gate-drain capacitance;
+off before M3 turns on, so it never fights M5 or M6} 60 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=M38 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 370 0 0 {name=l161 lab=XB}
+C {lab_pin.sym} 480 400 0 0 {name=l162 lab=X}
+C {lab_pin.sym} 520 430 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 520 400 0 0 {name=l164 lab=VSS}
+T {same as M37, for XB and M6} 560 380 0 0 0.15 0.15 {}
 T {HOLD INVERTER} -20 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 620 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 650 0 0 {name=l29 lab=HOLDB}
@@ -70,16 +88,32 @@ C {lab_pin.sym} -20 740 0 0 {name=l34 lab=HOLD}
 C {lab_pin.sym} 20 770 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 740 0 0 {name=l36 lab=VSS}
 T {OFF SENSE AND DELAY} 980 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 800 -140 0 0 {name=R1 w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -170 0 0 {name=l173 lab=GND_ON}
+C {lab_pin.sym} 800 -110 0 0 {name=l174 lab=GND_FILTERED}
+T {about 30 kOhm: with the sense input's 8 fF it
+slows GND_ON edges to 0.25 ns, so the sub-ns edges of
+the small legs cannot inject M10's channel charge into
+GND_SENSE and drive it below VSS} 580 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=M9 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -170 0 0 {name=l37 lab=GND_SENSE}
-C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=GND_ON}
+C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=GND_FILTERED}
 C {lab_pin.sym} 1020 -230 0 0 {name=l39 lab=VDRV}
 C {lab_pin.sym} 1020 -200 0 0 {name=l40 lab=VDRV}
 T {weak pull-up puts the trip point low,
 so GND_ON must be near VSS first} 1060 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1250 -200 0 0 {name=M39 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 -170 0 0 {name=l165 lab=GND_SENSE}
+C {lab_pin.sym} 1230 -200 0 0 {name=l166 lab=GND_DELAY}
+C {lab_pin.sym} 1270 -230 0 0 {name=l167 lab=VDRV}
+C {lab_pin.sym} 1270 -200 0 0 {name=l168 lab=VDRV}
+T {keeper: on only once GND_SENSE has settled high,
+so the rising GND_ON edge cannot kick it above VDRV
+through M10 and M9; it leaves the low trip point of
+the falling GND_ON edge to M9 alone} 1240 -290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -80 0 0 {name=M10 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -110 0 0 {name=l41 lab=GND_SENSE}
-C {lab_pin.sym} 980 -80 0 0 {name=l42 lab=GND_ON}
+C {lab_pin.sym} 980 -80 0 0 {name=l42 lab=GND_FILTERED}
 C {lab_pin.sym} 1020 -50 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 -80 0 0 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -104,15 +138,25 @@ C {lab_pin.sym} 2020 -110 0 0 {name=l57 lab=GND_OFF}
 C {lab_pin.sym} 1980 -80 0 0 {name=l58 lab=GND_DELAY}
 C {lab_pin.sym} 2020 -50 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 2020 -80 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 800 180 0 0 {name=R2 w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 150 0 0 {name=l175 lab=REF_ON}
+C {lab_pin.sym} 800 210 0 0 {name=l176 lab=REF_FILTERED}
+T {same as R1, for REF_ON} 830 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 120 0 0 {name=M15 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 150 0 0 {name=l61 lab=REF_SENSE}
-C {lab_pin.sym} 980 120 0 0 {name=l62 lab=REF_ON}
+C {lab_pin.sym} 980 120 0 0 {name=l62 lab=REF_FILTERED}
 C {lab_pin.sym} 1020 90 0 0 {name=l63 lab=VDRV}
 C {lab_pin.sym} 1020 120 0 0 {name=l64 lab=VDRV}
 T {same as M9, for REF_ON} 1060 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1250 120 0 0 {name=M40 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1270 150 0 0 {name=l169 lab=REF_SENSE}
+C {lab_pin.sym} 1230 120 0 0 {name=l170 lab=REF_DELAY}
+C {lab_pin.sym} 1270 90 0 0 {name=l171 lab=VDRV}
+C {lab_pin.sym} 1270 120 0 0 {name=l172 lab=VDRV}
+T {same as M39, for REF_SENSE} 1240 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 240 0 0 {name=M16 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 210 0 0 {name=l65 lab=REF_SENSE}
-C {lab_pin.sym} 980 240 0 0 {name=l66 lab=REF_ON}
+C {lab_pin.sym} 980 240 0 0 {name=l66 lab=REF_FILTERED}
 C {lab_pin.sym} 1020 270 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1020 240 0 0 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 120 0 0 {name=M17 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -155,18 +199,22 @@ C {lab_pin.sym} 1520 590 0 0 {name=l95 lab=VDRV}
 C {lab_pin.sym} 1520 620 0 0 {name=l96 lab=VDRV}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 760 0 0 {name=M24 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 730 0 0 {name=l97 lab=REF_GATE}
-C {lab_pin.sym} 480 760 0 0 {name=l98 lab=X}
+C {lab_pin.sym} 480 760 0 0 {name=l98 lab=HOLDB}
 C {lab_pin.sym} 520 790 0 0 {name=l99 lab=NAND_1}
 C {lab_pin.sym} 520 760 0 0 {name=l100 lab=VSS}
-T {stack of three, 1.3u in effect against 2u pull-ups} 560 740 0 0 0.15 0.15 {}
+T {stack of three, 1.3u in effect against 2u pull-ups.
+X, held high only by the weak M3, drives the device at
+VSS, whose channel stays at VSS. Higher in the stack its
+channel rose with REF_GATE when HOLD asserted or released
+and lifted X 0.8 to 0.9 V above VDRV} 560 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 880 0 0 {name=M25 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 850 0 0 {name=l101 lab=NAND_1}
-C {lab_pin.sym} 480 880 0 0 {name=l102 lab=HOLDB}
+C {lab_pin.sym} 480 880 0 0 {name=l102 lab=GND_OFF}
 C {lab_pin.sym} 520 910 0 0 {name=l103 lab=NAND_2}
 C {lab_pin.sym} 520 880 0 0 {name=l104 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=M26 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 970 0 0 {name=l105 lab=NAND_2}
-C {lab_pin.sym} 480 1000 0 0 {name=l106 lab=GND_OFF}
+C {lab_pin.sym} 480 1000 0 0 {name=l106 lab=X}
 C {lab_pin.sym} 520 1030 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 520 1000 0 0 {name=l108 lab=VSS}
 C {capa.sym} 1260 800 0 0 {name=C3 m=1 value=3f}

@@ -1,10 +1,13 @@
 dvdd_monitor: thresholds, hysteresis, current and supply order
 .option method=gear reltol=1e-4
 
+* the drive rail as the clamp makes it, in dropout below 3.1 V
+.param rail={min(vdd, 3.1)}
+
 * VDRV FIRST
 * VDRV ramps at 1 us, DVDD ramps at 20 us, then a slow triangle
 * (44 mV/us) down to 0 V and up to 1.32 V gives both thresholds.
-vdrva vdrva_s 0 pwl(0 0 1u 0 11u {vdd})
+vdrva vdrva_s 0 pwl(0 0 1u 0 11u {rail})
 rdrva vdrva_s vdrva 1
 vdvdda dvdda_s 0 pwl(0 0 20u 0 30u {dvdd} 40u {dvdd} 70u 0 80u 0 110u 1.32)
 rdvdda dvdda_s dvdda 1
@@ -15,7 +18,7 @@ xlsa dvdda holda refa gnda dvdda vdrva 0 level_shifter
 cholda holda 0 240f
 
 * DVDD FIRST
-vdrvb vdrvb_s 0 pwl(0 0 20u 0 30u {vdd})
+vdrvb vdrvb_s 0 pwl(0 0 20u 0 30u {rail})
 rdrvb vdrvb_s vdrvb 1
 vdvddb dvddb_s 0 pwl(0 0 1u 0 11u {dvdd})
 rdvddb dvddb_s dvddb 1
@@ -23,7 +26,7 @@ xmonb dvddb vdrvb 0 holdb dvdd_monitor
 xlsb dvddb holdb refb gndb dvddb vdrvb 0 level_shifter
 choldb holdb 0 240f
 
-.csparam vdrv_level={vdd}
+.csparam vdrv_level={rail}
 .control
 save dvdda vdrva holda refa gnda dvddb vdrvb holdb refb i(vdrva)
 tran 10n 110u 0 20n

@@ -2,9 +2,11 @@ level_shifter: delay, non-overlap, supply current and hold
 .option method=gear reltol=1e-4
 
 * SUPPLIES
-vdrv1 vdrv1_s 0 {vdd}
+* the drive rail as the clamp makes it, in dropout below 3.1 V
+.param rail={min(vdd, 3.1)}
+vdrv1 vdrv1_s 0 {rail}
 rdrv1 vdrv1_s vdrv1 1
-vdrv2 vdrv2_s 0 {vdd}
+vdrv2 vdrv2_s 0 {rail}
 rdrv2 vdrv2_s vdrv2 1
 vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 1
@@ -15,7 +17,7 @@ rref vref_s vref 2
 * IN and HOLD come from logic outputs, about 1 kOhm with 1 ns edges.
 vin in_s 0 pwl(0 0 100n 0 101n {dvdd} 200n {dvdd} 201n 0 300n 0 301n {dvdd} 600n {dvdd} 601n 0)
 rin in_s in 1k
-vhold hold_s 0 pwl(0 0 400n 0 401n {vdd} 500n {vdd} 501n 0)
+vhold hold_s 0 pwl(0 0 400n 0 401n {rail} 500n {rail} 501n 0)
 rhold hold_s hold 1k
 
 * MSB LEG
@@ -25,6 +27,13 @@ xgnd1 leg1 gnd1 0 0 sg13_hv_nmos w=153.6u l=0.6u ng=128 m=1
 rleg1 leg1 ladder1 52k
 vladder1 ladder1 0 0.6
 
+* LSB LEG
+* The smallest load gives the fastest output edges, which kick the sense nodes hardest.
+xlsb in hold ref0 gnd0 dvdd vdrv1 0 level_shifter
+xref0 vref ref0 leg0 0 sg13_hv_nmos w=2.8u l=0.6u ng=1 m=1
+xgnd0 leg0 gnd0 0 0 sg13_hv_nmos w=1.2u l=0.6u ng=1 m=1
+rleg0 leg0 ladder1 52k
+
 * RANGE COPY
 xrange in hold ref2 gnd2 dvdd vdrv2 0 level_shifter
 xrsw1 div2 ref2 0 0 sg13_hv_nmos w=160u l=0.6u ng=64 m=1
@@ -33,7 +42,7 @@ xbyp2 div2 gnd2 vref 0 sg13_hv_nmos w=10u l=0.6u ng=4 m=1
 
 * NO DVDD
 * DVDD held at 0 V while VDRV ramps with HOLD tied to it.
-vdrv3 vdrv3_s 0 pwl(0 0 1u 0 11u {vdd})
+vdrv3 vdrv3_s 0 pwl(0 0 1u 0 11u {rail})
 rdrv3 vdrv3_s vdrv3 1
 rhold3 vdrv3 hold3 1k
 rdvdd3 dvdd3 0 1
@@ -43,10 +52,15 @@ xref3 vref ref3 leg3 0 sg13_hv_nmos w=358.4u l=0.6u ng=128 m=1
 xgnd3 leg3 gnd3 0 0 sg13_hv_nmos w=153.6u l=0.6u ng=128 m=1
 rleg3 leg3 ladder1 52k
 
-.csparam vdrv_level={vdd}
+.csparam vdrv_level={rail}
 .csparam dvdd_level={dvdd}
 .control
-save in ref1 gnd1 ref2 gnd2 ref3 gnd3 vdrv3 i(vdrv1) i(vdrv2) i(vref)
+save in ref1 gnd1 ref2 gnd2 ref3 gnd3 vdrv3 i(vdrv1) i(vdrv2) i(vref) vdrv1
+foreach shifter xmsb xlsb
+  foreach node x xb gnd_sense gnd_delay gnd_off ref_sense ref_delay ref_off ref_gate gnd_gate
+    save {$shifter}.{$node}
+  end
+end
 tran 20p 12u 0 2n
 
 let ten = 0.1*vdrv_level
@@ -116,6 +130,32 @@ echo "range_delay_rise_ns = $&range_delay_rise_ns"
 echo "range_delay_fall_ns = $&range_delay_fall_ns"
 echo "range_peak_rise_ma = $&range_peak_rise_ma"
 echo "range_peak_fall_ma = $&range_peak_fall_ma"
+
+* GATE NODES BEYOND THE RAILS
+* Code edges couple into the latch, sense, delay and gate nodes. A node above the rail
+* adds to the |VGS| of the NMOS that it drives from VSS, and one below VSS to that of
+* the PMOS that it drives from VDRV. Stack nodes and HOLDB only drive devices whose
+* source moves with them, so they are left out.
+let above = 0
+let below = 0
+foreach shifter xmsb xlsb
+  foreach node x xb gnd_sense gnd_delay ref_sense ref_delay ref_gate gnd_gate
+    let excursion = vecmax(v({$shifter}.{$node}) - v(vdrv1))
+    if excursion > above
+      let above = excursion
+    end
+  end
+  foreach node x xb gnd_sense gnd_delay gnd_off ref_sense ref_delay ref_off ref_gate gnd_gate
+    let excursion = -vecmin(v({$shifter}.{$node}))
+    if excursion > below
+      let below = excursion
+    end
+  end
+end
+let gate_above_rail_mv = 1e3*above
+let gate_below_vss_mv = 1e3*below
+echo "gate_above_rail_mv = $&gate_above_rail_mv"
+echo "gate_below_vss_mv = $&gate_below_vss_mv"
 
 * NO DVDD
 meas tran off_ref_on_max_v max v(ref3) from=1u to=12u

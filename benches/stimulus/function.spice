@@ -1,9 +1,9 @@
 * typed out by benches/make_stimulus.py for the function bench, do not edit by hand
 * LOAD TIMES (clock rising edges, s)
-* 1.205e-05 code 16 gain 1
-* 1.705e-05 code 85 gain 1
-* 2.205e-05 code 170 gain 1
-* 2.705e-05 code 255 gain 1
+* 1.205e-05 code 255 gain 1
+* 1.705e-05 code 16 gain 1
+* 2.205e-05 code 85 gain 1
+* 2.705e-05 code 170 gain 1
 * 3.205e-05 code 255 gain 2
 * 3.705e-05 code 127 gain 2
 * 4.205e-05 code 128 gain 2
@@ -20,21 +20,21 @@ vload load_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.21e-05 {dvdd} 1.2102e-0
 rload load_drive load 100
 vrst_n rst_n_drive 0 pwl(0 0 8.998e-06 0 9e-06 {dvdd})
 rrst_n rst_n_drive rst_n 100
-vcode0 code0_drive 0 pwl(0 0 1.6998e-05 0 1.7e-05 {dvdd} 2.1998e-05 {dvdd} 2.2e-05 0 2.6998e-05 0 2.7e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
+vcode0 code0_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.6998e-05 {dvdd} 1.7e-05 0 2.1998e-05 0 2.2e-05 {dvdd} 2.6998e-05 {dvdd} 2.7e-05 0 3.1998e-05 0 3.2e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
 rcode0 code0_drive code0 100
-vcode1 code1_drive 0 pwl(0 0 2.1998e-05 0 2.2e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
+vcode1 code1_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.6998e-05 {dvdd} 1.7e-05 0 2.6998e-05 0 2.7e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
 rcode1 code1_drive code1 100
-vcode2 code2_drive 0 pwl(0 0 1.6998e-05 0 1.7e-05 {dvdd} 2.1998e-05 {dvdd} 2.2e-05 0 2.6998e-05 0 2.7e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
+vcode2 code2_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.6998e-05 {dvdd} 1.7e-05 0 2.1998e-05 0 2.2e-05 {dvdd} 2.6998e-05 {dvdd} 2.7e-05 0 3.1998e-05 0 3.2e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
 rcode2 code2_drive code2 100
-vcode3 code3_drive 0 pwl(0 0 2.1998e-05 0 2.2e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
+vcode3 code3_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.6998e-05 {dvdd} 1.7e-05 0 2.6998e-05 0 2.7e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
 rcode3 code3_drive code3 100
-vcode4 code4_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 2.1998e-05 {dvdd} 2.2e-05 0 2.6998e-05 0 2.7e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
+vcode4 code4_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 2.6998e-05 {dvdd} 2.7e-05 0 3.1998e-05 0 3.2e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
 rcode4 code4_drive code4 100
-vcode5 code5_drive 0 pwl(0 0 2.1998e-05 0 2.2e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
+vcode5 code5_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.6998e-05 {dvdd} 1.7e-05 0 2.6998e-05 0 2.7e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0)
 rcode5 code5_drive code5 100
-vcode6 code6_drive 0 pwl(0 0 1.6998e-05 0 1.7e-05 {dvdd} 2.1998e-05 {dvdd} 2.2e-05 0 2.6998e-05 0 2.7e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0 4.6998e-05 0 4.7e-05 {dvdd})
+vcode6 code6_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.6998e-05 {dvdd} 1.7e-05 0 2.1998e-05 0 2.2e-05 {dvdd} 2.6998e-05 {dvdd} 2.7e-05 0 3.1998e-05 0 3.2e-05 {dvdd} 4.1998e-05 {dvdd} 4.2e-05 0 4.6998e-05 0 4.7e-05 {dvdd})
 rcode6 code6_drive code6 100
-vcode7 code7_drive 0 pwl(0 0 2.1998e-05 0 2.2e-05 {dvdd} 3.6998e-05 {dvdd} 3.7e-05 0 4.1998e-05 0 4.2e-05 {dvdd} 4.6998e-05 {dvdd} 4.7e-05 0)
+vcode7 code7_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.6998e-05 {dvdd} 1.7e-05 0 2.6998e-05 0 2.7e-05 {dvdd} 3.6998e-05 {dvdd} 3.7e-05 0 4.1998e-05 0 4.2e-05 {dvdd} 4.6998e-05 {dvdd} 4.7e-05 0)
 rcode7 code7_drive code7 100
 vrange range_drive 0 pwl(0 0 3.1998e-05 0 3.2e-05 {dvdd} 4.6998e-05 {dvdd} 4.7e-05 0)
 rrange range_drive range 100

@@ -42,16 +42,36 @@ The first break-before-make driver gave 0.84 ns of non-overlap at ff_cold. Slow 
 ### Delay nodes kicked beyond the rails
 Those slow inverters used L = 3 um devices on a lightly loaded node. The sense inverter's fast edge coupled through their large gate-drain capacitance and kicked the delay node to -0.88 V and +4.0 V, so the function bench read 4.17 V of |VGS| at tt on the next stage's PMOS.
 
-Fix: the delay devices are now L = 1 um and each delay node carries a 0.1 pF MIM capacitor, which both sets the delay and holds the node. Non-overlap is 2.8 ns at tt, 1.8 ns at ff_cold and 5.5 ns at ss_hot, and the function bench reads 3.64 V at tt. The rest is the latch node and the sense node overshooting by about 0.3 V on fast edges, which stays open with the drive-rail clamp.
+Fix: the delay devices are now L = 1 um and each delay node carries a 0.1 pF MIM capacitor, which both sets the delay and holds the node. Non-overlap is 2.8 ns at tt, 1.8 ns at ff_cold and 5.5 ns at ss_hot, and the function bench read 3.64 V at tt. The rest was the latch and sense nodes, below.
 
 ### Drivers too strong
 First-cut drivers gave 1 ns edges, 4.8 mA peaks from VDRV at ff_cold and a 3.2 mA spike from VREF. Halving them gave 3.1 mA and 1.7 mA with the non-overlap unchanged.
 
 ### HOLD late on a VDRV ramp
-HOLD only asserted at VDRV of about 1.1 V, because the monitor's sense node sat at about 0.4 VDRV while its pull-up chain was in weak inversion. A 40 fF MIM capacitor from VDRV to the sense node now makes HOLD follow the ramp from about 0.7 V. Below that the shifters have no state, and the start-up bench reads up to 8.4 mA from the reference at tt while VDD ramps with DVDD absent.
+HOLD only asserted at VDRV of about 1.1 V, because the monitor's sense node sat at about 0.4 VDRV while its pull-up chain was in weak inversion. A 40 fF MIM capacitor from VDRV to the sense node now makes HOLD follow the ramp from about 0.7 V.
+
+### A start-up current peak that was no shoot-through
+The first start-up bench printed the instantaneous peak of the VREF current, 8.4 mA at tt, which was read as legs conducting on both sides during the VDD-first ramp. The peak lies at 20 ps, while VDD is still 0 V: the bench starts with `uic`, so the reference source charges the VREF node's capacitance through its 2 ohms in the first time step. During the VDD ramp itself the reference current stays below 2.6 uA, so no circuit was changed for it. The bench now prints `vref_peak_ma`, the VREF current averaged over 100 ns, which reads 0.02 to 0.04 mA at every corner in both supply orders (`signoff sim signoff/coqladder.toml startup --corner tt`, and the other corners). On a synthetic deck the same measure reads 0.08 mA for a 2 ns, 2 mA spike and 2.05 mA for a 2 us, 2 mA shoot-through.
 
 ### Monitor re-hold point too low at the fast, hot, low-supply crossing
 The re-hold point was 0.597 V at ff, 125 C, 2.7 V. A narrower sense NMOS and six pull-up devices instead of four moved it to 0.631 V.
+
+## Drive-rail clamp
+
+### Clamp without regulation
+In the first cut of drv_clamp, VDRV sat at 3.28 V. The error amplifier's L = 2 um mirror left the pass device's gate 0.27 V above the mirror node, and the gain resistor limited how far the gate could rise, so the pass device stayed on. The mirror devices now have the pass device's length (5u/0.5u), the gain resistor is 880 kOhm and the tail 2.7 uA. The loop gain is 34 to 52 dB with at least 76 degrees of margin from 1 to 20 uA of load (a Tian loop deck on the clamp alone).
+
+### Decoupling sized for the wrong charge
+The 0 to 255 load draws about 10 pC from VDRV within 15 ns, not the 5 pC of the switch gates alone: 3 pC of switch gates and 7 pC taken by the shifters themselves. The first 120 pF let VDRV droop by 83 mV. The rail now carries 190 pF of hv NMOS capacitance (a third of the area of MIM for the same value, with only VDRV on the gates), and the droop is 61 to 76 mV. The function bench now starts its sequence with the 0 to 255 load, and VDRV stays within 3.04 to 3.13 V at tt, ff_cold and ss_cold with VDD at 3.6 V (`signoff sim signoff/coqladder.toml function --corner tt`, and the other corners).
+
+### Latch node below VSS
+When IN rose, X floated low while XB fell, and XB coupled into X through the gate-channel capacitance of the conducting M4, taking X to -0.30 V. NMOS keepers M37 and M38 now hold X and XB low, and M3 and M4 are 0.3u/1.2u (the same W/L with a third of the gate area).
+
+### Sense nodes beyond the rails
+On the small legs, sub-nanosecond GND_ON and REF_ON edges injected the sense NMOS's channel charge and drove the sense node to -0.29 V, and rising edges lifted it above VDRV, where only the weak pull-up held it. A 30 kOhm rhigh resistor now sits in front of each sense input, and a PMOS keeper gated by the delay node holds each sense node once it has settled high.
+
+### Latch node lifted above VDRV by the NAND stack
+X rose 0.8 to 0.9 V above VDRV when HOLD asserted or released while X was high. The X-gated NMOS sat high in the NAND stack, so its channel rose with REF_GATE and carried the weakly held X with it. It became a gate stress only once the M38 keeper put an NMOS gate on X, which then read 3.98 V. The X device now sits at the bottom of the stack, next to VSS. With the clamp and these three repairs the largest |VGS| of any device fell from 3.99 V to 3.22 V at ff_cold and from 3.64 V to 3.20 V at tt (function bench).
 
 ## Benches
 
