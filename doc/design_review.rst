@@ -200,3 +200,64 @@ hand from the kit's model cards. Nothing was simulated for it.
      - The leg, midpoint and series nodes (L0 to L7, M0 to M7, N0 to N6, LT,
        MT) are labelled in the top cell.
      - row switch_resistance on the extracted core at ss_hot (CI run)
+
+Crossings outside CI
+--------------------
+
+The corners of the configuration pair slow devices with low supply and fast
+devices with high supply. The crossings below were run once each, outside CI,
+from benches/crossings.toml, which includes the project's configuration and
+adds four corners. Each figure comes from
+``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0``,
+with r2r_core extracted and the other blocks from their schematics.
+
+The crossings are ss_cold_hv (ss devices, -40 C, VDD 3.6 V, DVDD 1.08 V,
+wcs passives), ff_hot_lv (ff devices, 125 C, VDD 2.7 V, DVDD 1.32 V, bcs
+passives), ss_hot_bcs (ss devices at 125 C and 2.7 V with bcs resistors and
+capacitors) and ff_cold_wcs (ff devices at -40 C and 3.6 V with wcs resistors
+and capacitors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - Bench and figure
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - linearity, peak INL (LSB, worse range)
+     - 0.0066
+     - 0.0154
+     - 0.0283
+     - 0.0069
+   * - linearity, peak DNL (LSB, worse range)
+     - 0.0065
+     - 0.0080
+     - 0.0123
+     - 0.0067
+   * - linearity, monotonic
+     - 1
+     - 1
+     - 1
+     - 1
+   * - linearity, slope ratio
+     - 1.99999
+     - 2.00001
+     - 2.00001
+     - 1.99999
+   * - switches, MSB on-resistance (% of R)
+     - 0.038
+     - 0.089
+     - 0.118
+     - 0.033
+   * - stability, least phase margin (deg)
+     - 66.6
+     - 62.4
+     - 63.2
+     - 65.9
+   * - stability, loop gain at 10 Hz, code 16 (dB)
+     - 87.0
+     - 68.5
+     - 71.6
+     - 87.5
