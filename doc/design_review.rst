@@ -261,3 +261,43 @@ and capacitors).
      - 68.5
      - 71.6
      - 87.5
+   * - function, largest error over the sequence (LSB)
+     - 0.050
+     - 0.053
+     - 0.061
+     - 0.061
+   * - function, largest |VGS| of any device (V)
+     - 3.193
+     - 2.845
+     - 2.790
+     - 3.220
+   * - function, VDRV lowest and highest after power-up (V)
+     - 3.046 to 3.108
+     - 2.651 to 2.698
+     - 2.652 to 2.697
+     - 3.038 to 3.109
+   * - startup, start time, VDD first and DVDD first (us)
+     - 6.23 and 0
+     - 5.11 and 0.27
+     - 5.13 and 0.35
+     - 6.20 and 0
+   * - startup, VREF current averaged over 100 ns (mA)
+     - 0.035
+     - 0.034
+     - 0.031
+     - 0.039
+   * - startup, largest |VGS| of any device (V)
+     - 3.163
+     - 2.842
+     - 2.782
+     - 3.217
+
+Every figure meets its row, so no crossing needed a repair. The function and
+start-up runs also covered ff_hot_lv and ss_hot_bcs with VDD lifted to 3.6 V
+(fast devices, 125 C, 3.6 V), which no crossing above names. There the largest
+gate-source voltage is 3.269 V in both benches, the least margin to the 3.3 V
+rating seen anywhere, and VDRV stays within 3.076 to 3.146 V. The function
+error reads 0.058 LSB and the averaged VREF current 0.042 mA
+(``signoff sim benches/crossings.toml function --corner ff_hot_lv`` and the
+same for startup, whose 3.6 V points come from the configuration's rows at
+VDD 3.6 V).

@@ -59,29 +59,35 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 
 ## Results
 
-All figures below come from the run of `.ci/run` on 2026-12-25 (its `signoff run signoff/coqladder.toml`) at the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows. Every block is simulated from its schematic netlist with estimated wire loads, and the kit's MOS subcircuit computes each device's junction areas from its width and finger count. Nothing is extracted yet and the model does not exist yet.
+The extracted figures come from a run of `.ci/run` on 2026-12-25 in a clean clone with an empty HOME (its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`), where r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The schematic figures come from `signoff sim signoff/coqladder.toml BENCH --schematic` on the same sources, with every block from its schematic. Both cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows. The kit's MOS subcircuit computes each schematic device's junction areas from its width and finger count. The model does not exist yet.
 
-| Row | Limit | Worst over corners | Source |
+| Row | Limit | Schematic, worst | Extracted core, worst |
 |---|---|---|---|
-| INL, codes 16 to 255, both ranges | 0.5 LSB | 0.023 LSB | schematic |
-| INL, mismatch samples | 0.5 LSB | 0.093 LSB | schematic |
-| DNL | 0.5 LSB | 0.011 LSB | schematic |
-| DNL, mismatch samples | 0.5 LSB | 0.161 LSB | schematic |
-| Monotonic, nominal and mismatch | 1 | 1 | schematic |
-| Slope ratio, gain 2 over gain 1 | 1.994 to 2.006 | 1.9996 (1.9993 in mismatch) | schematic |
-| MSB switch on-resistance at ss_hot | 0.2% of R | 0.096% | schematic |
-| Full-scale drift, -40 to 125 C | 30 ppm/C | 0.62 ppm/C | schematic |
-| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 1.09 us | schematic |
-| Phase margin, 5 and 50 pF, codes 16 and 255, both ranges | 55 deg | 61.4 deg | schematic |
-| Supply current at tt | 360 uA | 228 uA | schematic |
-| PSRR at 10 kHz (stretch) | 40 dB | 64.3 dB | schematic |
-| Whole circuit through the register, tt | 1 LSB | 0.067 LSB | schematic |
-| Whole circuit through the register, every corner | 1 LSB | 0.083 LSB | schematic |
-| Whole circuit at ss, -40 C, VDD 3.6 V, DVDD 1.08 V (own row) | 1 LSB | 0.069 LSB | schematic |
-| Start-up, either supply order | 50 us | 6.3 us (VDD first, ss_cold) | schematic |
-| Model agreement, noise, logic bench, reset test, flow | | not built yet | |
+| INL, codes 16 to 255, both ranges | 0.5 LSB | 0.022 LSB | 0.022 LSB |
+| INL, mismatch samples | 0.5 LSB | 0.093 LSB | 0.100 LSB |
+| DNL | 0.5 LSB | 0.010 LSB | 0.010 LSB |
+| DNL, mismatch samples | 0.5 LSB | 0.157 LSB | 0.149 LSB |
+| Monotonic, nominal and mismatch | 1 | 1 | 1 |
+| Slope ratio, gain 2 over gain 1 | 1.994 to 2.006 | 2.00002 (1.9997 to 2.0005 in mismatch) | 2.00002 (1.9994 to 2.0008 in mismatch) |
+| MSB switch on-resistance at ss_hot | 0.2% of R | 0.096% | 0.096% |
+| Full-scale drift, -40 to 125 C | 30 ppm/C | 0.13 ppm/C | 0.13 ppm/C |
+| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 1.08 us | 1.08 us |
+| Phase margin, 5 and 50 pF, codes 16 and 255, both ranges | 55 deg | 60.8 deg | 60.8 deg |
+| Supply current at tt | 360 uA | 232.7 uA | 232.7 uA |
+| PSRR at 10 kHz (stretch) | 40 dB | 64.3 dB | 64.3 dB |
+| Whole circuit through the register, tt | 1 LSB | 0.040 LSB | 0.040 LSB |
+| Whole circuit through the register, every corner | 1 LSB | 0.058 LSB | 0.058 LSB |
+| Whole circuit at ss, -40 C, VDD 3.6 V, DVDD 1.08 V | 1 LSB | 0.050 LSB | 0.050 LSB |
+| Start-up, either supply order | 50 us | 6.32 us | 6.32 us |
+| Largest gate-source voltage, function and start-up runs | 3.3 V | 3.225 V (ff_cold) | 3.225 V (ff_cold) |
+| VDRV, highest over every run | 3.2 V | 3.123 V | 3.123 V |
+| VDRV, lowest where VDD is 3.3 V or more | 3.0 V | 3.044 V | 3.043 V |
+| VREF current averaged over 100 ns, start-up | 1 mA | 0.040 mA | 0.042 mA |
+| Core alone, INL of the unloaded ladder | 0.5 LSB | | 0.022 LSB |
+| Worst strap and link path of a leg | 0.02% of R | | 0.0136% (3.1 ohm) |
+| Model agreement, noise, logic bench, reset test, flow | | not built yet | not built yet |
 
-The function bench of the same run also prints the largest |VGS| over all devices: 3.64 V at tt and 3.99 V at ff_cold, above the 3.3 V that the process specification allows on hv devices. The drive-rail clamp that fixes it is not built yet, and signoff/pending lists it with every other part not yet built.
+The last rows but one come from `signoff run signoff/r2r_core.toml` in the same CI run, which ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 44 devices and 20 ports, and the core bench at every corner. The layout's make step also measures LU.b (8.0 um from a substrate tie, against 20 um) and the spacing beside its wide lines (0.020 um above the rule). The whole-circuit run ends in SIGNOFF OPEN, because the model, the logic bench, the reset test and the flow are not built yet, and signoff/pending lists them. The crossings outside CI are recorded in doc/design_review.rst.
 
 ## Set-up and use
 
