@@ -140,6 +140,10 @@ def insert(netlist, straps, cell=CELL):
         raise StrapError(f"{cell} already has nets named {', '.join(clash)}")
 
     nodes = {node for strap in straps for node in (strap.node_a, strap.node_b)}
+    units = [line.split() for line in body if line[:1] in "Xx" and "rppd" in line.lower()]
+    unit_nets = {net.upper() for fields in units for net in fields[1:3]}
+    stubs = {node.upper() for node in nodes
+             if "_" in node and {node.split("_", 1)[0].upper(), node.split("_", 1)[1].upper()} <= unit_nets}
     used = set()
     for position, line in enumerate(body):
         fields = line.split()
@@ -172,11 +176,7 @@ def insert(netlist, straps, cell=CELL):
     loose = sorted(node for node, count in degree.items() if count == 1 and node.upper() not in terminals)
     if loose:
         raise StrapError(f"the strap network's {', '.join(loose[:5])} reach no device of {cell}")
-    units = [line.split() for line in body if line[:1] in "Xx" and "rppd" in line.lower()]
-    unit_nets = {net.upper() for fields in units for net in fields[1:3]}
-    stubs = {node.upper() for node in nodes
-             if "_" in node and {node.split("_", 1)[0].upper(), node.split("_", 1)[1].upper()} <= unit_nets}
-    for fields in units:
+    for fields in (line.split() for line in body if line[:1] in "Xx" and "rppd" in line.lower()):
         bypass = [net for net in fields[1:3] if any(stub.startswith(f"{net.upper()}_") for stub in stubs)]
         if bypass:
             raise StrapError(f"{fields[0]} of {cell} meets net {bypass[0]} without its stub in the strap network")

@@ -193,3 +193,12 @@ def test_unit_bypassing_its_stub_fails(tmp_path):
     netlist = core_netlist().replace(".ends", "X140 M7 N3 VSS rppd w=2e-6 l=200e-6 b=0\n.ends")
     with pytest.raises(StrapError, match="X140 of r2r_core meets net M7 without its stub"):
         insert(netlist, network)
+
+
+def test_unit_bypassing_its_stub_beside_a_tracked_net_fails(tmp_path):
+    # M7 has a stub only towards OUT, and OUT's own ends all go onto stubs, so unit A's end
+    # on M7 meets the track without one
+    tracks = "RM7_STUB_17 M7 M7_OUT 1.3\nROUT_STUB_13 OUT OUT_N6 1.0\nROUT_TRACK_17 OUT OUT_M7 0.7\n"
+    network = read_network(write(tmp_path, chain_network() + tracks))
+    with pytest.raises(StrapError, match="X107 of r2r_core meets net M7 without its stub"):
+        insert(core_netlist(), network)
