@@ -54,9 +54,9 @@ Findings on the plan
      - drv_clamp regulates the drive rail to 3.1 V (see C1), and every
        device whose gate sees the drive rail is drawn at L of at least
        0.6 um (NMOS) or 0.5 um (PMOS).
-     - row gate_stress (``vgs_max`` of the function and start-up benches,
-       every device, every corner) and rows on ``vdrv_max`` and ``vdrv_min``
-       (CI run)
+     - rows function_gate_stress and startup_gate_stress (``vgs_max`` of
+       every device, every corner, with their 3.6 V points at ss_cold) and
+       the function_vdrv and startup_vdrv rows (CI run)
    * - R5. With VDD up and DVDD absent the shifters have no state, both
        switches of a leg can conduct and draw 60 to 90 mA from VREF. The same
        overlap occurs for about 1 ns at every code change.
