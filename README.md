@@ -4,7 +4,7 @@ coqladder is an 8-bit voltage-mode R-2R reference DAC for IHP SG13G2. It sets th
 
 Accuracy comes from ratios, not from absolute values. The ladder is built from identical rppd unit strips (2 um by 200 um, about 26 kOhm), and 2R is always two units in series. Each leg is switched between VREF and VSS by a pair of hv NMOS switches built from identical unit fingers whose count halves from each leg to the next lower one, so every leg stays an exact multiple of the unit with the switches included, and the on-resistance and its drift cancel in the ratio. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output. A divider of the same unit strips stays connected from VOUT to VSS, and two tap switches into the buffer's inverting input pick VOUT (gain 1) or its midpoint (gain 2), so no switch carries divider current and the gain is a ratio of units alone.
 
-The switch gates swing between VSS and a drive rail VDRV, which drv_clamp regulates to 3.1 V from VDD. Every hv gate then stays below the 3.3 V that the process specification allows, and at 2.7 V the clamp is in dropout so that the switches keep their full drive.
+The switch gates swing between VSS and a drive rail VDRV, which drv_clamp regulates to 3.1 V from VDD. Every hv gate then stays below the 3.3 V that the process specification allows, and at 2.7 V the clamp is in dropout so that the switches keep their full drive. The clamp takes its set point from VREF, so the switches stay off until VREF is present.
 
 ## Block diagram
 
