@@ -101,6 +101,11 @@ def worst_path(straps):
     return leg, paths[leg]
 
 
+def _is_unit(fields):
+    """A unit strip of the extracted or schematic netlist: Xname end end body rppd ..."""
+    return len(fields) >= 5 and fields[0][0] in "Xx" and "rppd" in (field.lower() for field in fields)
+
+
 def _switch_taps(gate):
     """Which of a switch's channel nodes move onto the strap network, by the switch's gate."""
     match = re.fullmatch(r"(REF|GND)_ON(\d)", gate)
@@ -140,14 +145,14 @@ def insert(netlist, straps, cell=CELL):
         raise StrapError(f"{cell} already has nets named {', '.join(clash)}")
 
     nodes = {node for strap in straps for node in (strap.node_a, strap.node_b)}
-    units = [line.split() for line in body if line[:1] in "Xx" and "rppd" in line.lower()]
+    units = [fields for fields in (line.split() for line in body) if _is_unit(fields)]
     unit_nets = {net.upper() for fields in units for net in fields[1:3]}
     stubs = {node.upper() for node in nodes
              if "_" in node and {node.split("_", 1)[0].upper(), node.split("_", 1)[1].upper()} <= unit_nets}
     used = set()
     for position, line in enumerate(body):
         fields = line.split()
-        if len(fields) >= 5 and fields[0][0] in "Xx" and "rppd" in line.lower():
+        if _is_unit(fields):
             ends = [fields[1].upper(), fields[2].upper()]
             for pin, (net, other) in zip((1, 2), (ends, ends[::-1])):
                 if f"{net}_{other}" in nodes:
@@ -176,7 +181,9 @@ def insert(netlist, straps, cell=CELL):
     loose = sorted(node for node, count in degree.items() if count == 1 and node.upper() not in terminals)
     if loose:
         raise StrapError(f"the strap network's {', '.join(loose[:5])} reach no device of {cell}")
-    for fields in (line.split() for line in body if line[:1] in "Xx" and "rppd" in line.lower()):
+    for fields in (line.split() for line in body):
+        if not _is_unit(fields):
+            continue
         bypass = [net for net in fields[1:3] if any(stub.startswith(f"{net.upper()}_") for stub in stubs)]
         if bypass:
             raise StrapError(f"{fields[0]} of {cell} meets net {bypass[0]} without its stub in the strap network")
