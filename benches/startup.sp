@@ -30,7 +30,7 @@ rload load_s load 100
 vhigh high_s 0 {dvdd}
 rhigh high_s high 100
 
-xdac vdd dvdd 0 vref 0 0 0 0 high high high high high load clk rst_n vout coqladder
+xdac vdd dvdd 0 vref 0 0 0 0 high high high high high 0 0 0 0 load clk rst_n busy vout coqladder
 cload vout 0 20p
 
 .control
@@ -46,8 +46,10 @@ let tolerance = 0.5*1.2*2/256
 * from the later supply at 90% to the output staying within 0.5 LSB of its final value
 let later = vector(2)
 let finish = vector(2)
+let rising = vector(2)
 compose later values 24e-6 133e-6
 compose finish values 78e-6 179e-6
+compose rising values 0 110e-6
 let index = 0
 while index < 2
   let begin = later[index]
@@ -66,6 +68,17 @@ while index < 2
   if abs(offset) <= 1
     echo "start_us = $&start"
   end
+
+  * largest VOUT above its final value until the later supply reaches 90%,
+  * negative where VOUT stayed below it
+  let rise = rising[index]
+  let early = (time ge rise)*(time le begin)
+  let masked = v(vout)*early - 10*(1 - early)
+  let peak = vecmax(masked)
+  let excursion = peak - final
+  let peak_time = 1e6*vecmax(time*(masked ge peak))
+  echo "* order $&index: VOUT peaks $&excursion V from its final value at $&peak_time us"
+  echo "powerup_excursion_v = $&excursion"
   let index = index + 1
 end
 

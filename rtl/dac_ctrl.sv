@@ -1,12 +1,14 @@
-// Code and range register of the DAC, loaded from the 1.2 V logic domain.
+// Code and range register of the DAC with its DVS ramp, clocked in the 1.2 V logic domain.
 module dac_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       load,
     input  logic [7:0] code,
     input  logic       range_in,
-    output logic [7:0] code_q,
-    output logic       range_q
+    input  logic [3:0] rate,
+    output logic [7:0] code_q,     // applied code
+    output logic       range_q,    // applied range, 1 for gain 2
+    output logic       busy
 );
 
     // RESET SYNCHRONISER
@@ -23,14 +25,92 @@ module dac_ctrl (
 
     assign reset_sync_n = reset_pipe[1];
 
-    // CODE AND RANGE REGISTER
+    // TARGET AND TICK
+    logic [7:0] target_code;
+    logic       target_range;
+    logic [3:0] rate_q;
+    logic [6:0] tick_count;        // counts 8 x rate - 1 down to 0
+    logic [6:0] tick_period;
+    logic       tick;
+
+    assign tick_period = {rate_q, 3'b000} - 7'd1;
+    assign tick        = (tick_count == 7'd0);
+    assign busy        = (code_q != target_code) || (range_q != target_range);
+
+    // NEXT STEP OF THE RAMP
+    // A range change first walks to a code that both ranges share (gain-1 code
+    // 2k equals gain-2 code k, k up to 127), then swaps code and range on one
+    // edge, where the ideal output does not move. The bit selects sit outside
+    // the always_comb, because Icarus makes it sensitive to the whole vector.
+    logic [7:0] step_code;
+    logic       step_range;
+    logic       code_odd;
+    logic       code_shared;       // gain-2 code at or below 127
+    logic [7:0] half_code;
+    logic [7:0] double_code;
+    logic       above_target;      // gain-1 code above the gain-2 target's output
+
+    assign code_odd     = code_q[0];
+    assign code_shared  = !code_q[7];
+    assign half_code    = {1'b0, code_q[7:1]};
+    assign double_code  = {code_q[6:0], 1'b0};
+    assign above_target = {1'b0, code_q} > {target_code, 1'b0};
+
+    always_comb begin
+        step_code  = code_q;
+        step_range = range_q;
+        if (range_q == target_range) begin
+            if (code_q < target_code)
+                step_code = code_q + 8'd1;
+            else if (code_q > target_code)
+                step_code = code_q - 8'd1;
+        end else if (!range_q) begin
+            // gain 1 to gain 2: swap at an even code, else step towards the target
+            if (!code_odd) begin
+                step_code  = half_code;
+                step_range = 1'b1;
+            end else if (code_q == 8'd255 || above_target)
+                step_code = code_q - 8'd1;
+            else
+                step_code = code_q + 8'd1;
+        end else begin
+            // gain 2 to gain 1: swap at or below 127, else step down to it
+            if (code_shared) begin
+                step_code  = double_code;
+                step_range = 1'b0;
+            end else
+                step_code = code_q - 8'd1;
+        end
+    end
+
+    // APPLIED PAIR
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            code_q  <= 8'd0;
-            range_q <= 1'b0;   // gain 1
+            code_q       <= 8'd0;
+            range_q      <= 1'b0;   // gain 1
+            target_code  <= 8'd0;
+            target_range <= 1'b0;
+            rate_q       <= 4'd0;
+            tick_count   <= 7'd0;
         end else if (load) begin
-            code_q  <= code;
-            range_q <= range_in;
+            target_code  <= code;
+            target_range <= range_in;
+            rate_q       <= rate;
+            if (rate == 4'd0) begin
+                code_q     <= code;
+                range_q    <= range_in;
+                tick_count <= 7'd0;
+            end else
+                tick_count <= {rate, 3'b000} - 7'd1;
+        end else if (rate_q != 4'd0) begin
+            if (!busy)
+                tick_count <= tick_period;
+            else if (tick) begin
+                code_q     <= step_code;
+                range_q    <= step_range;
+                tick_count <= tick_period;
+            end else
+                tick_count <= tick_count - 7'd1;
         end
     end
 

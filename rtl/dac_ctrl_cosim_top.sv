@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module dac_ctrl_cosim_top (
-    input  wire [11:0] inputs,    // {range_in, code[7:0], load, rst_n, clk}
-    output wire [8:0]  outputs    // {range_q, code_q[7:0]}
+    input  wire [15:0] inputs,    // {rate[3:0], range_in, code[7:0], load, rst_n, clk}
+    output wire [9:0]  outputs    // {busy, range_q, code_q[7:0]}
 );
 
     dac_ctrl register (
@@ -12,8 +12,10 @@ module dac_ctrl_cosim_top (
         .load     (inputs[2]),
         .code     (inputs[10:3]),
         .range_in (inputs[11]),
+        .rate     (inputs[15:12]),
         .code_q   (outputs[7:0]),
-        .range_q  (outputs[8])
+        .range_q  (outputs[8]),
+        .busy     (outputs[9])
     );
 
 endmodule

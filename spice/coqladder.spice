@@ -41,8 +41,8 @@ xanalog VDD VSS VREF REF_ON0 REF_ON1 REF_ON2 REF_ON3 REF_ON4 REF_ON5 REF_ON6 REF
 
 * WHOLE MACRO WITH ITS REGISTER
 .subckt coqladder VDD DVDD VSS VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
-+ RANGE LOAD CLK RST_N VOUT
++ RANGE RATE0 RATE1 RATE2 RATE3 LOAD CLK RST_N BUSY VOUT
 xregister CLK RST_N LOAD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 RANGE
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QRANGE DVDD VSS dac_ctrl_cosim
++ RATE0 RATE1 RATE2 RATE3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QRANGE BUSY DVDD VSS dac_ctrl_cosim
 xcore VDD DVDD VSS VREF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QRANGE VOUT coqladder_core
 .ends coqladder

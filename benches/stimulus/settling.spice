@@ -37,3 +37,11 @@ vcode7 code7_drive 0 pwl(0 0 1.6998e-05 0 1.7e-05 {dvdd} 2.1998e-05 {dvdd} 2.2e-
 rcode7 code7_drive code7 100
 vrange range_drive 0 pwl(0 0 2.6998e-05 0 2.7e-05 {dvdd})
 rrange range_drive range 100
+vrate0 rate0_drive 0 pwl(0 0)
+rrate0 rate0_drive rate0 100
+vrate1 rate1_drive 0 pwl(0 0)
+rrate1 rate1_drive rate1 100
+vrate2 rate2_drive 0 pwl(0 0)
+rrate2 rate2_drive rate2 100
+vrate3 rate3_drive 0 pwl(0 0)
+rrate3 rate3_drive rate3 100
