@@ -2,7 +2,7 @@
 BUILD ?= build
 COSIM_SOURCES := rtl/dac_ctrl_cosim_top.sv rtl/dac_ctrl.sv
 
-.PHONY: cosim
+.PHONY: cosim logic
 
 cosim: $(BUILD)/cosim/dac_ctrl.vvp
 
@@ -11,3 +11,7 @@ cosim: $(BUILD)/cosim/dac_ctrl.vvp
 $(BUILD)/cosim/dac_ctrl.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s dac_ctrl_cosim_top -o $@ $(COSIM_SOURCES)
+
+# RTL BENCH AND RESET TEST
+logic:
+	bash benches/logic.sh

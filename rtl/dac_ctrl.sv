@@ -41,7 +41,7 @@ module dac_ctrl (
     // A range change first walks to a code that both ranges share (gain-1 code
     // 2k equals gain-2 code k, k up to 127), then swaps code and range on one
     // edge, where the ideal output does not move. The bit selects sit outside
-    // the always_comb, because Icarus makes it sensitive to the whole vector.
+    // the always_comb, since Icarus does not support constant selects in one.
     logic [7:0] step_code;
     logic       step_range;
     logic       code_odd;

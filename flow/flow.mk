@@ -1,0 +1,5 @@
+# STOCK OPENROAD FLOW
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
