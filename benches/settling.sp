@@ -6,6 +6,7 @@
 .control
 save v(vout)
 tran 1n 47u 0 5n uic
+write settling.raw
 * steps 0 to 64, 64 to 128 and 128 to 64 in each range; the fourth window changes the range
 let gains = vector(7)
 compose gains values 1 1 1 2 2 2 2

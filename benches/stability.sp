@@ -21,7 +21,9 @@ vprobe inn fb dc 0 ac 0
 iprobe 0 inn dc 0 ac 0
 
 .control
-* codes 16 and 255 in gain 1, then in gain 2
+* codes 16 and 255 in gain 1, then in gain 2, each curve written out for the plots
+set wr_singlescale
+set wr_vecnames
 let codes = vector(4)
 compose codes values 16 255 272 511
 let index = 0
@@ -42,6 +44,7 @@ while index < 4
   let loop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  wrdata loop_{$&point}.txt loop_db loop_deg
   * a failed meas keeps its old value, so clear both first and a failure voids the run
   unlet crossover phase
   meas ac crossover when loop_db=0 fall=1

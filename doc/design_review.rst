@@ -111,10 +111,12 @@ Cases from the second reading
        the live load (0.6 V to 1.2 V) or sags it to 0.3 V, depending on when
        RANGE is applied.
      - serious
-     - Not built yet. The ramp will apply a load that changes RANGE with its
-       new code on the same clock edge, without a ramp, and its RTL bench
-       will check the applied pair on every clock.
-     - listed in signoff/pending with the ramp
+     - Code and range are applied together on one clock edge. With RATE 0
+       that is the load's edge. With RATE above 0 the ramp swaps them at a
+       code that both ranges share, where the ideal output does not move
+       (see D4).
+     - row logic_bench (the applied pair on every clock), ramp rows on the
+       whole circuit (CI run)
    * - 2. The shifters are never run with low DVDD and high VDD, their
        weakest case (1.08 V against 3.6 V, slow devices, -40 C).
      - serious
@@ -126,10 +128,11 @@ Cases from the second reading
    * - 3. A DVS ramp of one LSB per 100 ns tick needs about 6.4 us for a
        64-code step, against the 2 us settling limit.
      - serious
-     - Not built yet. Tick setting 0, the reset default, will apply the
-       loaded code at once. The settling bench already runs through the
-       register and is timed from the load's clock edge.
-     - settling row; the ramp is listed in signoff/pending
+     - RATE 0, the reset default, applies the loaded code at once, and a
+       ramp steps every 8 x RATE clocks (0.8 us at RATE 1 and 10 MHz). The
+       settling row is timed from the load's clock edge with RATE 0, and
+       the ramp rows bound the settling after BUSY falls.
+     - settling row; rows ramp_settle and ramp_track (CI run)
    * - 4. The start-up row passes with a bias that never starts, because
        reset and the monitor both leave VOUT at 0 V.
      - serious
@@ -200,6 +203,66 @@ hand from the kit's model cards. Nothing was simulated for it.
      - The leg, midpoint and series nodes (L0 to L7, M0 to M7, N0 to N6, LT,
        MT) are labelled in the top cell.
      - row switch_resistance on the extracted core at ss_hot (CI run)
+
+Findings on the ramp, model and datasheet work
+---------------------------------------------
+
+A third review read the work order for the DVS ramp, the error and noise
+model and the datasheet, with the landed netlists and benches. Its cases were
+checked by reading and from the CI run of the landed design. The covering
+runs are those of the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 35 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1. The ramp and VREF-last decks as first sketched ran 80 and 100 us,
+       and the model bench swept every corner, which would take CI past its
+       30 minute budget.
+     - serious
+     - The ramp deck runs 40.6 us and the VREF-last deck 30 us, at the four
+       corners. The model bench sweeps the codes at tt only (the nominal run
+       and 10 mismatch samples) and runs .noise and the element
+       measurements elsewhere.
+     - deck lengths in benches/ramp.sp and benches/startup_vref.sp, and
+       the CI time in the README
+   * - D2. A model that ignores mismatch passes model_agreement, since the
+       transistors read at most 0.1 LSB of INL.
+     - serious
+     - The model bench also prints model.residual_ratio, the rms INL error
+       of the model against the same error of the equal-unit model, in
+       every mismatch sample.
+     - row model_residual in 10 fixed-seed samples at tt, and
+       tests/test_model.py (CI run)
+   * - D3. A fault in r2r_core's schematic moves nothing in coqladder.toml,
+       where the core is simulated from its extracted layout.
+     - moderate
+     - The circuit fault that moves a model figure is planted in bias_ref,
+       which stays a schematic there.
+     - fault entry on tests/faults/bias_ref_half_resistor.patch, row
+       supply_current (CI run)
+   * - D4. A range change applied in one step moves VOUT by up to 1.2 V
+       whatever RATE says.
+     - serious
+     - With RATE above 0 the ramp first steps to the nearest code that both
+       ranges share (gain-1 code 2k, gain-2 code k) and swaps code and range
+       on one edge, where the ideal output does not move.
+     - row logic_bench (the one-LSB invariant on every clock) and row
+       ramp_monotonic (CI run)
+   * - D5. The power-up conditions left out VREF, so nothing showed what
+       VOUT does when the reference comes last.
+     - serious
+     - A start-up deck with VREF last, and an excursion figure in both
+       start-up decks. The datasheet gives the power-up order and states
+       that the output is not valid until VDD, DVDD and VREF are all within
+       their operating ranges.
+     - rows startup_vref and startup_vref_overshoot at every corner, the
+       figure powerup_excursion_v of the startup and startup_vref benches
+       (CI run)
 
 Crossings outside CI
 --------------------

@@ -1,0 +1,12 @@
+* coqladder whole circuit on the DVS ramp, across the carry and the range swap
+
+.include whole_circuit.spice
+.include stimulus/ramp.spice
+
+.control
+* the ramp measure reads the applied code, range and BUSY from the register's outputs
+save v(vout) v(vref) v(dvdd) v(busy) v(xdac.q0) v(xdac.q1) v(xdac.q2) v(xdac.q3) v(xdac.q4) v(xdac.q5) v(xdac.q6) v(xdac.q7) v(xdac.qrange)
+tran 2n 40.6u 0 10n uic
+write ramp.raw
+.endc
+.end

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from coqladder import linearity, ramp, stress  # noqa: E402
+
+CONFIG = "signoff/coqladder.toml"
+CORNER = "tt"
+OUTPUT = ROOT / "doc"
+SIZE = (6.4, 3.6)
+DPI = 90
+
+# files that each run must leave, and the extra arguments of its signoff sim
+RUNS = {
+    "linearity": (["sweep_gain1.txt", "sweep_gain2.txt"], []),
+    "settling": (["settling.raw"], []),
+    "stability": ([f"loop_{point}.txt" for point in (16, 255, 272, 511)], ["--at", "cload=50p"]),
+    "startup": (["startup.raw"], []),
+    "ramp": (["ramp.raw"], []),
+}
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+# RUNS
+
+def run_folder(bench, reuse):
+    """The run folder of BENCH at tt, simulated afresh unless reuse finds its files."""
+    files, extra = RUNS[bench]
+    out = ROOT / "build" / "plots" / bench
+
+    def found():
+        for folder in sorted((out / "spec" / bench).glob(f"{CORNER}*")):
+            if all((folder / name).is_file() for name in files):
+                return folder
+        return None
+
+    if reuse and found():
+        return found()
+    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "-j", "1", "--out", str(out.relative_to(ROOT))]
+    print(" ".join(command + extra), flush=True)
+    result = subprocess.run(command + extra, cwd=ROOT)
+    folder = found()
+    if folder is None:
+        raise PlotError(f"{bench}: signoff sim exited {result.returncode} and left no {', '.join(files)}")
+    return folder
+
+
+def vector(names, data, name):
+    if name not in names:
+        raise PlotError(f"raw file lacks {name}")
+    return data[:, names.index(name)]
+
+
+def transient(path):
+    plots = [plot for plot in stress.read_raw(path) if plot[0][0] == "time"]
+    if not plots:
+        raise PlotError(f"{path}: holds no transient")
+    return plots[0]
+
+
+def save(figure, name):
+    figure.tight_layout()
+    path = OUTPUT / name
+    figure.savefig(path, dpi=DPI, metadata={"Description": "made by doc/plot_curves.py"})
+    plt.close(figure)
+    size = path.stat().st_size
+    print(f"{path.relative_to(ROOT)}: {size // 1024} kB")
+    if size > 100 * 1024:
+        raise PlotError(f"{path.name} is {size // 1024} kB, over 100 kB")
+
+
+# PLOTS
+
+def plot_linearity(folder):
+    figure, (inl_axis, dnl_axis) = plt.subplots(2, 1, figsize=(SIZE[0], 4.4), sharex=True)
+    for gain in (1, 2):
+        result = linearity.analyse(linearity.read_sweep(folder / f"sweep_gain{gain}.txt"))
+        inl_axis.plot(result.inl_codes, result.inl, label=f"gain {gain}", linewidth=0.9)
+        dnl_axis.plot(result.dnl_codes, result.dnl, label=f"gain {gain}", linewidth=0.9)
+    for axis, label in ((inl_axis, "INL (LSB)"), (dnl_axis, "DNL (LSB)")):
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+        axis.legend(loc="upper right", fontsize=8)
+    dnl_axis.set_xlabel("code (endpoint fit over 16 to 255)")
+    inl_axis.set_title("INL and DNL, linearity bench, extracted core, tt", fontsize=10)
+    save(figure, "linearity_tt.png")
+
+
+def plot_settling(folder):
+    names, data = transient(folder / "settling.raw")
+    time, vout = data[:, 0], vector(names, data, "v(vout)")
+    edge = 17.05e-6  # clock edge of the 64 to 128 load in gain 1
+    inside = (time >= edge - 0.2e-6) & (time <= edge + 2.5e-6)
+    final = np.interp(edge + 4.9e-6, time, vout)
+    band = 0.5 * 1.2 / 256
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot((time[inside] - edge) * 1e6, vout[inside], linewidth=1)
+    for level in (final - band, final + band):
+        axis.axhline(level, color="grey", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("time from the clock edge (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_title("Code 64 to 128 in gain 1 into 20 pF, settling bench, tt\n"
+                   "dashed: 0.5 LSB about the final value", fontsize=10)
+    axis.grid(alpha=0.3)
+    save(figure, "settling_tt.png")
+
+
+def plot_stability(folder):
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(SIZE[0], 4.4), sharex=True)
+    for point, label in ((16, "gain 1, code 16"), (255, "gain 1, code 255"),
+                         (272, "gain 2, code 16"), (511, "gain 2, code 255")):
+        table = np.loadtxt(folder / f"loop_{point}.txt", skiprows=1)
+        if table.ndim != 2 or table.shape[1] != 3:
+            raise PlotError(f"loop_{point}.txt: expected frequency, gain and phase columns")
+        gain_axis.semilogx(table[:, 0], table[:, 1], label=label, linewidth=0.9)
+        phase_axis.semilogx(table[:, 0], table[:, 2], label=label, linewidth=0.9)
+    gain_axis.axhline(0, color="grey", linewidth=0.6)
+    gain_axis.set_ylabel("loop gain (dB)")
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    for axis in (gain_axis, phase_axis):
+        axis.grid(alpha=0.3, which="both")
+    gain_axis.legend(fontsize=7, loc="lower left")
+    gain_axis.set_title("Buffer loop gain into 50 pF, stability bench, tt", fontsize=10)
+    save(figure, "stability_tt.png")
+
+
+def plot_startup(folder):
+    names, data = transient(folder / "startup.raw")
+    time = data[:, 0]
+    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] + 1, SIZE[1]), sharey=True)
+    for axis, (begin, end, title) in zip(axes, ((0, 40e-6, "VDD first"), (105e-6, 145e-6, "DVDD first"))):
+        inside = (time >= begin) & (time <= end)
+        for name, label in (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vout)", "VOUT")):
+            axis.plot(time[inside] * 1e6, vector(names, data, name)[inside], label=label, linewidth=1)
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time (us)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=8, loc="center right")
+    figure.suptitle("Start-up, code 240 in gain 2, startup bench, tt", fontsize=10)
+    save(figure, "startup_tt.png")
+
+
+def plot_ramp(folder):
+    state = ramp.applied(ramp.read_signals(folder / "ramp.raw"))
+    time = state["time"]
+    ideal = state["code"] * state["gain"] * state["vref"] / ramp.CODES
+    inside = time >= 14e-6
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(time[inside] * 1e6, ideal[inside], label="applied code x VREF x gain / 256",
+              linewidth=0.8, color="grey", drawstyle="steps-post")
+    axis.plot(time[inside] * 1e6, state["vout"][inside], label="VOUT", linewidth=1)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("DVS ramp: 125 to 131 (rate 1), to 126 (rate 2), to gain-2 70 (rate 1),\n"
+                   "ramp bench, tt", fontsize=10)
+    axis.legend(fontsize=8, loc="upper left")
+    axis.grid(alpha=0.3)
+    save(figure, "ramp_tt.png")
+
+
+PLOTS = {"linearity": plot_linearity, "settling": plot_settling, "stability": plot_stability,
+         "startup": plot_startup, "ramp": plot_ramp}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("benches", nargs="*", default=list(PLOTS), help="benches to plot, all by default")
+    parser.add_argument("--reuse", action="store_true", help="read earlier runs under build/plots where found")
+    args = parser.parse_args(argv)
+    unknown = [bench for bench in args.benches if bench not in PLOTS]
+    if unknown:
+        parser.error(f"no plot for {', '.join(unknown)}")
+    try:
+        for bench in args.benches:
+            PLOTS[bench](run_folder(bench, args.reuse))
+    except (PlotError, linearity.SweepError, ramp.RampError, stress.StressError, OSError, ValueError) as error:
+        print(f"plot_curves: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

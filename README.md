@@ -11,12 +11,13 @@ The switch gates swing between VSS and a drive rail VDRV, which drv_clamp regula
 ```
                  DVDD domain                    VDRV domain
 CODE[7:0] ─┐                  ┌────────────────┐    ┌──────────┐  LADDER
-RANGE ─────┤ dac_ctrl ────────┤ level_shifter  ├────┤ r2r_core ├────────────┐
-LOAD, CLK ─┤ (register)       │ x9, break-     │    │ 25 units │            │
-RST_N ─────┘                  │ before-make    │    │ 9 switch │  VREF ──── │
-                              └───▲────────▲───┘    │ pairs    │      ┌─────▼──────┐
-                  dvdd_monitor ───┘ HOLD   │ VDRV   └──────────┘      │ buffer_amp ├──┬── VOUT
-                  drv_clamp ───────────────┘ (3.1 V from VDD, VREF)   └─────▲──────┘  │
+RANGE ─────┤ dac_ctrl         │ level_shifter  │    │ r2r_core │
+RATE[3:0] ─┤ (register and ───┤ x9, break-     ├────┤ 25 units ├────────────┐
+LOAD, CLK ─┤  DVS ramp)       │ before-make    │    │ 8 switch │  VREF ──── │
+RST_N ─────┤                  └───▲────────▲───┘    │ pairs +  │      ┌─────▼──────┐
+BUSY ◄─────┘                      │        │        │ term. sw.│      │ buffer_amp ├──┬── VOUT
+                  dvdd_monitor ───┘ HOLD   │ VDRV   └──────────┘      └─────▲──────┘  │
+                  drv_clamp ───────────────┘ (3.1 V from VDD, VREF)         │         │
                   bias_ref ── IBIAS ──────────────────────────────────►     │         │
                   (beta multiplier, start-up)            gain_divider ──────┘ ◄───────┘
                                                          (tap select: RANGE_ON, BYPASS_ON)
@@ -24,14 +25,14 @@ RST_N ─────┘                  │ before-make    │    │ 9 switch
 
 | Block | Source | Contents |
 |---|---|---|
-| r2r_core | xschem/r2r_core.sch, drawn in layout/r2r_core.tcl | 8 legs of two units, 7 series units, a terminating 2R leg with a copy of the LSB ground switch, two dummy strips, 9 binary-scaled switch pairs of unit fingers |
+| r2r_core | xschem/r2r_core.sch, drawn in layout/r2r_core.tcl | 8 legs of two units, 7 series units, 8 binary-scaled switch pairs of unit fingers (one pair a leg), a terminating 2R leg through an always-on copy of the LSB ground switch (XMTERM), two dummy strips |
 | gain_divider | xschem/gain_divider.sch | two halves of 8 units (two strings of 4 in parallel) from VOUT to VSS, and two tap switches that pick VOUT or the midpoint |
 | buffer_amp | xschem/buffer_amp.sch | folded-cascode first stage with a PMOS input pair, NMOS common-source output stage, Miller MIM capacitor with an rppd nulling resistor, gate clamp |
 | bias_ref | xschem/bias_ref.sch | beta multiplier with an rppd resistor and a start-up device that turns off once the core runs |
 | drv_clamp | xschem/drv_clamp.sch | drive rail: PMOS pass device, error amplifier against VREF, rhigh divider and MOS decoupling |
 | level_shifter | xschem/level_shifter.sch | DVDD to VDRV cross-coupled shifter with a break-before-make driver and a HOLD override |
 | dvdd_monitor | xschem/dvdd_monitor.sch | holds every shifter at code 0 and gain 1 while DVDD is below about 0.8 V |
-| dac_ctrl | rtl/dac_ctrl.sv | CODE and RANGE register, asynchronous reset with synchronous release |
+| dac_ctrl | rtl/dac_ctrl.sv | CODE, RANGE and RATE register with the DVS ramp and BUSY, asynchronous reset with synchronous release; taken through the kit's OpenROAD flow in flow/ |
 | coqladder | spice/coqladder.spice | hand-written levels above the leaves: `coqladder_analog`, `coqladder_core` and `coqladder` |
 
 ## Layout
@@ -52,9 +53,11 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 | VREF | input | 1.2 V | ladder reference, and the drive rail's set point |
 | CODE[7:0] | input | DVDD | output code |
 | RANGE | input | DVDD | 0 for gain 1, 1 for gain 2 |
-| LOAD | input | DVDD | CODE and RANGE are taken at the rising CLK edge while LOAD is high |
+| RATE[3:0] | input | DVDD | ramp rate, taken with CODE and RANGE: 0 applies the code at once, n > 0 steps the applied code one LSB every 8 x n CLK cycles towards the target |
+| LOAD | input | DVDD | CODE, RANGE and RATE are taken at the rising CLK edge while LOAD is high |
 | CLK | input | DVDD | register clock, 10 MHz at most |
-| RST_N | input | DVDD | asynchronous reset to code 0 and gain 1, released on the second CLK edge |
+| RST_N | input | DVDD | asynchronous reset to code 0, gain 1 and RATE 0, released on the second CLK edge |
+| BUSY | output | DVDD | high while the applied code or range differs from the loaded target |
 | VOUT | output | 0 to 2.4 V | buffered output, 5 to 50 pF |
 
 ## Results

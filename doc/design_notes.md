@@ -73,6 +73,29 @@ On the small legs, sub-nanosecond GND_ON and REF_ON edges injected the sense NMO
 ### Latch node lifted above VDRV by the NAND stack
 X rose 0.8 to 0.9 V above VDRV when HOLD asserted or released while X was high. The X-gated NMOS sat high in the NAND stack, so its channel rose with REF_GATE and carried the weakly held X with it. It became a gate stress only once the M38 keeper put an NMOS gate on X, which then read 3.98 V. The X device now sits at the bottom of the stack, next to VSS. With the clamp and these three repairs the largest |VGS| of any device fell from 3.99 V to 3.22 V at ff_cold and from 3.64 V to 3.20 V at tt (function bench).
 
+## DVS ramp
+
+### Carry glitch against the ramp
+The ramp bench at tt read `ramp.monotonic` = 0 on the landed design. On the 128 to 127 step of the down ramp VOUT first dipped and then rose 4.09 LSB back to its final value, and on the gain-2 63 to 64 step it fell back 0.59 LSB (`signoff sim signoff/coqladder.toml ramp --corner tt`). A deck of the analog core with the codes applied straight to the shifters (benches/carry.sp, `signoff sim benches/design.toml carry --corner tt`) reads 0.35 LSB on 127 to 128, 4.22 LSB on 128 to 127, 1.69 LSB on 64 to 63 and 0.09 LSB on 63 to 64, and shows why. LADDER dips by 28 LSB on the 128 to 127 step and by 14 LSB on 127 to 128, and recovers within about 50 ns. Two effects add on the falling MSB. A leg that goes to VSS connects early, since its ground switch conducts from about 0.7 V of gate voltage, while a leg that goes to VREF connects late, since the reference switch has its source at 1.2 V and needs about 2.2 V on its gate. The MSB leg also meets LADDER through its own 2R, while the lower legs reach it through the series units and their strip capacitance, some ns later. On 127 to 128 the two effects partly cancel, on 128 to 127 they add. The buffer smooths the dip to the few LSB seen at VOUT.
+
+Three repairs were tried, each at tt:
+
+- A 5 pF MIM capacitor at the buffer's input, a 130 ns pole with the ladder's 26 kOhm, took the 128 to 127 glitch from 4.21 to 1.29 LSB (10 pF: 0.55 LSB), on an earlier form of the carry deck with the capacitor added at LADDER and only the two MSB carries.
+- A falling edge delayed by about 4 ns on legs 7 and 6 (a new cell of an inverter, a 40 kOhm rhigh and 0.1 pF delay and a NAND, in front of their shifters) took the down-carry to 0.043 LSB, but the cell's gate delay on the rising edge took the up-carry to 1.58 LSB and the gain-2 63 to 64 step to 1.61 LSB (ramp bench at tt). The carry deck read 1.48, 0.11, 0.0007 and 0.10 LSB on its four steps. A fixed delay a leg cannot serve every carry, since leg 6 needs a long delay on its own carry and almost none inside the MSB's.
+- Both together brought both carries under 0.3 LSB, but the range swap then moved VOUT 21.4 LSB against the ramp (ramp bench at tt). The tap switches change the gain within nanoseconds while the filtered ladder halves with a 130 ns time constant.
+
+The design was returned to its landed state, and row ramp_monotonic stays on signoff/pending with its figure. The repair that we expect to work is a track-and-hold deglitcher between LADDER and the buffer, opened by dac_ctrl for a few clocks around each change of the applied pair, so that neither the switch timing nor the swap reaches VOUT. It needs a new register output, a switch and hold capacitor, and a new run of every whole-circuit bench, and was not built in this work.
+
+## Power-up
+
+### Output excursions while a supply is below its range
+Both start-up benches print `powerup_excursion_v`, the largest VOUT above its final value until the last of VDD, DVDD and VREF reaches 90%. At tt (`signoff sim signoff/coqladder.toml startup --corner tt`) it reads 0.173 V with DVDD first and code 240 in gain 2 loaded. VOUT rises to 2.42 V as VDD passes 2.45 V and then settles to 2.25 V. The gain-2 tap is on and FB sits 22 mV above LADDER, while VOUT stays about 20 mV under VDD. The PMOS input pair has too little headroom below VDD for a 1.125 V input while VDD is that low, so the loop opens and the output stage follows its rail. With VDD first and code 0 held, VOUT pulses to 0.72 V for about 0.5 us as VDD passes 1.7 V, which the figure reads as -1.53 V since the final code is 240. The same pulse appeared with VREF held at 0 V, so it comes from buffer_amp's output stage or bias_ref's start-up, not from the ladder or the shifters. With VREF last the figure reads -0.263 V, since the drive rail keeps the switches off until VREF nears 0.9 V and VOUT then follows the reference up (`signoff sim signoff/coqladder.toml startup_vref --corner tt`).
+
+Both excursions happen only while VDD is below its 2.7 V minimum. A repair at the input pair would cost headroom margin in normal operation, so none was made. The datasheet states that VOUT is not valid until VDD, DVDD and VREF are all within their operating ranges.
+
+### A measure at the last time point
+The first VREF-last deck measured the final value at exactly its 30 us stop time, where `meas ... at=` found nothing and every figure that used it failed. It now measures at 29.9 us, and the overshoot figure is clipped at zero where VOUT never rises above its final value, with the raw peak printed as a comment.
+
 ## Benches
 
 ### Operating points of the whole core
