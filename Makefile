@@ -6,15 +6,16 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-STIMULI := $(addprefix benches/stimulus/,function.spice settling.spice supply.spice gate_drive.spice)
+STIMULI := $(addprefix benches/stimulus/,function.spice settling.spice supply.spice ramp.spice gate_drive.spice)
 
-.PHONY: all netlists test function signoff clean
+.PHONY: all netlists test function plots yield signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists $(STIMULI) cosim layout
 
 include rtl/cosim.mk
 include layout/layout.mk
+include flow/flow.mk
 
 netlists: $(NETLISTS)
 
@@ -36,6 +37,15 @@ test:
 
 function: all
 	signoff sim signoff/coqladder.toml function --corner tt
+
+# curves in doc/, from runs at tt under build/plots
+plots: all
+	python3 doc/plot_curves.py
+
+# the error model drawn 1000 times at each corner, from ten mismatch samples of the
+# model bench there, into doc/yield.md
+yield: all
+	python3 -m coqladder.model_yield
 
 signoff: all
 	signoff run signoff/r2r_core.toml

@@ -28,7 +28,9 @@ RUNS = {
     "settling": (["settling.raw"], []),
     "stability": ([f"loop_{point}.txt" for point in (16, 255, 272, 511)], ["--at", "cload=50p"]),
     "startup": (["startup.raw"], []),
+    "startup_vref": (["startup_vref.raw"], []),
     "ramp": (["ramp.raw"], []),
+    "model": ([f"noise_gain{gain}_code{code}.txt" for gain in (1, 2) for code in (128, 255)], ["--samples", "0"]),
 }
 
 
@@ -157,6 +159,20 @@ def plot_startup(folder):
     save(figure, "startup_tt.png")
 
 
+def plot_startup_vref(folder):
+    names, data = transient(folder / "startup_vref.raw")
+    time = data[:, 0]
+    figure, axis = plt.subplots(figsize=SIZE)
+    for name, label in (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT")):
+        axis.plot(time * 1e6, vector(names, data, name), label=label, linewidth=1)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("Start-up with VREF last, code 240 in gain 2, startup_vref bench, tt", fontsize=10)
+    axis.legend(fontsize=8, loc="center right")
+    axis.grid(alpha=0.3)
+    save(figure, "startup_vref_tt.png")
+
+
 def plot_ramp(folder):
     state = ramp.applied(ramp.read_signals(folder / "ramp.raw"))
     time = state["time"]
@@ -175,8 +191,46 @@ def plot_ramp(folder):
     save(figure, "ramp_tt.png")
 
 
+def plot_noise(folder):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for gain in (1, 2):
+        for code in (128, 255):
+            table = np.loadtxt(folder / f"noise_gain{gain}_code{code}.txt")
+            if table.ndim != 2 or table.shape[1] != 2:
+                raise PlotError(f"noise_gain{gain}_code{code}.txt: expected frequency and density columns")
+            axis.loglog(table[:, 0], table[:, 1] * 1e9, label=f"gain {gain}, code {code}", linewidth=0.9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/sqrt(Hz))")
+    axis.set_title("Output noise density from .noise, model bench, tt", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3, which="both")
+    save(figure, "noise_tt.png")
+
+
+def plot_yield():
+    figure, (inl_axis, dnl_axis) = plt.subplots(1, 2, figsize=(SIZE[0] + 1, SIZE[1]), sharey=True)
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        path = ROOT / "build" / "yield" / corner / "draws.csv"
+        if not path.is_file():
+            raise PlotError(f"{path.relative_to(ROOT)} is missing; run make yield first")
+        table = np.loadtxt(path, delimiter=",", skiprows=1)
+        if table.ndim != 2 or table.shape[1] != 3:
+            raise PlotError(f"{path.relative_to(ROOT)}: expected INL, DNL and slope-ratio columns")
+        inl_axis.hist(table[:, 0], bins=40, range=(0, 0.5), histtype="step", label=corner)
+        dnl_axis.hist(table[:, 1], bins=40, range=(0, 0.5), histtype="step", label=corner)
+    inl_axis.set_xlabel("peak |INL| (LSB), both ranges")
+    dnl_axis.set_xlabel("peak |DNL| (LSB), both ranges")
+    inl_axis.set_ylabel("draws")
+    for axis in (inl_axis, dnl_axis):
+        axis.grid(alpha=0.3)
+    dnl_axis.legend(fontsize=8)
+    figure.suptitle("Model yield, 1000 draws a corner (make yield); the limit is 0.5 LSB", fontsize=10)
+    save(figure, "yield.png")
+
+
 PLOTS = {"linearity": plot_linearity, "settling": plot_settling, "stability": plot_stability,
-         "startup": plot_startup, "ramp": plot_ramp}
+         "startup": plot_startup, "startup_vref": plot_startup_vref, "ramp": plot_ramp,
+         "model": plot_noise, "yield": plot_yield}
 
 
 def main(argv=None):
@@ -189,7 +243,11 @@ def main(argv=None):
         parser.error(f"no plot for {', '.join(unknown)}")
     try:
         for bench in args.benches:
-            PLOTS[bench](run_folder(bench, args.reuse))
+            # the yield histogram reads the draws that make yield leaves, not a signoff run
+            if bench == "yield":
+                plot_yield()
+            else:
+                PLOTS[bench](run_folder(bench, args.reuse))
     except (PlotError, linearity.SweepError, ramp.RampError, stress.StressError, OSError, ValueError) as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,10 @@
+* coqladder model bench: element values, sweep and noise of one corner or sample
+
+.include analog_circuit.spice
+
+* the supply is the .noise input, since only output noise is read
+vdd vdd 0 dc {vdd} ac 1
+
+* KLU breaks .noise
+.options sparse
+.end

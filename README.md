@@ -1,6 +1,6 @@
 # coqladder
 
-coqladder is an 8-bit voltage-mode R-2R reference DAC for IHP SG13G2. It sets the output voltage of a buck converter under dynamic voltage scaling, with a gain-1 range (0 to 1.2 V) and a gain-2 range (0 to 2.4 V) selected by a pin. It runs from 2.7 to 3.6 V over -40 to 125 C and takes its 1.2 V reference from outside.
+coqladder is an 8-bit voltage-mode R-2R reference DAC for IHP SG13G2. It sets the output voltage of a buck converter under dynamic voltage scaling, with a gain-1 range (0 to 1.2 V) and a gain-2 range (0 to 2.4 V) selected by a pin. It runs from 2.7 to 3.6 V over -40 to 125 C and takes its 1.2 V reference from outside. A DVS ramp in its register steps the output one LSB at a time at a programmed rate. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 Accuracy comes from ratios, not from absolute values. The ladder is built from identical rppd unit strips (2 um by 200 um, about 26 kOhm), and 2R is always two units in series. Each leg is switched between VREF and VSS by a pair of hv NMOS switches built from identical unit fingers whose count halves from each leg to the next lower one, so every leg stays an exact multiple of the unit with the switches included, and the on-resistance and its drift cancel in the ratio. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output. A divider of the same unit strips stays connected from VOUT to VSS, and two tap switches into the buffer's inverting input pick VOUT (gain 1) or its midpoint (gain 2), so no switch carries divider current and the gain is a ratio of units alone.
 
@@ -94,10 +94,10 @@ The last rows but one come from `signoff run signoff/r2r_core.toml` in the same 
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Python 3 with numpy, pytest and the klayout module, and `signoff`, the sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. Until every part is built the run ends in SIGNOFF OPEN or SIGNOFF FAIL, and signoff/pending says why.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (its ihp-sg13g2 platform), Python 3 with numpy, pytest and the klayout module, and `signoff`, the sign-off tool. matplotlib is needed only for `make plots`. Only a run whose last line reads SIGNOFF PASS is signed off. Until every row is met the run ends in SIGNOFF OPEN or SIGNOFF FAIL, and signoff/pending says why.
 
 ```
-python3 -m pip install pytest numpy klayout && make all
+python3 -m pip install pytest numpy klayout matplotlib && make all
 ```
 
 Run the main job, the whole circuit loaded through its register at the typical corner:
@@ -112,4 +112,4 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the drawn core (signoff/r2r_core.toml) and of the whole circuit (signoff/coqladder.toml), and `.ci/run` does everything that CI does.
+`make signoff` runs the whole sign-off of the drawn core (signoff/r2r_core.toml) and of the whole circuit (signoff/coqladder.toml), and `.ci/run` does everything that CI does. `make yield` runs the model bench in 10 mismatch samples at each corner and writes the 1000-draw model yield to doc/yield.md. `make plots` makes the datasheet's curves from runs at tt under build/plots. `signoff sim benches/design.toml carry --corner tt` runs the carry-glitch deck, which is outside CI.

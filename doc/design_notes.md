@@ -84,7 +84,7 @@ Three repairs were tried, each at tt:
 - A falling edge delayed by about 4 ns on legs 7 and 6 (a new cell of an inverter, a 40 kOhm rhigh and 0.1 pF delay and a NAND, in front of their shifters) took the down-carry to 0.043 LSB, but the cell's gate delay on the rising edge took the up-carry to 1.58 LSB and the gain-2 63 to 64 step to 1.61 LSB (ramp bench at tt). The carry deck read 1.48, 0.11, 0.0007 and 0.10 LSB on its four steps. A fixed delay a leg cannot serve every carry, since leg 6 needs a long delay on its own carry and almost none inside the MSB's.
 - Both together brought both carries under 0.3 LSB, but the range swap then moved VOUT 21.4 LSB against the ramp (ramp bench at tt). The tap switches change the gain within nanoseconds while the filtered ladder halves with a 130 ns time constant.
 
-The design was returned to its landed state, and row ramp_monotonic stays on signoff/pending with its figure. The repair that we expect to work is a track-and-hold deglitcher between LADDER and the buffer, opened by dac_ctrl for a few clocks around each change of the applied pair, so that neither the switch timing nor the swap reaches VOUT. It needs a new register output, a switch and hold capacitor, and a new run of every whole-circuit bench, and was not built in this work.
+The design was returned to its landed state, and row ramp_monotonic stays on signoff/pending with its figure. The carry deck splits the 128 to 127 dip into two parts of about 14 LSB each at LADDER. The first comes from the switch thresholds and dips LADDER on every carry, so it could be taken out once for all legs, by making the ground-side switch of every shifter connect later. The second comes from the ladder's own RC and has the sign of the carry, so every leg would need its own delay on both edges, growing towards the MSB like the ladder's RC. A track-and-hold between LADDER and the buffer does not help on its own. Its hold capacitor is a filter in the track phase, and the range swap fails with any filter at the buffer input, as the third attempt showed. These are left for a later revision with the 10-bit segmented ladder.
 
 ## Power-up
 
@@ -95,6 +95,26 @@ Both excursions happen only while VDD is below its 2.7 V minimum. A repair at th
 
 ### A measure at the last time point
 The first VREF-last deck measured the final value at exactly its 30 us stop time, where `meas ... at=` found nothing and every figure that used it failed. It now measures at 29.9 us, and the overshoot figure is clipped at zero where VOUT never rises above its final value, with the raw peak printed as a comment.
+
+## Error and noise model
+
+### Buffer gain that a closed loop cannot give
+The model bench first formed the buffer's open-loop gain from the input difference at five codes of each range. In 6 of 10 tt samples that difference fell as the output rose, because the offset's change with the common mode outweighs 1/A, and the bench refused the negative gain and stopped. The buffer is now modelled as `offset_v + input_per_output x VOUT`, whose slope may have either sign (`signoff sim signoff/coqladder.toml model --corner tt --samples 10`).
+
+### Device noise totals of OSDI devices
+ngspice's per-device noise total of an OSDI device counts its body noise twice, and some component labels repeat. The bench sums each device from its components instead. The model's ladder noise then reads 20.72 uV against 20.34 uV from .noise in gain 1 and 41.43 against 38.5 uV in gain 2 at tt, since the model takes the ladder noise as flat to 1 MHz where the loop already trims it in gain 2.
+
+### Log lines cut by ngspice's notes
+ngspice's stderr notes landed inside printed lines and broke the parse. The bench now sends stderr to its own file.
+
+### Threads of the numerical library
+Batched solves spread over every core of the busy machine and slowed to a crawl, so the bench, the yield script and the tests set one BLAS thread.
+
+### Noise of the hv switches
+The kit's fully-on hv NMOS is known to give negative thermal noise in some cases. A short deck of one rppd strip and one switch finger (benches/noise_check.sp) reads 0.99999 to 1.0 of 4kTR for the strip and 1.0048 to 1.0124 of 4kT/Ron for the switch at the four corners, so the trap does not appear for these devices, and the model still takes each on switch's noise as 4kT/Ron from its measured Ron.
+
+### Noise above the stretch goal at ss_hot
+The model reads 120.7 uV from 10 Hz to 1 MHz in gain 2 at ss_hot (96.6 uV at tt), led by the buffer's current sinks XMSO and XMSD and then the input pair. The buffer was not redesigned for this stretch goal, and the miss stays on the pending list.
 
 ## Benches
 

@@ -1,0 +1,155 @@
+# coqladder datasheet
+
+coqladder is an 8-bit voltage-mode R-2R reference DAC for IHP SG13G2. It sets the reference of a buck converter under dynamic voltage scaling, with a gain-1 range (0 to 1.2 V) and a gain-2 range (0 to 2.4 V) selected by a pin, and it can step its output one LSB at a time towards a new code at a programmed rate. It runs from a 2.7 to 3.6 V analog supply and a 1.2 V logic supply over -40 to 125 C, and takes its 1.2 V reference from outside.
+
+Accuracy comes from ratios of identical rppd unit strips and of binary-scaled switch fingers, not from absolute values, so the converter needs no trim. The ladder core is drawn and extracted, and every figure below names the run that made it.
+
+## Features
+
+- 8 bits, two ranges: 4.69 mV LSB in gain 1 and 9.38 mV LSB in gain 2 at VREF = 1.2 V
+- Untrimmed INL and DNL within 0.5 LSB over codes 16 to 255, monotonic, in both ranges, at every corner and in every mismatch sample of the sign-off
+- Gain-2 to gain-1 slope ratio of 2.000 within 0.3%, set by a divider of the same unit strips with no switch in its current path
+- Settling to 0.5 LSB within 2 us after a 64-code step into 20 pF, 55 degrees of phase margin or more into 5 to 50 pF
+- DVS ramp: one LSB every 8 x RATE clock cycles (0.8 to 12 us per step at 10 MHz), with a range change that swaps at a code both ranges share
+- Supply current at most 360 uA at tt, reference current excluded
+- Switch gates held below the 3.3 V rating of the hv devices by a regulated 3.1 V drive rail
+- The switches stay off until VREF is present, and the register holds code 0 and gain 1 while DVDD is low
+
+## Block diagram
+
+```
+                 DVDD domain                    VDRV domain
+CODE[7:0] ─┐                  ┌────────────────┐    ┌──────────┐  LADDER
+RANGE ─────┤ dac_ctrl         │ level_shifter  │    │ r2r_core │
+RATE[3:0] ─┤ (register and ───┤ x9, break-     ├────┤ 25 units ├────────────┐
+LOAD, CLK ─┤  DVS ramp)       │ before-make    │    │ 8 switch │  VREF ──── │
+RST_N ─────┤                  └───▲────────▲───┘    │ pairs +  │      ┌─────▼──────┐
+BUSY ◄─────┘                      │        │        │ term. sw.│      │ buffer_amp ├──┬── VOUT
+                  dvdd_monitor ───┘ HOLD   │ VDRV   └──────────┘      └─────▲──────┘  │
+                  drv_clamp ───────────────┘ (3.1 V from VDD, VREF)         │         │
+                  bias_ref ── IBIAS ──────────────────────────────────►     │         │
+                  (beta multiplier, start-up)            gain_divider ──────┘ ◄───────┘
+```
+
+The register takes CODE, RANGE and RATE on a load and applies a code and range to the shifters, at once or one LSB at a time. Each of the eight legs of the ladder is two unit strips, switched to VREF or VSS by a pair of hv NMOS switches whose finger count halves from each leg to the next lower one. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output, and two tap switches of the feedback divider set the gain.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 2.7 to 3.6 V | analog supply, and the drive rail through drv_clamp |
+| DVDD | supply | 1.08 to 1.32 V | register and shifter inputs |
+| VSS | ground | 0 V | one ground for both domains |
+| VREF | input | 1.2 V | ladder reference, and the drive rail's set point |
+| CODE[7:0] | input | DVDD | target code |
+| RANGE | input | DVDD | target range: 0 for gain 1, 1 for gain 2 |
+| RATE[3:0] | input | DVDD | 0 applies the target at once, n > 0 steps one LSB every 8 x n CLK cycles |
+| LOAD | input | DVDD | CODE, RANGE and RATE are taken at the rising CLK edge while LOAD is high |
+| CLK | input | DVDD | register clock, 10 MHz at most |
+| RST_N | input | DVDD | asynchronous reset to code 0, gain 1 and RATE 0, released on the second CLK edge |
+| BUSY | output | DVDD | high while the applied code or range differs from the target |
+| VOUT | output | 0 to 2.4 V | buffered output, 5 to 50 pF |
+
+## Absolute maximum ratings
+
+| Parameter | Maximum | Source |
+|---|---|---|
+| VDD | 3.6 V | this design's own limit: the gate-stress rows hold every hv gate-source voltage below 3.3 V for VDD up to 3.6 V, and nothing above 3.6 V was simulated |
+| hv device gate-source voltage, inside the macro | 3.3 V | SG13G2 Process Specification, sections 2.4 (HV NMOS, L of 0.6 um or more) and 2.5 (HV PMOS, L of 0.5 um or more) |
+| hv NMOS drain-source voltage, inside the macro | 5.3 V (BVDSS, minimum) | SG13G2 Process Specification, section 2.4 |
+| DVDD, CODE, RANGE, RATE, LOAD, CLK, RST_N | 1.65 V | SG13G2 Process Specification, sections 2.1 and 2.2 (LV MOS gate-source voltage at 125 C) |
+| VREF | 1.24 V | this design's own limit: VDRV is about 2.58 x VREF, which stays below the 3.2 V bound on the drive rail up to 1.24 V |
+| Junction temperature | 125 C | the specification's range; the kit's models were used from -40 to 125 C |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Source |
+|---|---|---|---|---|
+| VDD | 2.7 V | 3.3 V | 3.6 V | the specification |
+| DVDD | 1.08 V | 1.2 V | 1.32 V | the register's supply, 1.2 V cells with 10% |
+| VREF | | 1.2 V | | the specification; the switches do not conduct below about 0.9 V (drive rail about 2.58 x VREF), so the converter is specified at 1.2 V only |
+| Temperature | -40 C | 27 C | 125 C | the specification |
+| CLK | | | 10 MHz | the register's timing, closed at 10 MHz with a 5% derate |
+| Load on VOUT | 5 pF | 20 pF | 50 pF | the specification |
+
+VREF is fed through 2 ohms in every bench. VDRV lies within 3.0 to 3.2 V wherever VDD is 3.3 V or more. Below that the clamp is in dropout and VDRV follows VDD, which keeps the switches at full drive.
+
+## Electrical characteristics
+
+The corners are those of the sign-off: tt (3.3 V, 27 C), ss_hot (ss devices, 2.7 V, 125 C), ss_cold (ss devices, 2.7 V, -40 C) and ff_cold (ff devices, 3.6 V, -40 C), with DVDD at 1.2 V, 1.08 V and 1.32 V as the corners set it. Min and Max are the least and greatest value over the corners that a row names, and over the 10 fixed-seed mismatch samples at each corner where the row is judged in samples. Typ is the tt value. "extracted" means r2r_core simulated from its extracted layout with the strap network of the layout script inserted, and every other block from its schematic. The model rows come from the error and noise model, whose element values are measured in the same run.
+
+<!-- electrical characteristics: generated by doc/make_tables.py, do not edit by hand -->
+<!-- end of generated table -->
+
+## DVS ramp
+
+A load with RATE 0 applies CODE and RANGE on the load's clock edge. A load with RATE n > 0 keeps the applied pair and steps the applied code by one LSB every 8 x n clock cycles towards the target, and BUSY stays high until the applied pair equals the target.
+
+| RATE | Step period at 10 MHz | Slope, gain 1 | Slope, gain 2 |
+|---|---|---|---|
+| 1 | 0.8 us | 5.86 mV/us | 11.7 mV/us |
+| 2 | 1.6 us | 2.93 mV/us | 5.86 mV/us |
+| 4 | 3.2 us | 1.46 mV/us | 2.93 mV/us |
+| 15 | 12 us | 0.39 mV/us | 0.78 mV/us |
+
+A range change also ramps. The applied code first steps in the present range to the nearest code that both ranges share (gain-1 code 2k equals gain-2 code k, for k up to 127). Code and range then swap on one edge, where the ideal output does not move, and the ramp goes on in the new range. Every change of the applied pair therefore moves the ideal output by at most one LSB of the present range. The longest ramp, from gain-2 code 255 to gain-1 code 0 or back, takes 383 steps.
+
+A load during a ramp retargets it from the pair applied at that moment. A load of the pair already applied leaves BUSY low. Reset gives code 0, gain 1, RATE 0 and BUSY low.
+
+The ramp rows of the table above come from a whole-circuit run with the register in co-simulation: code 125 in gain 1, a ramp to 131 at RATE 1 across the 127 to 128 carry, back to 126 at RATE 2, then gain-2 code 70 at RATE 1, which swaps to gain-2 code 63 and ramps on. VOUT tracks the applied code within the ramp_track figure just before each step and settles within the ramp_settle figure after BUSY falls. VOUT is not yet monotonic on every step. On the 128 to 127 carry it first dips and then rises about 4 LSB back to its final value within about 0.5 us, because the switches of the lower legs connect to VREF later than the MSB leg connects to VSS, and their steps reach LADDER later through the series units. The row ramp_monotonic is open on the project's pending list. A converter that needs a glitch-free ramp should filter VOUT or avoid ramping down across code 128 and 64 until this is repaired.
+
+![DVS ramp](ramp_tt.png)
+
+## Power-up
+
+The converter starts in any order of VDD, DVDD and VREF. Three orders were simulated at every corner: VDD first, DVDD first (with a power cycle), and both supplies first with VREF ramped last over 10 us. VOUT is valid only once VDD, DVDD and VREF are all within their operating ranges and the start-up time has passed. While a supply is still below its range, VOUT can move away from its final value:
+
+- With DVDD first and a gain-2 code loaded, VOUT rises above its final value while VDD passes about 2.45 V, because the buffer's PMOS input pair has no headroom for its input at that VDD. The excursion figure of the startup bench reads 0.17 V at tt.
+- With VDD first and code 0 held, VOUT pulses to about 0.7 V for about 0.5 us while VDD passes 1.7 V, from the buffer's output stage or the bias start-up.
+- With VREF last, the switches stay off until VREF nears 0.9 V, and VOUT then follows VREF up without overshoot.
+
+The system should hold the converter's load (for example the buck converter's enable) off until all three supplies are within range. RST_N should stay low until DVDD is valid and be released with at least two CLK edges before the first load.
+
+![Start-up](startup_tt.png)
+
+With VREF last, the same pulse appears while VDD passes about 2 V, and VOUT follows VREF once it nears 0.9 V:
+
+![Start-up with VREF last](startup_vref_tt.png)
+
+## Typical curves
+
+INL and DNL against code, both ranges, extracted core at tt:
+
+![INL and DNL](linearity_tt.png)
+
+Settling of a 64-code step into 20 pF at tt:
+
+![Settling](settling_tt.png)
+
+Buffer loop gain and phase into 50 pF at tt, codes 16 and 255 in both ranges:
+
+![Loop gain](stability_tt.png)
+
+## Output noise
+
+The noise row is estimated on the model from .noise of the analog path at codes 128 and 255 in each range, integrated from 10 Hz to 1 MHz. The ladder contributes the thermal noise of its units and of the switches that are on (about 21 uV in gain 1 at tt), and the buffer contributes its own input-referred noise times the range gain. The largest contributors at every corner are the buffer's folding current sinks (XMSO and XMSD) and then its input pair. The 100 uV goal is a stretch goal. It is met at tt, ss_cold and ff_cold and missed in gain 2 at ss_hot, where the table gives the figure.
+
+![Output noise density](noise_tt.png)
+
+## Error model and yield
+
+coqladder/model.py solves the ladder's nodal equations with every unit resistance, each leg's reference-side and ground-side switch on-resistance, every strap, link and track resistance that the layout script reports, the buffer's offset and its input difference per volt of output, and the divider's ratio. The model bench measures each of these elements in the same ngspice run, corner and mismatch sample as the transistor sweep that the model is compared with, and never fits the transfer curve itself. The rows model_agreement (peak INL of the model against the transistors) and model_residual (rms INL error of the model against that of a model with equal units, in 10 mismatch samples) in the table show how closely it follows the transistors.
+
+`make yield` draws 1000 model instances at each corner, with the spreads of the units, switches, offset and divider ratio taken from 10 mismatch samples of the model bench at that corner, and judges each instance on INL, DNL, monotonicity and slope ratio in both ranges. doc/yield.md records the run, its command and its date.
+
+![Model yield](yield.png)
+
+## Layout
+
+The ladder core (r2r_core) is drawn by a Magic script that places the kit's rppd and hv NMOS devices. The 27 strips lie side by side in a common-centroid order with a VSS dummy at each end and a P+ guard ring, and the switch rows lie beyond the strip ends. The core measures 125.4 um by 314.4 um (0.039 mm2). It passes the kit's DRC deck with no error and matches its schematic in LVS.
+
+![r2r_core layout](r2r_core_layout.png)
+
+## Sources of the figures
+
+`make plots` makes every curve of this datasheet with doc/plot_curves.py from `signoff sim` runs at tt under build/plots, which it names as it runs them. doc/make_tables.py writes the table of electrical characteristics from the values that the named `signoff run` left in its spec/values.csv.
