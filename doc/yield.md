@@ -9,7 +9,7 @@ divider ratio each have one. Straps, reference and the buffer's gain error stay 
 An instance passes when peak INL and peak DNL are at most 0.5 LSB over codes 16 to 255,
 every step rises, and the slope ratio lies between 1.994 and 2.006.
 
-The draws use seed 20261225. The draws were made on Fri Dec 25 19:30:56 UTC 2026.
+The draws use seed 20261225. The draws were made on Fri Dec 25 19:46:34 UTC 2026.
 
 ## Element spreads
 
