@@ -67,12 +67,12 @@ def read_values(path):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value + 0.0:.4g}"  # no negative zero
 
 
 def table(rows, values):
-    lines = ["| Characteristic | Limit | Min | Typ (tt) | Max | Netlist | Runs |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Characteristic | Limit | Min | tt | Max | Verdict | Netlist | Runs |",
+             "|---|---|---|---|---|---|---|---|"]
     for name, records in values.items():
         if name not in rows:
             raise TableError(f"values name row {name}, which no configuration defines")
@@ -84,14 +84,17 @@ def table(rows, values):
         typical = [record[1] for record in chosen if record[0].split()[0] == "tt"]
         typical_text = number(max(typical, key=abs)) if typical else ""
         corners = sorted({record[0].split()[0] for record in chosen})
-        runs = ", ".join(corners) + (f", {len(samples)} mismatch samples" if samples and nominal else "")
+        drawn = len({record[0] for record in samples})
+        runs = ", ".join(corners) + (f", {drawn} mismatch samples" if samples and nominal else "")
         if samples and not nominal:
-            runs = f"{len(samples)} mismatch samples at {', '.join(corners)}"
+            runs = f"{drawn} mismatch samples at {', '.join(corners)}"
         netlist = ", ".join(sorted({record[2] for record in records}))
         unit = spec.get("unit", "")
-        about = spec.get("about", name).rstrip(".")
+        about = spec.get("about", name).rstrip(".").replace("|", "\\|")
+        held = ("max" not in spec or max(numbers) <= spec["max"]) and ("min" not in spec or min(numbers) >= spec["min"])
+        verdict = "met" if held else ("goal missed" if spec.get("stretch") else "unmet")
         lines.append(f"| {about} ({name}, {unit or 'ratio'}) | {limit(spec)} | {number(min(numbers))} | "
-                     f"{typical_text} | {number(max(numbers))} | {netlist} | {runs} |")
+                     f"{typical_text} | {number(max(numbers))} | {verdict} | {netlist} | {runs} |")
     return lines
 
 

@@ -62,35 +62,46 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 
 ## Results
 
-The extracted figures come from a run of `.ci/run` on 2026-12-25 in a clean clone with an empty HOME (its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`), where r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The schematic figures come from `signoff sim signoff/coqladder.toml BENCH --schematic` on the same sources, with every block from its schematic. Both cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows. The kit's MOS subcircuit computes each schematic device's junction areas from its width and finger count. The model does not exist yet.
+The figures come from a run of `.ci/run` on 2026-12-25 in a clean clone of commit 3b63185 with an empty HOME, on 8 cores, which took 27 min 23 s (20:47 to 21:15 UTC). They are those of its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value.
 
-| Row | Limit | Schematic, worst | Extracted core, worst |
-|---|---|---|---|
-| INL, codes 16 to 255, both ranges | 0.5 LSB | 0.022 LSB | 0.022 LSB |
-| INL, mismatch samples | 0.5 LSB | 0.093 LSB | 0.100 LSB |
-| DNL | 0.5 LSB | 0.010 LSB | 0.010 LSB |
-| DNL, mismatch samples | 0.5 LSB | 0.157 LSB | 0.149 LSB |
-| Monotonic, nominal and mismatch | 1 | 1 | 1 |
-| Slope ratio, gain 2 over gain 1 | 1.994 to 2.006 | 2.00002 (1.9997 to 2.0005 in mismatch) | 2.00002 (1.9994 to 2.0008 in mismatch) |
-| MSB switch on-resistance at ss_hot | 0.2% of R | 0.096% | 0.096% |
-| Full-scale drift, -40 to 125 C | 30 ppm/C | 0.13 ppm/C | 0.13 ppm/C |
-| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 1.08 us | 1.08 us |
-| Phase margin, 5 and 50 pF, codes 16 and 255, both ranges | 55 deg | 60.8 deg | 60.8 deg |
-| Supply current at tt | 360 uA | 232.7 uA | 232.7 uA |
-| PSRR at 10 kHz (stretch) | 40 dB | 64.3 dB | 64.3 dB |
-| Whole circuit through the register, tt | 1 LSB | 0.040 LSB | 0.040 LSB |
-| Whole circuit through the register, every corner | 1 LSB | 0.058 LSB | 0.058 LSB |
-| Whole circuit at ss, -40 C, VDD 3.6 V, DVDD 1.08 V | 1 LSB | 0.050 LSB | 0.050 LSB |
-| Start-up, either supply order | 50 us | 6.32 us | 6.32 us |
-| Largest gate-source voltage, function and start-up runs | 3.3 V | 3.225 V (ff_cold) | 3.225 V (ff_cold) |
-| VDRV, highest over every run | 3.2 V | 3.123 V | 3.123 V |
-| VDRV, lowest where VDD is 3.3 V or more | 3.0 V | 3.044 V | 3.043 V |
-| VREF current averaged over 100 ns, start-up | 1 mA | 0.040 mA | 0.042 mA |
-| Core alone, INL of the unloaded ladder | 0.5 LSB | | 0.022 LSB |
-| Worst strap and link path of a leg | 0.02% of R | | 0.0136% (3.1 ohm) |
-| Model agreement, noise, logic bench, reset test, flow | | not built yet | not built yet |
+| Row | Limit | Worst over the corners |
+|---|---|---|
+| INL, codes 16 to 255, both ranges | 0.5 LSB | 0.022 LSB |
+| INL, mismatch samples | 0.5 LSB | 0.100 LSB |
+| DNL | 0.5 LSB | 0.010 LSB |
+| DNL, mismatch samples | 0.5 LSB | 0.149 LSB |
+| Monotonic, nominal and mismatch | 1 | 1 |
+| Slope ratio, gain 2 over gain 1 | 1.994 to 2.006 | 2.00002 (1.9994 to 2.0008 in mismatch) |
+| MSB switch on-resistance at ss_hot | 0.2% of R | 0.096% |
+| Full-scale drift, -40 to 125 C | 30 ppm/C | 0.13 ppm/C |
+| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 1.08 us |
+| Phase margin, 5 and 50 pF, codes 16 and 255, both ranges | 55 deg | 60.8 deg |
+| Supply current at tt | 360 uA | 232.7 uA |
+| PSRR at 10 kHz (stretch) | 40 dB | 64.3 dB |
+| Output noise, 10 Hz to 1 MHz, on the model (stretch) | 100 uV | 120.7 uV at ss_hot in gain 2, missed (96.6 uV at tt) |
+| Model against transistors, peak INL at tt | 0.1 LSB | 0.00033 LSB |
+| Model residual against the equal-unit model, 10 samples at tt | 0.5 | 0.068 |
+| Model yield, 1000 draws at each corner (`make yield`, doc/yield.md) | | 100% at every corner, worst INL 0.168 LSB, worst DNL 0.318 LSB |
+| Noise check: rppd unit against 4kTR, hv switch against 4kT/Ron | 0.9 to 1.1, 0.5 to 2 | 0.99999 to 1.0, 1.0048 to 1.0124 |
+| Whole circuit through the register, tt | 1 LSB | 0.040 LSB |
+| Whole circuit through the register, every corner | 1 LSB | 0.058 LSB |
+| Whole circuit at ss, -40 C, VDD 3.6 V, DVDD 1.08 V | 1 LSB | 0.050 LSB |
+| Start-up, either supply order | 50 us | 6.32 us |
+| Start-up with VREF last | 50 us | 1.38 us |
+| VOUT above its final value, VREF last | 0.5 LSB | 0 LSB |
+| Largest gate-source voltage, function and start-up runs | 3.3 V | 3.225 V (ff_cold) |
+| VDRV, highest over every run | 3.2 V | 3.123 V |
+| VDRV, lowest where VDD is 3.3 V or more | 3.0 V | 3.043 V |
+| VREF current averaged over 100 ns, start-up | 1 mA | 0.042 mA |
+| DVS ramp, tracking just before each step | 1 LSB | 0.054 LSB |
+| DVS ramp, settling after BUSY falls | 2 us | 0.17 us |
+| DVS ramp, monotonic | 1 | 0: VOUT moves 3.8 to 4.6 LSB against the ramp on the 128 to 127 carry, unmet and on signoff/pending |
+| Logic bench failures, reset-test unknowns | 0 | 0 and 0 |
+| dac_ctrl flow: setup and hold slack, violations | 0 ns, 0 | 47.5 ns, 0.116 ns, 0 |
+| Core alone, INL of the unloaded ladder | 0.5 LSB | 0.022 LSB |
+| Worst strap and link path of a leg | 0.02% of R | 0.0136% (3.1 ohm) |
 
-The last rows but one come from `signoff run signoff/r2r_core.toml` in the same CI run, which ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 44 devices and 20 ports, and the core bench at every corner. The layout's make step also measures LU.b (8.0 um from a substrate tie, against 20 um) and the spacing beside its wide lines (0.020 um above the rule). The whole-circuit run ends in SIGNOFF OPEN, because the model, the logic bench, the reset test and the flow are not built yet, and signoff/pending lists them. The crossings outside CI are recorded in doc/design_review.rst.
+The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same CI run, which ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 44 devices and 20 ports, the core bench at every corner, and its layout fault caught by LVS. The layout's make step also measures LU.b (8.0 um from a substrate tie, against 20 um) and the spacing beside its wide lines (0.020 um above the rule). The whole-circuit run ends in SIGNOFF OPEN, because the ramp_monotonic row is unmet and stands on signoff/pending after three recorded attempts (doc/design_notes.md), and its three faults (a divider slip, a halved bias resistor that moves the model's noise and INL figures, and a ramp that swaps at an odd code) are each caught. The noise stretch goal is missed at ss_hot in gain 2 and is listed there too. The crossings outside CI are recorded in doc/design_review.rst.
 
 ## Set-up and use
 
