@@ -62,7 +62,7 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 
 ## Results
 
-The figures come from a run of `.ci/run` on 2026-12-25 in a clean clone of commit 3b63185 with an empty HOME, on 8 cores, which took 27 min 23 s (20:47 to 21:15 UTC). They are those of its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value.
+The figures come from a run of `.ci/run` on 2026-12-25 in a clean clone of commit 3b63185 with an empty HOME, on 8 cores, which took 27 min 23 s (20:47 to 21:15 UTC). They are those of its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. A second clean-clone run on commit 14b37a2, which changed only documents, the wording of signoff/pending and a comment of the configuration, gave the same values.csv for both configurations and took 28 min 53 s.
 
 | Row | Limit | Worst over the corners |
 |---|---|---|

@@ -13,7 +13,7 @@ Accuracy comes from ratios of identical rppd unit strips and of binary-scaled sw
 - DVS ramp: one LSB every 8 x RATE clock cycles (0.8 to 12 us per step at 10 MHz), with a range change that swaps at a code both ranges share
 - Supply current at most 360 uA at tt, reference current excluded
 - Switch gates held below the 3.3 V rating of the hv devices by a regulated 3.1 V drive rail
-- The switches stay off until VREF is present, and the register holds code 0 and gain 1 while DVDD is low
+- The switches stay off until VREF is present, and every shifter holds code 0 and gain 1 while DVDD is low
 
 ## Block diagram
 
