@@ -39,8 +39,9 @@ def simulate(corner, folder, jobs):
     shutil.rmtree(ROOT / folder, ignore_errors=True)
     start = time.monotonic()
     # signoff sim also exits 1 when a row misses at this corner (the stretch noise row at
-    # ss_hot does), so the runs are judged by their element files, which the bench writes
-    # only when every step of a run has passed
+    # ss_hot does) or goes unmeasured (the tt-only model rows at the other corners), so
+    # the runs are judged by their element files, which the bench writes only when every
+    # step of a run has passed
     done = subprocess.run(command, cwd=ROOT)
     print(f"{corner}: {SAMPLES} samples in {time.monotonic() - start:.0f} s wall time, signoff sim exit {done.returncode}")
     return " ".join(command)

@@ -168,7 +168,7 @@ The ramp rows of the table above come from a whole-circuit run with the register
 The converter starts in any order of VDD, DVDD and VREF. Three orders were simulated at every corner: VDD first, DVDD first (with a power cycle), and both supplies first with VREF ramped last over 10 us. VOUT is valid only once VDD, DVDD and VREF are all within their operating ranges and the start-up time has passed. While a supply is still below its range, VOUT can move away from its final value:
 
 - With DVDD first and a gain-2 code loaded, VOUT rises above its final value while VDD passes about 2.45 V, because the buffer's PMOS input pair has no headroom for its input at that VDD. The excursion figure of the startup bench reads 0.17 V at tt and 0.05 to 0.17 V over the corners (CI run named above).
-- With VDD first and code 0 held, VOUT pulses to about 0.7 V for about 0.5 us while VDD passes 1.7 V, from the buffer's output stage or the bias start-up.
+- With VDD first and code 0 held, VOUT pulses to about 0.7 V for about 0.5 us while VDD passes 1.7 V, from the buffer's output stage or the bias start-up (startup bench at tt, the run that `make plots` draws below).
 - With VREF last, the switches stay off until VREF nears 0.9 V, and VOUT then follows VREF up without overshoot.
 
 The system should hold the converter's load (for example the buck converter's enable) off until all three supplies are within range. RST_N should stay low until DVDD is valid and be released with at least two CLK edges before the first load.
@@ -195,7 +195,7 @@ Buffer loop gain and phase into 50 pF at tt, codes 16 and 255 in both ranges:
 
 ## Output noise
 
-The noise row is estimated on the model from .noise of the analog path at codes 128 and 255 in each range, integrated from 10 Hz to 1 MHz. The ladder contributes the thermal noise of its units and of the switches that are on (about 21 uV in gain 1 at tt), and the buffer contributes its own input-referred noise times the range gain. The largest contributors at every corner are the buffer's folding current sinks (XMSO and XMSD) and then its input pair. The 100 uV goal is a stretch goal. It is met at tt, ss_cold and ff_cold and missed in gain 2 at ss_hot, where the table gives the figure.
+The noise row is estimated on the model from .noise of the analog path at codes 128 and 255 in each range, integrated from 10 Hz to 1 MHz. The ladder contributes the thermal noise of its units and of the switches that are on (20.7 uV in gain 1 at tt, from the model bench of the CI run named above), and the buffer contributes its own input-referred noise times the range gain. The largest contributors at every corner are the buffer's folding current sinks (XMSO and XMSD) and then its input pair. The 100 uV goal is a stretch goal. It is met at tt, ss_cold and ff_cold and missed in gain 2 at ss_hot, where the table gives the figure.
 
 ![Output noise density](noise_tt.png)
 

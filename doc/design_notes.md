@@ -141,6 +141,12 @@ The first gate-stress measure parsed the netlists itself to build a save list. I
 ### A loop vector named like a node, again
 The first core bench named its ladder output `out` and read it in a loop vector also called `out`, so every point failed with "indexing a scalar". The node is now `ladder`.
 
+### Noise spectra found by plot name
+The first spectrum output of the model bench named the plots noise1, noise3 and so on, as a small deck numbers them, but in the model bench's run those vectors were not found and the bench failed. It now selects the plot just before each totals plot (`setplot previous`) and writes `onoise_spectrum` from there.
+
+### A deck row with no supply
+The first whole run after the noise check was added ended in an error on both of its rows, since its deck never uses `{vdd}`. Each row now gives the reason (one unit strip and one switch finger, which take no supply), and the next CI run passed them at every corner.
+
 ## Ladder layout
 
 ### Common-centroid order
