@@ -3,12 +3,14 @@
 .include whole_circuit.spice
 .include stimulus/function.spice
 
+.options klu
+
 .control
 * the gate-stress post reads every MOS from this listing and its nodes from function.raw;
 * nointernals leaves out the seven internal nodes of each PSP device
 listing e
 save nointernals
-tran 2n 52u 0 10n uic
+tran 2n 52u 0 50n uic
 write function.raw
 * supplies ramp from 0 V, so the run starts from rest; the output is read at the end of each 5 us window after its load
 let codes = vector(8)

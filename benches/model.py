@@ -116,13 +116,13 @@ def control(units, fingers, sweep):
                    if switch_place(gate)[1] == "reference" or gate == "VDRV" for name, _, _ in group]}
 
     # SWEEP
-    # quarter steps so each point starts from its neighbour, as the linearity bench sweeps
+    # whole codes, each point starting from the code below, as the linearity bench sweeps
     if sweep:
-        lines += ["dc vcode 0 511 0.25",
+        lines += ["dc vcode 0 511 1",
                   "shell rm -f sweep_gain1.txt sweep_gain2.txt",
                   "let step = 0",
                   "while step < 512",
-                  "  let out = v(vout)[4*step]",
+                  "  let out = v(vout)[step]",
                   "  if step < 256",
                   "    echo \"$&step $&out\" >> sweep_gain1.txt",
                   "  else",

@@ -3,6 +3,8 @@
 .include whole_circuit.spice
 .include stimulus/ramp.spice
 
+.options klu
+
 .control
 * the ramp measure reads the applied code, range and BUSY from the register's outputs
 save v(vout) v(vref) v(dvdd) v(busy) v(xdac.q0) v(xdac.q1) v(xdac.q2) v(xdac.q3) v(xdac.q4) v(xdac.q5) v(xdac.q6) v(xdac.q7) v(xdac.qrange)

@@ -3,13 +3,16 @@
 .include whole_circuit.spice
 .include stimulus/settling.spice
 
+.options klu
+
 .control
 save v(vout)
-tran 1n 47u 0 5n uic
+tran 1n 47u 0 10n uic
 write settling.raw
 * steps 0 to 64, 64 to 128 and 128 to 64 in each range; the fourth window changes the range
 let gains = vector(7)
 compose gains values 1 1 1 2 2 2 2
+let ordinal = vector(length(time))
 let index = 0
 while index < 7
   if index <> 3
@@ -20,12 +23,15 @@ while index < 7
     * a failed meas keeps its old value, so clear it first and a failure voids the run
     unlet final
     meas tran final find v(vout) at=$&finish
-    let outside = abs(v(vout) - final) gt tolerance
+    * the settling time is the last band crossing, interpolated between the two
+    * time points on either side of it
+    let excess = abs(v(vout) - final) - tolerance
     let window = (time ge edge)*(time le finish)
-    let last = vecmax(outside*window*time)
-    let settle = 1e6*(last - edge)
-    if last < edge
-      let settle = 0
+    let last = vecmax((excess gt 0)*window*ordinal)
+    let settle = 0
+    if last > 0
+      let fraction = excess[last]/(excess[last] - excess[last + 1])
+      let settle = 1e6*(time[last] + fraction*(time[last + 1] - time[last]) - edge)
     end
     echo "settle_us = $&settle"
   end

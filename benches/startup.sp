@@ -5,26 +5,26 @@
 
 * SUPPLY ORDERS
 * VDD first: VDD ramps over 1..11 us and DVDD over 15..25 us.
-* Both supplies then fall over 80..90 us and stay off until 110 us.
-* DVDD first: DVDD ramps over 110..120 us and VDD over 124..134 us.
-* The later supply reaches 90% at 24 us and at 133 us.
-vdd vdd 0 pwl(0 0 1u 0 11u {vdd} 80u {vdd} 90u 0 124u 0 134u {vdd})
-vdvdd dvdd 0 pwl(0 0 15u 0 25u {dvdd} 80u {dvdd} 90u 0 110u 0 120u {dvdd})
+* Both supplies then fall over 44..54 us and stay off until 74 us.
+* DVDD first: DVDD ramps over 74..84 us and VDD over 88..98 us.
+* The later supply reaches 90% at 24 us and at 97 us.
+vdd vdd 0 pwl(0 0 1u 0 11u {vdd} 44u {vdd} 54u 0 88u 0 98u {vdd})
+vdvdd dvdd 0 pwl(0 0 15u 0 25u {dvdd} 44u {dvdd} 54u 0 74u 0 84u {dvdd})
 vrefsrc vrefsrc 0 1.2
 rref vrefsrc vref 2
 
 * REGISTER
-* Reset is held from the start and again from 78 us, and released once DVDD is valid:
-* at 26 us with a load at 28 us, and at 120.5 us with a load at 122 us, before VDD rises.
+* Reset is held from the start and again from 42 us, and released once DVDD is valid:
+* at 26 us with a load at 28 us, and at 84.5 us with a load at 86 us, before VDD rises.
 * Two clock edges after each release pass the reset synchroniser.
-vrst rst_s 0 pwl(0 0 25.998u 0 26u {dvdd} 77.998u {dvdd} 78u 0 120.498u 0 120.5u {dvdd})
+vrst rst_s 0 pwl(0 0 25.998u 0 26u {dvdd} 41.998u {dvdd} 42u 0 84.498u 0 84.5u {dvdd})
 rrst rst_s rst_n 100
 vclk clk_s 0 pwl(0 0 26.498u 0 26.5u {dvdd} 26.55u {dvdd} 26.552u 0 26.998u 0 27u {dvdd} 27.05u {dvdd} 27.052u 0
 + 28.048u 0 28.05u {dvdd} 28.1u {dvdd} 28.102u 0
-+ 120.998u 0 121u {dvdd} 121.05u {dvdd} 121.052u 0 121.498u 0 121.5u {dvdd} 121.55u {dvdd} 121.552u 0
-+ 122.048u 0 122.05u {dvdd} 122.1u {dvdd} 122.102u 0)
++ 84.998u 0 85u {dvdd} 85.05u {dvdd} 85.052u 0 85.498u 0 85.5u {dvdd} 85.55u {dvdd} 85.552u 0
++ 86.048u 0 86.05u {dvdd} 86.1u {dvdd} 86.102u 0)
 rclk clk_s clk 100
-vload load_s 0 pwl(0 0 27.998u 0 28u {dvdd} 28.1u {dvdd} 28.102u 0 121.998u 0 122u {dvdd} 122.1u {dvdd} 122.102u 0)
+vload load_s 0 pwl(0 0 27.998u 0 28u {dvdd} 28.1u {dvdd} 28.102u 0 85.998u 0 86u {dvdd} 86.1u {dvdd} 86.102u 0)
 rload load_s load 100
 * code 240 in gain 2 for both loads
 vhigh high_s 0 {dvdd}
@@ -37,7 +37,7 @@ cload vout 0 20p
 * the gate-stress post reads every MOS from this listing and its nodes from startup.raw
 listing e
 save nointernals
-tran 2n 180u 0 10n uic
+tran 2n 108u 0 10n uic
 write startup.raw
 let ideal = 240*1.2*2/256
 let tolerance = 0.5*1.2*2/256
@@ -47,9 +47,9 @@ let tolerance = 0.5*1.2*2/256
 let later = vector(2)
 let finish = vector(2)
 let rising = vector(2)
-compose later values 24e-6 133e-6
-compose finish values 78e-6 179e-6
-compose rising values 0 110e-6
+compose later values 24e-6 97e-6
+compose finish values 42e-6 107e-6
+compose rising values 0 74e-6
 let index = 0
 while index < 2
   let begin = later[index]
@@ -84,10 +84,10 @@ end
 
 * DRIVE RAIL
 * vdrv_max covers the whole run. vdrv_min runs from the later supply at its full level
-* (25 us and 134 us) to the power-down and to the end.
+* (25 us and 98 us) to the power-down and to the end.
 let rail = v(xdac.xcore.vdrv)
 let vdrv_max = vecmax(rail)
-let steady = ((time ge 25e-6)*(time le 80e-6) + (time ge 134e-6)) gt 0
+let steady = ((time ge 25e-6)*(time le 44e-6) + (time ge 98e-6)) gt 0
 let vdrv_min = vecmin(rail*steady + 10*(1 - steady))
 echo "vdrv_max = $&vdrv_max"
 echo "vdrv_min = $&vdrv_min"
@@ -96,7 +96,7 @@ echo "vdrv_min = $&vdrv_min"
 * Averaged over 100 ns, so that the 1 to 2 mA spike of a code load (about 2 ns) reads
 * tens of uA while a shoot-through of microseconds keeps its full value. The charge is
 * resampled on the run's uniform step and differenced over 100 ns. The VDD-first order
-* runs to the power-down at 78 us, which counts with the DVDD-first order.
+* runs to the power-down at 42 us, which counts with the DVDD-first order.
 let charge = integ(i(vrefsrc))
 linearize charge
 let last = length(charge) - 1
@@ -104,7 +104,7 @@ let shift = floor(100e-9/(time[1] - time[0]) + 0.5)
 let average = (charge[shift,last] - charge[0,last - shift])/(time[shift] - time[0])
 let moment = time[shift,last]
 let edges = vector(3)
-compose edges values 0 78e-6 180e-6
+compose edges values 0 42e-6 108e-6
 let index = 0
 while index < 2
   let begin = edges[index]

@@ -26,6 +26,8 @@ rhigh high_s high 100
 xdac vdd dvdd 0 vref 0 0 0 0 high high high high high 0 0 0 0 load clk rst_n busy vout coqladder
 cload vout 0 20p
 
+.options klu
+
 .control
 * the gate-stress post reads every MOS from this listing and its nodes from startup_vref.raw
 listing e

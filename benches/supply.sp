@@ -3,6 +3,8 @@
 .include whole_circuit.spice
 .include stimulus/supply.spice
 
+.options klu
+
 .control
 save v(vout) i(vdd) i(vdvdd)
 tran 2n 31u 0 10n uic

@@ -146,7 +146,7 @@ def plot_startup(folder):
     names, data = transient(folder / "startup.raw")
     time = data[:, 0]
     figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] + 1, SIZE[1]), sharey=True)
-    for axis, (begin, end, title) in zip(axes, ((0, 40e-6, "VDD first"), (105e-6, 145e-6, "DVDD first"))):
+    for axis, (begin, end, title) in zip(axes, ((0, 40e-6, "VDD first"), (69e-6, 108e-6, "DVDD first"))):
         inside = (time >= begin) & (time <= end)
         for name, label in (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vout)", "VOUT")):
             axis.plot(time[inside] * 1e6, vector(names, data, name)[inside], label=label, linewidth=1)
