@@ -62,7 +62,7 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 
 ## Results
 
-The figures come from a run of `.ci/run` on 2026-12-25 in a clean clone of commit 3b63185 with an empty HOME, on 8 cores, which took 27 min 23 s (20:47 to 21:15 UTC). They are those of its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. A second clean-clone run on commit 14b37a2, which changed only documents, the wording of signoff/pending and a comment of the configuration, gave the same values.csv for both configurations and took 28 min 53 s.
+The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commit 65c9203 with an empty HOME, on 8 cores, which took 19 min 4 s (01:04 to 01:24 UTC) and 135.7 CPU-minutes (user 134.4, sys 1.3). They are those of its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. Every figure of both values.csv lies within the comparison bounds of doc/design_notes.md (section "Simulation time of a CI run") of the figures of the clean-clone run of commit 37e6802, and most are equal to the last digit. The largest moves are in the settling row, whose band crossing is now interpolated (at most 0.0092 us, 0.2468 to 0.2560 us at ff_cold), and in the DVDD-first start time of the shortened start-up run (0.0059 us at ss_cold). The coqladder run reported its lock check as not applicable, because the clone had no copy of the specification's lock beside it when that run started. The r2r_core run, started after one was put there, compared its lock and passed.
 
 | Row | Limit | Worst over the corners |
 |---|---|---|
@@ -102,6 +102,23 @@ The figures come from a run of `.ci/run` on 2026-12-25 in a clean clone of commi
 | Worst strap and link path of a leg | 0.02% of R | 0.0136% (3.1 ohm) |
 
 The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same CI run, which ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 44 devices and 20 ports, the core bench at every corner, and its layout fault caught by LVS. The layout's make step also measures LU.b (8.0 um from a substrate tie, against 20 um) and the spacing beside its wide lines (0.020 um above the rule). The whole-circuit run ends in SIGNOFF OPEN, because the ramp_monotonic row is unmet and stands on signoff/pending after three recorded attempts (doc/design_notes.md), and its three faults (a divider slip, a halved bias resistor that moves the model's noise and INL figures, and a ramp that swaps at an odd code) are each caught. The noise stretch goal is missed at ss_hot in gain 2 and is listed there too. The crossings outside CI are recorded in doc/design_review.rst.
+
+### Simulation time
+
+CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. The run above took 135.7 CPU-minutes and 19 min 4 s. The table gives each bench's runs in the run above and in the clean-clone run of commit 37e6802 (220 CPU-minutes, 33 min 7 s), from the start of each run's deck to the end of its log with eight runs sharing the cores.
+
+| Bench | Runs | Seconds a run, 37e6802 | Seconds a run, 65c9203 | Minutes, 37e6802 | Minutes, 65c9203 |
+|---|---|---|---|---|---|
+| linearity | 44 | 57 to 182 | 23 to 86 | about 81 | 31.9 |
+| model | 14 | 39 to 149 | 31 to 94 | about 28 | 17.2 |
+| ramp | 4 | 427 to 507 | 322 to 382 | about 32 | 23.6 |
+| startup | 5 | 366 to 388 | 226 to 293 | about 32 | 21.0 |
+| function | 5 | 243 to 287 | 133 to 184 | about 23 | 13.3 |
+| settling | 4 | 239 to 280 | 135 to 156 | about 18 | 9.9 |
+| startup_vref | 5 | 65 to 81 | 52 to 61 | about 6 | 4.7 |
+| the rest, with the build, the tests and the faults | | | | about 20 | about 14, by difference |
+
+The sweeps step whole codes instead of quarter codes, the function, settling, supply, ramp and VREF-last decks run on ngspice's KLU solver, the function deck takes steps of up to 50 ns and the settling deck of up to 10 ns, and the start-up run lost 72 us of idle time. doc/design_notes.md gives each change with the figures it held, and the changes that moved a figure too far and were undone. signoff starts the runs in the order of the rows that need them, with the specification's rows first, so the order of the [[bench]] tables does not change it. The ramp rows, the longest of the project's own, head the project's rows in signoff/coqladder.toml, and the ramp runs started 8.6 minutes into the sign-off, once every run of the specification's rows had started.
 
 ## Set-up and use
 
