@@ -151,13 +151,13 @@ The first whole run after the noise check was added ended in an error on both of
 A clean-clone CI run of commit 37e6802 took 220 CPU-minutes, about 110 minutes on a two-core machine before the build and the tests. Most of it went to sweeps that computed four points for every code they read and to transients whose maximum step forced 10 ns steps through idle stretches. We changed how the figures are computed, not the circuit, and compared every figure of both configurations' values.csv with that run: LSB figures within 0.005 LSB, times within 1% or 0.01 us, phase margin within 0.2 degrees, PSRR and noise within 0.2 dB and 1 uV, currents within 0.5 uA or 1%, voltages within 2 mV and the slope ratio within 5e-5.
 
 - The linearity and model sweeps step whole codes instead of quarter codes, with the sparse solver as before. At tt the sweep of the extracted core read the same curve to the last printed digit (1 uV) in 29.5 s instead of 76 s.
-- KLU replaced ngspice's default sparse solver in the function, settling, supply, ramp and VREF-last decks. At tt these decks gave the same figures to every printed digit, each about 20% faster.
+- KLU replaced ngspice's default sparse solver in the function, settling, supply, ramp and VREF-last decks. At tt the function, settling, ramp and VREF-last decks gave the same figures to every printed digit, 15 to 35% faster. The supply deck first ran on KLU in the CI run of commit 65c9203, where its figure was unchanged.
 - The function deck's maximum step went from 10 ns to 50 ns. Its loads and the supply ramp still set the step, so at tt every figure, vgs_max included, was unchanged (6759 time points instead of 10430).
 - The settling deck's maximum step went from 5 ns to 10 ns, and its settling time is now the last crossing of the half-LSB band, interpolated between the time points on either side. Before, it was the last time point outside the band, which reads up to one step early. At tt the six figures moved by at most 0.003 us, and over the four corners of the CI run of commit 65c9203 by at most 0.0092 us (0.2468 to 0.2560 us at ff_cold). Most moved later, as the interpolation expects, and four moved earlier by at most 0.0006 us, since the 10 ns step also changes the waveform slightly.
 - The start-up deck kept its 10 us supply ramps, its reset, clock and load edges and the 30 us from power-down to the DVDD-first ramp, and lost 36 us of idle time after the VDD-first start-up and 36 us at the end. It now runs 108 us instead of 180 us. In the CI run of commit 65c9203 every start-up figure was unchanged but the DVDD-first start time, which moved by at most 0.0059 us (0.0872 to 0.0813 us at ss_cold).
 
 ### Failures met on the way
-- KLU in the linearity sweep took a tt run from 29.5 s to 23 s with the same curve, but over the 44 runs of the four corners and their samples it failed twice. With one whole-code sweep over both ranges, gain 2 at ss_hot, mismatch sample 5 read 2.6909 V at every code: the jump from gain-1 code 255 to gain-2 code 0 needed gmin stepping, which converged to a second DC solution with VOUT near VDD. With each range swept from its own code 0, the fresh operating point at gain-2 code 0 fell back to a transient at ff_cold, sample 2, which the linearity measure refuses. Half-code steps with KLU were worse: 32 to 37 gmin-stepping runs per sweep instead of 4 to 7, six fallbacks to a transient and 70 CPU-minutes for the 44 runs. With the sparse solver one whole-code sweep passed all four of those samples, and the sweep keeps it.
+- KLU in the linearity sweep took a tt run from 29.5 s to 23 s with the same curve, but it failed in two forms of the sweep over the 44 runs of the four corners and their samples. With one whole-code sweep over both ranges, gain 2 at ss_hot, mismatch sample 5 read 2.6909 V at every code: the jump from gain-1 code 255 to gain-2 code 0 needed gmin stepping, which converged to a second DC solution with VOUT near VDD. With each range swept from its own code 0, the fresh operating point at gain-2 code 0 fell back to a transient at ff_cold, sample 2, which the linearity measure refuses. Half-code steps with KLU were worse: up to 37 gmin-stepping runs in one sweep, where the whole-code sweeps of the four failing samples needed 4 to 7, six fallbacks to a transient and 70 CPU-minutes for the 44 runs. With the sparse solver one whole-code sweep passed all four of those samples, and the sweep keeps it.
 - We did not establish whether the second DC solution (VOUT near VDD at gain-2 code 0) is stable in a transient. No transient bench has reached it, and the start-up and range-change loads of the function, settling and ramp decks all land on the right state. It is a question for the power-state work, which will step through these states from every supply order.
 - With KLU the start-up deck stopped at ss_cold with VDD at 3.6 V ("Timestep too small" at 4.97 us, trouble with node vref), during the VDD ramp, where the sparse solver had passed. The start-up deck keeps the sparse solver. A 50 ns maximum step in the start-up deck stopped in the same way at tt.
 - A 4 us off time between the two supply orders, instead of 20 us, moved the DVDD-first start time at ss_cold from 0.087 to 0.106 us. At the end of the shorter gap VOUT was still at -22 mV and VDRV at 0.43 V from the power-down, so the second start-up began from another state. The gap stays 20 us.
