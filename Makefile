@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-STIMULI := $(addprefix benches/stimulus/,function.spice settling.spice supply.spice ramp.spice gate_drive.spice)
+STIMULI := $(addprefix benches/stimulus/,function.spice settling.spice supply.spice ramp.spice gate_drive.spice carry.spice)
 
-.PHONY: all netlists test function plots yield signoff clean
+.PHONY: all netlists test function plots yield carry signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists $(STIMULI) cosim layout
@@ -46,6 +46,11 @@ plots: all
 # model bench there, into doc/yield.md
 yield: all
 	python3 -m coqladder.model_yield
+
+# the carry rows on 5 pF at tt and ss_hot, outside CI for their time; the run is
+# recorded in doc/design_notes.md
+carry: all
+	signoff sim benches/design.toml carry --corner tt,ss_hot
 
 signoff: all
 	signoff run signoff/r2r_core.toml

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the stimuli in benches/stimulus/: register sequences and the switch-gate drive."""
+"""Types out the stimuli in benches/stimulus/: register sequences, the switch-gate drive and the carry steps."""
 from pathlib import Path
 
 EDGE = 2e-9          # input rise and fall time
@@ -19,10 +19,11 @@ SEQUENCES = {
     "settling": dict(start=12e-6, window=5e-6, loads=[
         (64, 0), (128, 0), (64, 0), (0, 1), (64, 1), (128, 1), (64, 1)]),
     "supply": dict(start=16e-6, window=5e-6, loads=[(255, 0), (255, 1), (0, 1)]),
-    # Each ramp gets 2.3 us after its last step, so that a settling time past 2 us shows.
-    # Steps come every 8 x rate clocks, so 6 steps at rate 1 take 4.8 us, 5 at rate 2 take
-    # 8 us, and the swap to gain 2 with 7 steps at rate 1 takes 6.4 us.
-    "ramp": dict(start=12e-6, window=[2.5e-6, 7.1e-6, 10.3e-6, 8.7e-6], running=True, loads=[
+    # Each ramp gets 2.9 us after its last step: the switch closes 0.5 us after it, which
+    # ends BUSY, and a settling time past 2 us must still show. Steps come every 8 x rate
+    # clocks, so 6 steps at rate 1 take 4.8 us, 5 at rate 2 take 8 us, and the swap to
+    # gain 2 with 7 steps at rate 1 takes 6.4 us.
+    "ramp": dict(start=12e-6, window=[2.5e-6, 7.7e-6, 10.9e-6, 9.3e-6], running=True, loads=[
         (125, 0, 0), (131, 0, 1), (126, 0, 2), (70, 1, 1)]),
 }
 
@@ -80,7 +81,8 @@ def bit(value, weight):
 
 
 def write_gate_drive():
-    """Bits of v(code) at the level of the clamp's rail v(vdrv), bit 8 being the range.
+    """Bits of v(code) at the level of the clamp's rail v(vdrv), bit 8 being the range,
+    and the output switch's gates.
 
     Between whole codes every bit moves linearly from its value at the code
     below to its value at the code above, so a DC sweep in fractional steps
@@ -99,10 +101,83 @@ def write_gate_drive():
     for name in names:
         lines.append(f"rp{name} p{name}s p{name} 1k")
         lines.append(f"rn{name} n{name}s n{name} 1k")
+    lines += ["* output switch: v(track) 1 closes it, 0 holds; the park stays off",
+              "vtrack track 0 dc 1",
+              "bton tons 0 v = v(vdrv)*v(track)",
+              "btoff toffs 0 v = v(vdrv)*(1 - v(track))",
+              "rton tons ton 1k",
+              "rtoff toffs toff 1k",
+              "rpark 0 park 1k"]
     Path(__file__).with_name("stimulus").joinpath("gate_drive.spice").write_text("\n".join(lines) + "\n")
+
+
+# CARRY STEPS
+# The carry bench drives coqladder_core's inputs straight, with the switch timed as
+# dac_ctrl times it at RATE 1 and its default HOLD_CYCLES: TRACK falls on the edge
+# before each step and rises HOLD_CYCLES edges after it, and a step comes every
+# 8 edges. Between segments a RATE 0 load moves the pair with the switch closed.
+HOLD_CYCLES = 5
+STEP_EDGES = 8
+CARRY_FIRST_STEP = 3e-6   # supplies are up at 1.1 us and the buffer settled by 3 us
+# The low codes are walked down: below gain-1 code 2 BUF rests on the buffer's floor
+# (about 9 mV at tt) and creeps down along it for microseconds after power-up, so an
+# up ramp from code 0 would read that creep as a move against the ramp (design notes).
+CARRY_JUMP_SETTLE = 2e-6  # a RATE 0 load lands within 2 us (settling row)
+CARRY_SEGMENTS = [         # (range bit, codes): the first code, then one step to each next
+    (0, list(range(16, -1, -1))),  # gain-1 codes 16 to 0: only the NMOS of the gate holds charge
+    (0, [127, 128, 127]),       # gain-1 carry, up and down
+    (1, [128, 127, 128]),       # gain-2 carry, down first, the hold's derivation
+    (1, [254, 255, 254]),       # gain-2 code 255: only the PMOS holds charge
+]
+
+
+def write_carry():
+    period = CLOCK_PERIOD
+    edge_up = 1.1e-6
+    pairs, track, steps = [(0.0, CARRY_SEGMENTS[0][1][0], CARRY_SEGMENTS[0][0])], [(0, 0), (edge_up, 1)], []
+    time = CARRY_FIRST_STEP
+    for number, (range_bit, codes) in enumerate(CARRY_SEGMENTS):
+        if number:
+            pairs.append((time, codes[0], range_bit))   # RATE 0 load, switch closed
+            time += CARRY_JUMP_SETTLE
+        for code in codes[1:]:
+            track += [(time - period, 0), (time + HOLD_CYCLES * period, 1)]
+            pairs.append((time, code, range_bit))
+            steps.append((time, code, range_bit))
+            time += STEP_EDGES * period
+    end = time
+
+    def pwl(node, levels):
+        points, level = [(0, 0)], 0
+        for at, value in levels:
+            if value != level:
+                points += [(at - EDGE, "{dvdd}" if level else 0), (at, "{dvdd}" if value else 0)]
+                level = value
+        pairs_text = [f"{at:.6g} {value}" for at, value in points]
+        text = "\n+ ".join(" ".join(pairs_text[index:index + 48]) for index in range(0, len(pairs_text), 48))
+        return [f"v{node} {node}_drive 0 pwl({text})", f"r{node} {node}_drive {node} 100"]
+
+    lines = ["* typed out by benches/make_stimulus.py for the carry bench, do not edit by hand",
+             f"* steps every {STEP_EDGES} clocks of {period * 1e9:.0f} ns, the switch open from one clock"
+             f" before each step to {HOLD_CYCLES} after it; run for {end * 1e6:.4g} us",
+             "* STEPS (s, code, gain)"]
+    lines += [f"* {at:.6g} code {code} gain {range_bit + 1}" for at, code, range_bit in steps]
+    lines += ["* POWER-UP, from rest over 1 us, so the run starts with uic",
+              f"vdd vdd 0 pwl(0 0 {RAMP_START:.4g} 0 {edge_up:.4g} {{vdd}})",
+              f"vdvdd dvdd 0 pwl(0 0 {RAMP_START:.4g} 0 {edge_up:.4g} {{dvdd}})",
+              f"vrefsrc vrefsrc 0 pwl(0 0 {RAMP_START:.4g} 0 {edge_up:.4g} 1.2)", "rref vrefsrc vref 2",
+              "* REGISTER OUTPUTS"]
+    for bit in range(8):
+        lines += pwl(f"q{bit}", [(at, (code >> bit) & 1) for at, code, _ in pairs])
+    lines += pwl("qrange", [(at, range_bit) for at, _, range_bit in pairs])
+    lines += pwl("qtrack", track)
+    lines += pwl("qpark_n", [(edge_up, 1)])
+    lines.append(f".param carry_end = {end:.6g}")
+    Path(__file__).with_name("stimulus").joinpath("carry.spice").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
     for sequence, settings in SEQUENCES.items():
         write(sequence, **settings)
     write_gate_drive()
+    write_carry()

@@ -6,9 +6,9 @@
 .options klu
 
 .control
-* the ramp measure reads the applied code, range and BUSY from the register's outputs
-save v(vout) v(vref) v(dvdd) v(busy) v(xdac.q0) v(xdac.q1) v(xdac.q2) v(xdac.q3) v(xdac.q4) v(xdac.q5) v(xdac.q6) v(xdac.q7) v(xdac.qrange)
-tran 2n 40.6u 0 10n uic
+* the ramp measure reads the applied code, range, BUSY and the switch's control from the register's outputs
+save v(vout) v(vref) v(dvdd) v(busy) v(xdac.q0) v(xdac.q1) v(xdac.q2) v(xdac.q3) v(xdac.q4) v(xdac.q5) v(xdac.q6) v(xdac.q7) v(xdac.qrange) v(xdac.track)
+tran 2n 42.4u 0 10n uic
 write ramp.raw
 .endc
 .end

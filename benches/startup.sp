@@ -82,6 +82,18 @@ while index < 2
   let index = index + 1
 end
 
+* PARKED OUTPUT
+* Largest VOUT above VSS from the start until the park releases on the second clock
+* edge after reset: 27 us in the VDD-first order, which is the row. The DVDD-first
+* order (from 74 us to its release at 85.5 us) is printed as a comment: there VDD rises
+* only after the release, which the park does not cover.
+let parked = time le 27e-6
+let parked_v = vecmax(v(vout)*parked)
+echo "parked_v = $&parked_v"
+let parked_dvdd_first = (time ge 74e-6)*(time le 85.5e-6)
+let parked_later = vecmax(v(vout)*parked_dvdd_first)
+echo "* order 1: VOUT reaches $&parked_later V above VSS from 74 us until the park releases at 85.5 us"
+
 * DRIVE RAIL
 * vdrv_max covers the whole run. vdrv_min runs from the later supply at its full level
 * (25 us and 98 us) to the power-down and to the end.

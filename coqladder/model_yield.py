@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import shutil
 import subprocess
@@ -24,6 +25,9 @@ INL_MAX_LSB = 0.5
 DNL_MAX_LSB = 0.5
 SLOPE_RATIO = (1.994, 2.006)
 ROWS = ("inl", "dnl", "monotonic", "slope_ratio")
+LIMITS = {"inl": (None, INL_MAX_LSB), "dnl": (None, DNL_MAX_LSB), "step": (0.0, None),
+          "slope_ratio": SLOPE_RATIO}  # (low, high) of each row's figure, None where open
+ROW_FIGURES = {"inl": "inl", "dnl": "dnl", "monotonic": "step", "slope_ratio": "slope_ratio"}
 LISTED_FAILURES = 10
 
 
@@ -114,6 +118,7 @@ def judge(converter):
         "inl": max(result.inl_peak for result in results.values()),
         "dnl": max(result.dnl_peak for result in results.values()),
         "monotonic": all(result.monotonic for result in results.values()),
+        "step": min(1.0 + float(result.dnl.min()) for result in results.values()),
         "slope_ratio": linearity.slope_ratio(results[1], results[2]),
     }
     failed = [row for row, bad in (("inl", figures["inl"] > INL_MAX_LSB),
@@ -124,15 +129,33 @@ def judge(converter):
     return figures, failed
 
 
+def margin(values, low=None, high=None):
+    """(limit - mean) / sigma of one figure over the draws, from the nearer limit."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise YieldError("a margin needs at least two draws")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    gaps = [gap for gap in (None if high is None else high - mean, None if low is None else mean - low)
+            if gap is not None]
+    if not gaps:
+        raise YieldError("a margin needs a limit")
+    if sigma == 0:
+        return math.copysign(math.inf, min(gaps))
+    return min(gaps) / sigma
+
+
 def run_corner(corner, converters, draws, seed):
     spread = spreads(converters)
     generator = np.random.default_rng([seed, CORNERS.index(corner) if corner in CORNERS else len(CORNERS)])
     passes = {row: 0 for row in ROWS + ("all",)}
     failures, worst = [], {"inl": 0.0, "dnl": 0.0, "slope_low": np.inf, "slope_high": -np.inf}
     table = []
+    samples = {figure: [] for figure in LIMITS}
     for number in range(draws):
         figures, failed = judge(draw(converters[0], spread, generator))
         table.append((figures["inl"], figures["dnl"], figures["slope_ratio"]))
+        for figure in LIMITS:
+            samples[figure].append(figures[figure])
         for row in ROWS:
             passes[row] += row not in failed
         passes["all"] += not failed
@@ -142,7 +165,8 @@ def run_corner(corner, converters, draws, seed):
         worst["slope_high"] = max(worst["slope_high"], figures["slope_ratio"])
         if failed:
             failures.append((number, failed, figures))
-    return spread, passes, failures, worst, np.array(table)
+    margins = {row: margin(samples[figure], *LIMITS[figure]) for row, figure in ROW_FIGURES.items()}
+    return spread, passes, failures, worst, margins, np.array(table)
 
 
 def write_draws(path, table):
@@ -173,19 +197,38 @@ def report(results, commands, draws, seed, date):
         "| Corner | Unit sigma (%) | Largest switch sigma (%) | Offset sigma, gain 1 (mV) | Divider ratio sigma (ppm) |",
         "|---|---|---|---|---|",
     ]
-    for corner, (spread, _, _, _, _) in results.items():
+    for corner, (spread, *_) in results.items():
         lines.append(f"| {corner} | {100 * spread['unit_sigma']:.4f} | {100 * max(spread['switch_sigma']):.4f} | "
                      f"{1e3 * spread['offset_sigma_v'][0]:.4f} | {1e6 * spread['divider_sigma'] / spread['divider_ratio']:.1f} |")
-    lines += ["", "## Yield", "",
-              "| Corner | INL (%) | DNL (%) | Monotonic (%) | Slope ratio (%) | All rows (%) | Worst INL (LSB) | "
-              "Worst DNL (LSB) | Slope ratio range |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    for corner, (_, passes, _, worst, _) in results.items():
-        shares = " | ".join(f"{100 * passes[row] / draws:.1f}" for row in ROWS + ("all",))
-        lines.append(f"| {corner} | {shares} | {worst['inl']:.4f} | {worst['dnl']:.4f} | "
-                     f"{worst['slope_low']:.5f} to {worst['slope_high']:.5f} |")
+    lines += [
+        "", "## Yield", "",
+        f"A yield of 100% in {draws} draws shows only that the true yield is above about "
+        f"{100 * (1 - 3 / draws):.1f}% (95% confidence).",
+        "Beside each yield, the margin tells how far that row's figure stays from its limit.",
+        f"It is (limit - mean) / sigma of the figure over the {draws} draws at that corner, "
+        "taken from the nearer limit where there are two.",
+        "",
+        "| Row | Figure of each draw | Limit |",
+        "|---|---|---|",
+        f"| INL | peak INL magnitude over both ranges (LSB) | at most {INL_MAX_LSB} |",
+        f"| DNL | peak DNL magnitude over both ranges (LSB) | at most {DNL_MAX_LSB} |",
+        "| Monotonic | smallest step over both ranges, 1 + lowest DNL (LSB) | above 0 |",
+        f"| Slope ratio | gain-2 endpoint slope over gain-1 endpoint slope | {SLOPE_RATIO[0]} to {SLOPE_RATIO[1]} |",
+        "",
+        "The peak figures are maxima over many codes and are not normally distributed, so a margin",
+        "should not be turned into a failure rate through the normal tail.",
+        "",
+        "| Corner | INL (%) | INL margin (sigma) | DNL (%) | DNL margin (sigma) | Monotonic (%) | "
+        "Monotonic margin (sigma) | Slope ratio (%) | Slope ratio margin (sigma) | All rows (%) | "
+        "Worst INL (LSB) | Worst DNL (LSB) | Slope ratio range |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, (_, passes, _, worst, margins, _) in results.items():
+        shares = " | ".join(f"{100 * passes[row] / draws:.1f} | {margins[row]:.1f}" for row in ROWS)
+        lines.append(f"| {corner} | {shares} | {100 * passes['all'] / draws:.1f} | {worst['inl']:.4f} | "
+                     f"{worst['dnl']:.4f} | {worst['slope_low']:.5f} to {worst['slope_high']:.5f} |")
     lines += ["", "## Failing draws", ""]
-    failing = [(corner, failures) for corner, (_, _, failures, _, _) in results.items() if failures]
+    failing = [(corner, failures) for corner, (_, _, failures, *_) in results.items() if failures]
     if not failing:
         lines.append("No draw failed.")
     for corner, failures in failing:
@@ -222,9 +265,10 @@ def main(argv=None):
             else:
                 commands.append(simulate(corner, Path(args.out) / corner, args.jobs))
             results[corner] = run_corner(corner, read_samples(corner, folder), args.draws, args.seed)
-            _, passes, failures, _, table = results[corner]
+            _, passes, failures, _, margins, table = results[corner]
             write_draws(folder / "draws.csv", table)
-            print(f"{corner}: {passes['all']} of {args.draws} draws pass, {len(failures)} fail")
+            print(f"{corner}: {passes['all']} of {args.draws} draws pass, {len(failures)} fail, margins "
+                  + ", ".join(f"{row} {margins[row]:.1f}" for row in ROWS) + " sigma")
     except (YieldError, model.ModelError, linearity.SweepError) as error:
         print(f"model_yield: {error}", file=sys.stderr)
         return 1

@@ -8,8 +8,10 @@ from coqladder.stress import StressError, read_raw
 BITS = 8
 CODES = 256
 HOLD = 20e-9  # a logic level shorter than this is an edge between two settled values
+GUARD = 2e-9  # a held value is read this long before the control edge that ends it
 WINDOW = 2.1e-6  # least settling window, longer than the 2 us that a ramp may take to settle
 VECTORS = ["v(vout)", "v(vref)", "v(dvdd)", "v(busy)", "v(xdac.qrange)"] + [f"v(xdac.q{bit})" for bit in range(BITS)]
+TRACK = "v(xdac.track)"  # the output switch's control, high closing it; read where the run saved it
 
 
 class RampError(ValueError):
@@ -28,6 +30,7 @@ class Ramp:
     settle: float = 0.0  # s from BUSY falling
     backslide: float = 0.0  # worst move against the ramp's direction, in LSB of the range applied then
     backslide_time: float = 0.0
+    held: list = field(default_factory=list)  # (time, pedestal in LSB, impulse in V s) of each held step
 
     @property
     def track(self):
@@ -49,7 +52,7 @@ def read_signals(path):
     missing = [name for name in VECTORS if name not in names]
     if missing:
         raise RampError(f"{path}: lacks {', '.join(missing)}")
-    signals = {name: data[:, names.index(name)] for name in ["time"] + VECTORS}
+    signals = {name: data[:, names.index(name)] for name in ["time"] + VECTORS + [TRACK] if name in names}
     for name, values in signals.items():
         if not np.all(np.isfinite(values)):
             raise RampError(f"{path}: {name} is not finite")
@@ -88,6 +91,31 @@ def held(size, runs):
     return np.array([run[2] for run in runs])[index]
 
 
+def edges(time, level, rising):
+    """Times at which a logic level read as 0 or 1 rises (or falls)."""
+    change = np.flatnonzero(np.diff(level) == (1 if rising else -1)) + 1
+    return time[change]
+
+
+def held_step(time, vout, lsb, opened, closed, end):
+    """Pedestal and glitch impulse of one step taken while the output switch was open.
+
+    The old value is VOUT GUARD before the switch's control falls and the new one VOUT at the end of the
+    step's window, GUARD before the next edge. The pedestal is VOUT's move from the
+    open to GUARD before the switch's control rises, in LSB. The
+    impulse is the area of VOUT outside the band between the old and new values, from
+    the open to the window's end, in V s.
+    """
+    opened, end = opened - GUARD, end - GUARD
+    old, held_value, new = np.interp([opened, closed - GUARD, end], time, vout)
+    span = (time > opened) & (time < end)
+    times = np.concatenate(([opened], time[span], [end]))
+    path = np.concatenate(([old], vout[span], [new]))
+    outside = np.maximum(path - max(old, new), 0) + np.maximum(min(old, new) - path, 0)
+    impulse = float(np.sum((outside[1:] + outside[:-1]) / 2 * np.diff(times)))
+    return float((held_value - old) / lsb), impulse
+
+
 # MEASUREMENT
 
 def applied(signals):
@@ -110,8 +138,11 @@ def applied(signals):
     if not pairs:
         raise RampError("the applied code never holds for long enough to be read")
     pair = held(time.size, pairs)
-    return dict(time=time, code=pair // 2, gain=pair % 2 + 1, busy=busy, pairs=pairs,
-                vout=signals["v(vout)"][begin:], vref=signals["v(vref)"][begin:])
+    state = dict(time=time, code=pair // 2, gain=pair % 2 + 1, busy=busy, pairs=pairs,
+                 vout=signals["v(vout)"][begin:], vref=signals["v(vref)"][begin:])
+    if TRACK in signals:
+        state["track"] = (signals[TRACK][begin:] > level).astype(int)
+    return state
 
 
 def measure(signals, expected):
@@ -174,6 +205,24 @@ def measure(signals, expected):
         slide = slide / lsb[span]
         worst = int(np.argmax(slide))
         ramp.backslide, ramp.backslide_time = float(slide[worst]), float(time[first + worst])
+
+        # steps held by the output switch: open at the step, closed after it
+        if "track" in state:
+            opens = edges(time, state["track"], rising=False)
+            closes = edges(time, state["track"], rising=True)
+            for position, number in enumerate(steps):
+                moment = time[pairs[number][0]]
+                if state["track"][pairs[number][0]]:
+                    continue
+                opened = opens[opens < moment].max(initial=-np.inf)
+                closed = closes[closes > moment].min(initial=np.inf)
+                following = [time[pairs[later][0]] for later in steps[position + 1:]] + [time[end]]
+                finish = min(following[0], opens[opens > moment].min(initial=np.inf))
+                if not (np.isfinite(opened) and closed < finish):
+                    raise RampError(f"the step at {moment * 1e6:.4g} us is taken while the switch is open, "
+                                    "but the switch does not open before it and close after it")
+                pedestal, impulse = held_step(time, vout, lsb[pairs[number][0]], opened, closed, finish)
+                ramp.held.append((float(moment), pedestal, impulse))
         ramps.append(ramp)
     return ramps
 
@@ -188,8 +237,12 @@ def report(ramps):
                   f"* worst track {worst[3]:+.4f} LSB before code {worst[1]} gain {worst[2]} left, "
                   f"at {worst[0] * 1e6:.4g} us",
                   f"* worst move against the ramp {ramp.backslide:.4f} LSB at {ramp.backslide_time * 1e6:.4g} us",
+                  f"* {len(ramp.held)} of {len(ramp.steps)} steps taken with the output switch open",
                   f"track_lsb = {ramp.track:.6g}",
                   f"settle_us = {ramp.settle * 1e6:.6g}"]
+        if ramp.held:
+            lines += [f"pedestal_lsb = {max(abs(step[1]) for step in ramp.held):.6g}",
+                      f"impulse_nvs = {max(step[2] for step in ramp.held) * 1e9:.6g}"]
     monotonic = all(ramp.backslide <= 0.5 for ramp in ramps)
     lines.append(f"monotonic = {int(monotonic)}")
     return lines

@@ -264,6 +264,78 @@ runs are those of the CI run that the README names.
        figure powerup_excursion_v of the startup and startup_vref benches
        (CI run)
 
+Findings on the deglitcher work
+-------------------------------
+
+A fourth review read the changed plan and the work order for the output switch,
+its hold and the park, with the landed netlists, decks and RTL, and worked each
+case by hand from the netlists and the kit's model cards. Nothing was simulated
+for the review. The plan and the work order were fixed before the work began.
+The covering runs are those of the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 35 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1. A hold that counts CLK edges never ends in the function, settling
+       and start-up decks, which give one edge per load: the function deck
+       would read 0 V where gain-1 code 255 gives 1.195 V.
+     - serious
+     - The hold acts only on ramp steps (RATE above 0), which count CLK
+       anyway. A RATE 0 load applies at once with the switch closed and ends
+       any hold, and the park releases with the reset synchroniser.
+     - rows function, settling and the start-up rows, unchanged, and row
+       logic_bench, whose bench checks the hold on every clock (CI run)
+   * - E2. With VREF absent VDRV is near 0 V, so the gate's PMOS conducts
+       while BUF pulses to 0.72 V with VDD near 2 V, and the park device is
+       off.
+     - serious
+     - No park is claimed without a valid drive rail: VOUT follows BUF as
+       before, the case is printed, and the supervisor of the power-state
+       work order acts from VDD.
+     - figure powerup_excursion_v of the startup_vref bench (CI run); the
+       datasheet's power-up section
+   * - E3. In the DVDD-first order the register is released and loaded
+       before VDD ramps, and BUF peaks at 2.42 V as VDD passes 2.45 V;
+       nothing in dac_ctrl knows VDD.
+     - serious
+     - The park acts in reset and while DVDD is absent only. The DVDD-first
+       excursion stays printed, and the supervisor's level comes with the
+       power-state work order.
+     - figure powerup_excursion_v of the startup bench, and its comment
+       line on VOUT in the DVDD-first order up to the park's release (CI run)
+   * - E4. powerup_excursion_v measures VOUT above its final value, so the
+       landed design without a park already passed in the VDD-first order
+       (-1.53 V, with VOUT pulsing to 0.72 V).
+     - serious
+     - A row on the largest VOUT above VSS from power-up until the park
+       releases, at most 4.7 mV, in the VDD-first order.
+     - row parked_output on ``startup.parked_v``, every corner (CI run)
+   * - E5. A held large step re-slews the whole step after the close: 300 uA
+       asked through 2 kOhm for 0.6 V against about 150 uA from the output
+       stage.
+     - serious
+     - RATE 0 loads are not held (E1); a one-LSB ramp step lands within
+       about 0.15 LSB at the close.
+     - rows settling and ramp_settle, every corner (CI run)
+   * - E6. The pedestal was to be printed only mid-range, while at gain-1
+       code 0 only the NMOS and at gain-2 code 255 only the PMOS holds
+       channel charge.
+     - minor
+     - The carry bench walks gain-1 codes 16 to 0 and steps at gain-2 code
+       255 on 5 pF, besides both carries in both ranges.
+     - rows carry_small_load and carry_pedestal at tt and ss_hot (CI run)
+   * - E7. A hold set from the gain-1 carry leaves BUF about 0.5 LSB off in
+       gain 2, where the closed-loop bandwidth halves.
+     - minor
+     - The hold comes from the gain-2 carry from 128 to 127 at ss_hot, where
+       BUF must be within 0.25 LSB of its new value at the close.
+     - row hold_settled at ss_hot (CI run)
+
 Crossings outside CI
 --------------------
 

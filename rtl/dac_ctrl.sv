@@ -1,5 +1,7 @@
-// Code and range register of the DAC with its DVS ramp, clocked in the 1.2 V logic domain.
-module dac_ctrl (
+// Code and range register of the DAC with its DVS ramp and output switch, clocked in the 1.2 V logic domain.
+module dac_ctrl #(
+    parameter int HOLD_CYCLES = 5  // edges the switch stays open after each ramp step
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       load,
@@ -8,8 +10,16 @@ module dac_ctrl (
     input  logic [3:0] rate,
     output logic [7:0] code_q,     // applied code
     output logic       range_q,    // applied range, 1 for gain 2
-    output logic       busy
+    output logic       busy,
+    output logic       track,      // high closes the output switch (BUF to VOUT)
+    output logic       park_n      // low parks VOUT at VSS
 );
+
+    // A hold must end before the pre-open of the next step, which comes 7 edges
+    // after a step at RATE 1.
+    if (HOLD_CYCLES < 0 || HOLD_CYCLES + 1 >= 8) begin : hold_check
+        $error("HOLD_CYCLES must lie within 0 to 6");
+    end
 
     // RESET SYNCHRONISER
     // Asserts with rst_n and releases on the second rising clk edge after it.
@@ -24,6 +34,7 @@ module dac_ctrl (
     end
 
     assign reset_sync_n = reset_pipe[1];
+    assign park_n       = reset_pipe[1];
 
     // TARGET AND TICK
     logic [7:0] target_code;
@@ -32,10 +43,12 @@ module dac_ctrl (
     logic [6:0] tick_count;        // counts 8 x rate - 1 down to 0
     logic [6:0] tick_period;
     logic       tick;
+    logic       moving;            // applied pair differs from the target
 
     assign tick_period = {rate_q, 3'b000} - 7'd1;
     assign tick        = (tick_count == 7'd0);
-    assign busy        = (code_q != target_code) || (range_q != target_range);
+    assign moving      = (code_q != target_code) || (range_q != target_range);
+    assign busy        = moving || (reset_sync_n && !track);
 
     // NEXT STEP OF THE RAMP
     // A range change first walks to a code that both ranges share (gain-1 code
@@ -103,7 +116,7 @@ module dac_ctrl (
             end else
                 tick_count <= {rate, 3'b000} - 7'd1;
         end else if (rate_q != 4'd0) begin
-            if (!busy)
+            if (!moving)
                 tick_count <= tick_period;
             else if (tick) begin
                 code_q     <= step_code;
@@ -112,6 +125,48 @@ module dac_ctrl (
             end else
                 tick_count <= tick_count - 7'd1;
         end
+    end
+
+    // OUTPUT SWITCH
+    // The switch opens on the edge before a ramp step and closes HOLD_CYCLES edges
+    // after it. A RATE 0 load closes it at once. A RATE > 0 load leaves a hold to
+    // run out, and a load that cancels the step of a pre-open is held as if the
+    // step had been taken on its edge.
+    localparam logic [2:0] HOLD_COUNT = HOLD_CYCLES;
+
+    logic       pre_open;
+    logic       step_edge;         // the switch opened on the edge before
+    logic [2:0] hold_left;         // edges until the switch closes
+
+    assign pre_open  = !load && (rate_q != 4'd0) && moving && (tick_count == 7'd1);
+    assign step_edge = !track && (hold_left == 3'd0);
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n)
+            hold_left <= 3'd0;
+        else if (load && rate == 4'd0)
+            hold_left <= 3'd0;
+        else if (step_edge)
+            hold_left <= HOLD_COUNT;
+        else if (hold_left != 3'd0)
+            hold_left <= hold_left - 3'd1;
+    end
+
+    // Cleared by rst_n itself and fed from the synchroniser while it releases, so
+    // that track rises on the edge that raises park_n.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            track <= 1'b0;
+        else if (!reset_sync_n)
+            track <= reset_pipe[0];
+        else if (load && rate == 4'd0)
+            track <= 1'b1;
+        else if (pre_open)
+            track <= 1'b0;
+        else if (step_edge)
+            track <= (HOLD_COUNT == 3'd0);
+        else if (hold_left == 3'd1)
+            track <= 1'b1;
     end
 
 endmodule

@@ -3,7 +3,7 @@
 
 module dac_ctrl_cosim_top (
     input  wire [15:0] inputs,    // {rate[3:0], range_in, code[7:0], load, rst_n, clk}
-    output wire [9:0]  outputs    // {busy, range_q, code_q[7:0]}
+    output wire [11:0] outputs    // {park_n, track, busy, range_q, code_q[7:0]}
 );
 
     dac_ctrl register (
@@ -15,7 +15,9 @@ module dac_ctrl_cosim_top (
         .rate     (inputs[15:12]),
         .code_q   (outputs[7:0]),
         .range_q  (outputs[8]),
-        .busy     (outputs[9])
+        .busy     (outputs[9]),
+        .track    (outputs[10]),
+        .park_n   (outputs[11])
     );
 
 endmodule

@@ -57,11 +57,27 @@ def test_swap_at_an_odd_code_is_counted(copy):
     assert "FAIL at" in result.stdout
 
 
+def test_zero_hold_is_counted(copy):
+    edit(copy / "rtl/dac_ctrl.sv", "parameter int HOLD_CYCLES = 5", "parameter int HOLD_CYCLES = 0")
+    result = run(copy)
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["failures"] > 0
+    assert "switch open for 0 cycles after a step, not 5" in result.stdout
+
+
 def test_unknown_reset_value_is_counted(copy):
     edit(copy / "rtl/dac_ctrl.sv", "range_q      <= 1'b0;   // gain 1", "range_q      <= 1'bx;")
     result = run(copy)
     assert result.returncode == 0, result.stderr
     assert figures(result)["unknowns"] == 2  # range_q and BUSY, which follows it
+
+
+def test_unknown_switch_reset_is_counted(copy):
+    edit(copy / "rtl/dac_ctrl.sv", "track <= 1'b0;\n        else if (!reset_sync_n)",
+         "track <= 1'bx;\n        else if (!reset_sync_n)")
+    result = run(copy)
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["unknowns"] == 1  # BUSY ignores track until the release
 
 
 # CHECKS THAT CANNOT RUN
@@ -71,6 +87,14 @@ def test_compile_error_fails(copy):
         source.write("\nmodule broken (\n")
     result = run(copy)
     assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_hold_into_the_next_step_fails_to_build(copy):
+    edit(copy / "rtl/dac_ctrl.sv", "parameter int HOLD_CYCLES = 5", "parameter int HOLD_CYCLES = 7")
+    result = run(copy)
+    assert result.returncode != 0
+    assert "HOLD_CYCLES must lie within 0 to 6" in result.stderr
     assert " = " not in result.stdout
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coqladder import model
+from coqladder import model, model_yield
 from coqladder.linearity import SweepError, read_sweep
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -166,3 +166,12 @@ def test_non_finite_noise_fails():
     with pytest.raises(module.BenchError):
         module.noise_devices([("onoise_total_n.xm.nsg13_hv_nmos", 1e-6),
                               ("onoise_total_n.xm.nsg13_hv_nmos_idid", math.nan)])
+
+
+# YIELD MARGINS
+
+def test_margin_takes_the_nearer_limit():
+    # mean 0.2 and sigma 0.1, then mean 1.998 and sigma 0.002
+    assert model_yield.margin([0.1, 0.2, 0.3], high=0.5) == pytest.approx(3.0)
+    assert model_yield.margin([1.996, 1.998, 2.000], 1.994, 2.006) == pytest.approx(2.0)
+    assert model_yield.margin([1.996, 1.998, 2.000], 1.990, 2.006) == pytest.approx(4.0)

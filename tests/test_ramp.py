@@ -125,6 +125,29 @@ def test_two_ramps_each_with_its_own_figures():
     assert len(ramps[0].steps) == 3 and len(ramps[1].steps) == 2
 
 
+# HELD STEPS
+
+def test_held_steps_give_pedestal_and_impulse():
+    # the switch opens 100 ns before each step and closes 500 ns after it; VOUT then
+    # falls 0.2 LSB as it opens, which is against the rising ramp
+    events, end = cases.ramp(20, 24)
+    ramp = measure(cases.build(events, end, start=(20, 1), hold=(100e-9, 500e-9, -0.2), step=1e-9), 1)[0]
+    assert len(ramp.held) == len(ramp.steps) == 4
+    assert [step[1] for step in ramp.held] == pytest.approx([-0.2] * 4, abs=1e-3)
+    # 0.2 LSB below the old value for the 600 ns of each hold
+    assert [step[2] for step in ramp.held] == pytest.approx([0.2 * 1.2 / 256 * 600e-9] * 4, rel=0.05)
+    assert ramp.backslide == pytest.approx(0.2, abs=0.01)
+    values = figures("\n".join(report([ramp])))
+    assert ("pedestal_lsb", pytest.approx(0.2, abs=1e-3)) in [(name, value) for name, value in values]
+
+
+def test_unheld_ramp_prints_no_pedestal():
+    events, end = cases.ramp(20, 24)
+    ramp = measure(cases.build(events, end, start=(20, 1)), 1)[0]
+    assert ramp.held == []
+    assert "pedestal_lsb" not in [name for name, _ in figures("\n".join(report([ramp])))]
+
+
 # COMMAND
 
 def test_command_prints_figures(good):

@@ -43,7 +43,7 @@ rrange range_s range 1k
 
 * REGISTER
 xreg clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range 0 0 0 0
-+ q0 q1 q2 q3 q4 q5 q6 q7 qrange busy dvdd 0 dac_ctrl_cosim
++ q0 q1 q2 q3 q4 q5 q6 q7 qrange busy track park_n dvdd 0 dac_ctrl_cosim
 
 * NEXT STAGE
 * the nine level shifters, their switch gates left out

@@ -5,6 +5,7 @@ module dac_ctrl_bench;
 
     localparam int CYCLE_LIMIT = 1000000;  // watchdog, far above the longest sequence
     localparam int SEED = 20261;
+    localparam int HOLD = 5;               // edges the switch stays open after a step
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -16,6 +17,8 @@ module dac_ctrl_bench;
     logic [7:0] code_q, model_code;
     logic       range_q, model_range;
     logic       busy, model_busy;
+    logic       track, model_track;
+    logic       park_n, model_park_n;
 
     int failures = 0;
     int checks = 0;
@@ -31,10 +34,12 @@ module dac_ctrl_bench;
         .rate     (rate),
         .code_q   (code_q),
         .range_q  (range_q),
-        .busy     (busy)
+        .busy     (busy),
+        .track    (track),
+        .park_n   (park_n)
     );
 
-    ramp_model model (
+    ramp_model #(.HOLD(HOLD)) model (
         .clk      (clk),
         .rst_n    (rst_n),
         .load     (load),
@@ -43,7 +48,9 @@ module dac_ctrl_bench;
         .rate     (rate),
         .code_q   (model_code),
         .range_q  (model_range),
-        .busy     (model_busy)
+        .busy     (model_busy),
+        .track    (model_track),
+        .park_n   (model_park_n)
     );
 
     // 10 MHz clock
@@ -59,14 +66,22 @@ module dac_ctrl_bench;
     task automatic fail(string what);
         failures++;
         if (failures <= 20)
-            $display("FAIL at %0t: %s (applied %0d gain %0d busy %b, expected %0d gain %0d busy %b)",
-                     $time, what, code_q, range_q + 1, busy, model_code, model_range + 1, model_busy);
+            $display("FAIL at %0t: %s (applied %0d gain %0d busy %b track %b park_n %b, expected %0d gain %0d busy %b track %b park_n %b)",
+                     $time, what, code_q, range_q + 1, busy, track, park_n,
+                     model_code, model_range + 1, model_busy, model_track, model_park_n);
     endtask
 
     task automatic compare(string where);
         checks++;
-        if (code_q !== model_code || range_q !== model_range || busy !== model_busy)
+        if (code_q !== model_code || range_q !== model_range || busy !== model_busy
+            || track !== model_track || park_n !== model_park_n)
             fail(where);
+    endtask
+
+    task automatic check(bit good, string what);
+        checks++;
+        if (!good)
+            fail(what);
     endtask
 
     // Inputs move on the falling edge, so the outputs are compared there too.
@@ -98,19 +113,155 @@ module dac_ctrl_bench;
         reset_seen = (rst_n !== 1'b1);
     end
 
+    // EDGE RECORD
+    // What the last rising edge took, read by the checks on the falling edge after it.
+    bit edge_rate0_load;
+    bit edge_ramp_load;
+    int edges_released = 0;                // rising edges since rst_n last rose
+
+    always @(posedge clk) begin
+        edge_rate0_load = (load === 1'b1 && rate == 4'd0);
+        edge_ramp_load  = (load === 1'b1 && rate != 4'd0);
+        if (rst_n === 1'b1)
+            edges_released++;
+    end
+
+    always @(negedge rst_n)
+        edges_released = 0;
+
+    // SWITCH AND PARK
+    // The switch opens on the edge before a ramp step and stays open for HOLD edges
+    // after it, a RATE > 0 load on the step edge included. A RATE 0 load closes it.
+    logic [7:0] switch_code;
+    logic       switch_range;
+    logic       track_last = 1'b0;         // at the falling edge before
+    logic       track_earlier = 1'b0;      // at the one before that
+    int         since_reset = 0;           // falling edges since rst_n was last low
+    int         open_count = -1;           // falling edges open since a step edge, -1 when idle
+    bit         quiet = 1'b0;              // from a RATE 0 load to the next RATE > 0 load
+
+    always @(negedge rst_n)
+        since_reset = 0;
+
+    always @(negedge clk) begin
+        bit released, stepped, step_edge;
+        released = (rst_n === 1'b1 && edges_released >= 2);
+
+        // park
+        checks++;
+        if (park_n !== released)
+            fail(released ? "park_n released on the second edge after rst_n rose"
+                          : "park_n low through reset");
+        if (!released)
+            check(track === 1'b0 && busy === 1'b0, "switch open and BUSY low through reset");
+        else if (edges_released == 2)
+            check(track === 1'b1, "track rises with park_n");
+
+        // ramp steps and openings
+        stepped   = since_reset >= 3 && !edge_rate0_load
+                    && (code_q !== switch_code || range_q !== switch_range);
+        step_edge = since_reset >= 3 && !edge_rate0_load
+                    && track_earlier === 1'b1 && track_last === 1'b0;
+        if (stepped) begin
+            check(track_last === 1'b0, "switch open before the applied pair changes");
+            check(track_earlier === 1'b1, "switch opened on the edge before the step");
+        end
+        if (step_edge) begin
+            check(stepped || edge_ramp_load, "switch opened only for a step");
+            open_count = 0;
+        end
+
+        // hold length
+        if (!released || edge_rate0_load)
+            open_count = -1;
+        else if (open_count >= 0) begin
+            if (track === 1'b0)
+                open_count++;
+            else begin
+                checks++;
+                if (open_count != HOLD)
+                    fail($sformatf("switch open for %0d cycles after a step, not %0d", open_count, HOLD));
+                open_count = -1;
+            end
+        end
+        if (released && track === 1'b0)
+            check(busy === 1'b1, "BUSY high while the switch is open");
+
+        // RATE 0 loads
+        if (!released || edge_ramp_load)
+            quiet = 1'b0;
+        else if (edge_rate0_load)
+            quiet = 1'b1;
+        if (quiet)
+            check(track === 1'b1, "switch closed after a RATE 0 load");
+
+        switch_code   = code_q;
+        switch_range  = range_q;
+        track_earlier = track_last;
+        track_last    = track;
+        since_reset   = (rst_n === 1'b1) ? since_reset + 1 : 0;
+    end
+
     // STIMULUS
     task automatic cycles_of(int count);
         repeat (count) @(negedge clk);
     endtask
 
-    task automatic load_pair(int new_code, bit new_range, int new_rate);
-        @(negedge clk);
+    // Called on a falling edge, so the next rising edge takes the load.
+    task automatic load_here(int new_code, bit new_range, int new_rate);
         code     = new_code[7:0];
         range_in = new_range;
         rate     = new_rate[3:0];
         load     = 1'b1;
         @(negedge clk);
         load     = 1'b0;
+    endtask
+
+    task automatic load_pair(int new_code, bit new_range, int new_rate);
+        @(negedge clk);
+        load_here(new_code, new_range, new_rate);
+    endtask
+
+    // Waits for the falling edge after the next ramp step.
+    task automatic wait_step(int limit);
+        logic [7:0] start_code;
+        logic       start_range;
+        start_code  = code_q;
+        start_range = range_q;
+        repeat (limit) begin
+            @(negedge clk);
+            if (code_q !== start_code || range_q !== start_range)
+                return;
+        end
+        fail($sformatf("no ramp step within %0d cycles", limit));
+    endtask
+
+    // Waits for the falling edge after the switch opens.
+    task automatic wait_opening(int limit);
+        repeat (limit) begin
+            @(negedge clk);
+            if (track === 1'b0)
+                return;
+        end
+        fail($sformatf("switch not opened within %0d cycles", limit));
+    endtask
+
+    // Counts the falling edges from this one on at which the switch is still open.
+    task automatic expect_open_for(int expected, string what);
+        int count = 0;
+        while (track === 1'b0 && count <= HOLD) begin
+            count++;
+            @(negedge clk);
+        end
+        checks++;
+        if (count != expected)
+            fail($sformatf("%s: open for %0d more cycles, not %0d", what, count, expected));
+    endtask
+
+    task automatic expect_closed(string what);
+        checks++;
+        if (track !== 1'b1 || park_n !== 1'b1)
+            fail(what);
     endtask
 
     task automatic settle(int limit);
@@ -134,13 +285,15 @@ module dac_ctrl_bench;
     task automatic reset_for(int count);
         #20 rst_n = 1'b0;
         #1 compare("asynchronous reset");
+        check(park_n === 1'b0 && track === 1'b0, "park at once with rst_n");
         cycles_of(count);
         #20 rst_n = 1'b1;
     endtask
 
-    // Longest ramp: gain-2 code 255 to gain-1 code 0 takes 128 steps, a swap and 254 steps.
+    // Longest ramp: gain-2 code 255 to gain-1 code 0 takes 128 steps, a swap and 254
+    // steps, and the last hold follows.
     function automatic int ramp_limit(int rate_value);
-        return 8 * rate_value * 383 + 4;
+        return 8 * rate_value * 383 + HOLD + 4;
     endfunction
 
     // SEQUENCE
@@ -148,6 +301,7 @@ module dac_ctrl_bench;
         $timeformat(-9, 0, " ns", 0);
         #10 rst_n = 1'b0;
         #1 compare("power-up reset");
+        check(park_n === 1'b0 && track === 1'b0, "park at once with rst_n");
 
         // reset and its release
         cycles_of(3);
@@ -226,6 +380,61 @@ module dac_ctrl_bench;
         load = 1'b0;
         cycles_of(20);         expect_pair(0, 0, "reset mid-ramp");
         load_pair(9, 0, 1);    settle(ramp_limit(1));  expect_pair(9, 0, "ramp after reset");
+
+        // hold sequence at RATE 1, where each hold must end before the next pre-open
+        load_pair(100, 0, 0);
+        load_pair(106, 0, 1);
+        wait_step(8 + 2);
+        repeat (4) begin
+            int closed;
+            closed = 0;
+            repeat (8) begin
+                @(negedge clk);
+                if (track === 1'b1)
+                    closed++;
+            end
+            checks++;
+            if (closed != 8 - 1 - HOLD)
+                fail($sformatf("switch closed for %0d cycles between RATE 1 steps, not %0d", closed, 8 - 1 - HOLD));
+        end
+        settle(ramp_limit(1));  expect_pair(106, 0, "ramp with holds at RATE 1");
+
+        // RATE 0 load during a hold
+        load_pair(50, 0, 0);
+        load_pair(60, 0, 2);   wait_step(16 + 2);
+        load_pair(20, 1, 0);   expect_closed("RATE 0 load ends the hold");
+        expect_pair(20, 1, "RATE 0 load during a hold");
+
+        // RATE > 0 load during a hold, which keeps counting
+        load_pair(50, 0, 0);
+        load_pair(60, 0, 2);   wait_step(16 + 2);
+        load_pair(70, 0, 3);   expect_open_for(HOLD - 2, "RATE > 0 load during a hold");
+        settle(ramp_limit(3)); expect_pair(70, 0, "ramp after a load during a hold");
+
+        // RATE > 0 load on the step edge, which cancels the step but not its hold
+        load_pair(50, 0, 0);
+        load_pair(60, 0, 2);   wait_opening(16 + 2);
+        load_here(80, 1, 1);
+        check(code_q === 8'd50 && range_q === 1'b0, "cancelled step leaves the applied pair");
+        expect_open_for(HOLD, "RATE > 0 load during a pre-open");
+        settle(ramp_limit(1)); expect_pair(80, 1, "ramp after a load during a pre-open");
+
+        // RATE 0 load on the step edge
+        load_pair(50, 0, 0);
+        load_pair(60, 0, 2);   wait_opening(16 + 2);
+        load_here(90, 0, 0);   expect_closed("RATE 0 load during a pre-open closes the switch");
+        expect_pair(90, 0, "RATE 0 load during a pre-open");
+
+        // reset during a hold
+        load_pair(50, 0, 0);
+        load_pair(60, 0, 2);   wait_step(16 + 2);
+        cycles_of(1);
+        reset_for(2);
+        @(negedge clk);
+        check(park_n === 1'b0 && track === 1'b0, "parked on the first edge after reset");
+        @(negedge clk);
+        expect_closed("released on the second edge after reset");
+        expect_pair(0, 0, "reset during a hold");
 
         // RANDOM LOADS
         repeat (60) begin

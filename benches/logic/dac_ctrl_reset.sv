@@ -14,11 +14,13 @@ module dac_ctrl_reset;
     logic [7:0] code_q;
     logic       range_q;
     logic       busy;
-    logic [9:0] outputs;
-    logic [9:0] unknown_bits = '0;     // every bit seen as X or Z after reset
+    logic       track;
+    logic       park_n;
+    logic [11:0] outputs;
+    logic [11:0] unknown_bits = '0;    // every bit seen as X or Z after reset
     int         samples = 0;
 
-    assign outputs = {busy, range_q, code_q};
+    assign outputs = {park_n, track, busy, range_q, code_q};
 
     dac_ctrl dut (
         .clk      (clk),
@@ -29,14 +31,16 @@ module dac_ctrl_reset;
         .rate     (rate),
         .code_q   (code_q),
         .range_q  (range_q),
-        .busy     (busy)
+        .busy     (busy),
+        .track    (track),
+        .park_n   (park_n)
     );
 
     always #50 if (clock_on) clk = !clk;
 
     task automatic sample();
         samples++;
-        for (int bit_index = 0; bit_index < 10; bit_index++)
+        for (int bit_index = 0; bit_index < 12; bit_index++)
             if ($isunknown(outputs[bit_index]))
                 unknown_bits[bit_index] = 1'b1;
     endtask

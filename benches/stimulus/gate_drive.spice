@@ -37,3 +37,10 @@ rp7 p7s p7 1k
 rn7 n7s n7 1k
 rpr prs pr 1k
 rnr nrs nr 1k
+* output switch: v(track) 1 closes it, 0 holds; the park stays off
+vtrack track 0 dc 1
+bton tons 0 v = v(vdrv)*v(track)
+btoff toffs 0 v = v(vdrv)*(1 - v(track))
+rton tons ton 1k
+rtoff toffs toff 1k
+rpark 0 park 1k

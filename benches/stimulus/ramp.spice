@@ -2,8 +2,8 @@
 * LOAD TIMES (clock rising edges, s)
 * 1.205e-05 code 125 gain 1 rate 0
 * 1.455e-05 code 131 gain 1 rate 1
-* 2.165e-05 code 126 gain 1 rate 2
-* 3.195e-05 code 70 gain 2 rate 1
+* 2.225e-05 code 126 gain 1 rate 2
+* 3.315e-05 code 70 gain 2 rate 1
 * POWER-UP
 vdd vdd 0 pwl(0 0 1e-07 0 5.1e-06 {vdd})
 vdvdd dvdd 0 pwl(0 0 1e-07 0 5.1e-06 {dvdd})
@@ -34,33 +34,34 @@ vclk clk_drive 0 pwl(0 0 9.998e-06 0 1e-05 {dvdd} 1.005e-05 {dvdd} 1.0052e-05 0 
 + 3.7002e-05 0 3.7048e-05 0 3.705e-05 {dvdd} 3.71e-05 {dvdd} 3.7102e-05 0 3.7148e-05 0 3.715e-05 {dvdd} 3.72e-05 {dvdd} 3.7202e-05 0 3.7248e-05 0 3.725e-05 {dvdd} 3.73e-05 {dvdd} 3.7302e-05 0 3.7348e-05 0 3.735e-05 {dvdd} 3.74e-05 {dvdd} 3.7402e-05 0 3.7448e-05 0 3.745e-05 {dvdd} 3.75e-05 {dvdd} 3.7502e-05 0 3.7548e-05 0 3.755e-05 {dvdd} 3.76e-05 {dvdd} 3.7602e-05 0 3.7648e-05 0 3.765e-05 {dvdd} 3.77e-05 {dvdd} 3.7702e-05 0 3.7748e-05 0 3.775e-05 {dvdd} 3.78e-05 {dvdd} 3.7802e-05 0 3.7848e-05 0 3.785e-05 {dvdd} 3.79e-05 {dvdd} 3.7902e-05 0 3.7948e-05 0 3.795e-05 {dvdd} 3.8e-05 {dvdd} 3.8002e-05 0 3.8048e-05 0 3.805e-05 {dvdd} 3.81e-05 {dvdd} 3.8102e-05 0 3.8148e-05 0 3.815e-05 {dvdd} 3.82e-05 {dvdd}
 + 3.8202e-05 0 3.8248e-05 0 3.825e-05 {dvdd} 3.83e-05 {dvdd} 3.8302e-05 0 3.8348e-05 0 3.835e-05 {dvdd} 3.84e-05 {dvdd} 3.8402e-05 0 3.8448e-05 0 3.845e-05 {dvdd} 3.85e-05 {dvdd} 3.8502e-05 0 3.8548e-05 0 3.855e-05 {dvdd} 3.86e-05 {dvdd} 3.8602e-05 0 3.8648e-05 0 3.865e-05 {dvdd} 3.87e-05 {dvdd} 3.8702e-05 0 3.8748e-05 0 3.875e-05 {dvdd} 3.88e-05 {dvdd} 3.8802e-05 0 3.8848e-05 0 3.885e-05 {dvdd} 3.89e-05 {dvdd} 3.8902e-05 0 3.8948e-05 0 3.895e-05 {dvdd} 3.9e-05 {dvdd} 3.9002e-05 0 3.9048e-05 0 3.905e-05 {dvdd} 3.91e-05 {dvdd} 3.9102e-05 0 3.9148e-05 0 3.915e-05 {dvdd} 3.92e-05 {dvdd} 3.9202e-05 0 3.9248e-05 0 3.925e-05 {dvdd} 3.93e-05 {dvdd} 3.9302e-05 0 3.9348e-05 0 3.935e-05 {dvdd} 3.94e-05 {dvdd}
 + 3.9402e-05 0 3.9448e-05 0 3.945e-05 {dvdd} 3.95e-05 {dvdd} 3.9502e-05 0 3.9548e-05 0 3.955e-05 {dvdd} 3.96e-05 {dvdd} 3.9602e-05 0 3.9648e-05 0 3.965e-05 {dvdd} 3.97e-05 {dvdd} 3.9702e-05 0 3.9748e-05 0 3.975e-05 {dvdd} 3.98e-05 {dvdd} 3.9802e-05 0 3.9848e-05 0 3.985e-05 {dvdd} 3.99e-05 {dvdd} 3.9902e-05 0 3.9948e-05 0 3.995e-05 {dvdd} 4e-05 {dvdd} 4.0002e-05 0 4.0048e-05 0 4.005e-05 {dvdd} 4.01e-05 {dvdd} 4.0102e-05 0 4.0148e-05 0 4.015e-05 {dvdd} 4.02e-05 {dvdd} 4.0202e-05 0 4.0248e-05 0 4.025e-05 {dvdd} 4.03e-05 {dvdd} 4.0302e-05 0 4.0348e-05 0 4.035e-05 {dvdd} 4.04e-05 {dvdd} 4.0402e-05 0 4.0448e-05 0 4.045e-05 {dvdd} 4.05e-05 {dvdd} 4.0502e-05 0 4.0548e-05 0 4.055e-05 {dvdd} 4.06e-05 {dvdd}
-+ 4.0602e-05 0)
++ 4.0602e-05 0 4.0648e-05 0 4.065e-05 {dvdd} 4.07e-05 {dvdd} 4.0702e-05 0 4.0748e-05 0 4.075e-05 {dvdd} 4.08e-05 {dvdd} 4.0802e-05 0 4.0848e-05 0 4.085e-05 {dvdd} 4.09e-05 {dvdd} 4.0902e-05 0 4.0948e-05 0 4.095e-05 {dvdd} 4.1e-05 {dvdd} 4.1002e-05 0 4.1048e-05 0 4.105e-05 {dvdd} 4.11e-05 {dvdd} 4.1102e-05 0 4.1148e-05 0 4.115e-05 {dvdd} 4.12e-05 {dvdd} 4.1202e-05 0 4.1248e-05 0 4.125e-05 {dvdd} 4.13e-05 {dvdd} 4.1302e-05 0 4.1348e-05 0 4.135e-05 {dvdd} 4.14e-05 {dvdd} 4.1402e-05 0 4.1448e-05 0 4.145e-05 {dvdd} 4.15e-05 {dvdd} 4.1502e-05 0 4.1548e-05 0 4.155e-05 {dvdd} 4.16e-05 {dvdd} 4.1602e-05 0 4.1648e-05 0 4.165e-05 {dvdd} 4.17e-05 {dvdd} 4.1702e-05 0 4.1748e-05 0 4.175e-05 {dvdd} 4.18e-05 {dvdd}
++ 4.1802e-05 0 4.1848e-05 0 4.185e-05 {dvdd} 4.19e-05 {dvdd} 4.1902e-05 0 4.1948e-05 0 4.195e-05 {dvdd} 4.2e-05 {dvdd} 4.2002e-05 0 4.2048e-05 0 4.205e-05 {dvdd} 4.21e-05 {dvdd} 4.2102e-05 0 4.2148e-05 0 4.215e-05 {dvdd} 4.22e-05 {dvdd} 4.2202e-05 0 4.2248e-05 0 4.225e-05 {dvdd} 4.23e-05 {dvdd} 4.2302e-05 0 4.2348e-05 0 4.235e-05 {dvdd} 4.24e-05 {dvdd} 4.2402e-05 0)
 rclk clk_drive clk 100
-vload load_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.21e-05 {dvdd} 1.2102e-05 0 1.4498e-05 0 1.45e-05 {dvdd} 1.46e-05 {dvdd} 1.4602e-05 0 2.1598e-05 0 2.16e-05 {dvdd} 2.17e-05 {dvdd} 2.1702e-05 0 3.1898e-05 0 3.19e-05 {dvdd} 3.2e-05 {dvdd} 3.2002e-05 0)
+vload load_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.21e-05 {dvdd} 1.2102e-05 0 1.4498e-05 0 1.45e-05 {dvdd} 1.46e-05 {dvdd} 1.4602e-05 0 2.2198e-05 0 2.22e-05 {dvdd} 2.23e-05 {dvdd} 2.2302e-05 0 3.3098e-05 0 3.31e-05 {dvdd} 3.32e-05 {dvdd} 3.3202e-05 0)
 rload load_drive load 100
 vrst_n rst_n_drive 0 pwl(0 0 8.998e-06 0 9e-06 {dvdd})
 rrst_n rst_n_drive rst_n 100
-vcode0 code0_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 2.1598e-05 {dvdd} 2.16e-05 0)
+vcode0 code0_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 2.2198e-05 {dvdd} 2.22e-05 0)
 rcode0 code0_drive code0 100
 vcode1 code1_drive 0 pwl(0 0 1.4498e-05 0 1.45e-05 {dvdd})
 rcode1 code1_drive code1 100
-vcode2 code2_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.1598e-05 0 2.16e-05 {dvdd})
+vcode2 code2_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.2198e-05 0 2.22e-05 {dvdd})
 rcode2 code2_drive code2 100
-vcode3 code3_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.1598e-05 0 2.16e-05 {dvdd} 3.1898e-05 {dvdd} 3.19e-05 0)
+vcode3 code3_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.2198e-05 0 2.22e-05 {dvdd} 3.3098e-05 {dvdd} 3.31e-05 0)
 rcode3 code3_drive code3 100
-vcode4 code4_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.1598e-05 0 2.16e-05 {dvdd} 3.1898e-05 {dvdd} 3.19e-05 0)
+vcode4 code4_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.2198e-05 0 2.22e-05 {dvdd} 3.3098e-05 {dvdd} 3.31e-05 0)
 rcode4 code4_drive code4 100
-vcode5 code5_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.1598e-05 0 2.16e-05 {dvdd} 3.1898e-05 {dvdd} 3.19e-05 0)
+vcode5 code5_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.2198e-05 0 2.22e-05 {dvdd} 3.3098e-05 {dvdd} 3.31e-05 0)
 rcode5 code5_drive code5 100
-vcode6 code6_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.1598e-05 0 2.16e-05 {dvdd})
+vcode6 code6_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.2198e-05 0 2.22e-05 {dvdd})
 rcode6 code6_drive code6 100
-vcode7 code7_drive 0 pwl(0 0 1.4498e-05 0 1.45e-05 {dvdd} 2.1598e-05 {dvdd} 2.16e-05 0)
+vcode7 code7_drive 0 pwl(0 0 1.4498e-05 0 1.45e-05 {dvdd} 2.2198e-05 {dvdd} 2.22e-05 0)
 rcode7 code7_drive code7 100
-vrange range_drive 0 pwl(0 0 3.1898e-05 0 3.19e-05 {dvdd})
+vrange range_drive 0 pwl(0 0 3.3098e-05 0 3.31e-05 {dvdd})
 rrange range_drive range 100
-vrate0 rate0_drive 0 pwl(0 0 1.4498e-05 0 1.45e-05 {dvdd} 2.1598e-05 {dvdd} 2.16e-05 0 3.1898e-05 0 3.19e-05 {dvdd})
+vrate0 rate0_drive 0 pwl(0 0 1.4498e-05 0 1.45e-05 {dvdd} 2.2198e-05 {dvdd} 2.22e-05 0 3.3098e-05 0 3.31e-05 {dvdd})
 rrate0 rate0_drive rate0 100
-vrate1 rate1_drive 0 pwl(0 0 2.1598e-05 0 2.16e-05 {dvdd} 3.1898e-05 {dvdd} 3.19e-05 0)
+vrate1 rate1_drive 0 pwl(0 0 2.2198e-05 0 2.22e-05 {dvdd} 3.3098e-05 {dvdd} 3.31e-05 0)
 rrate1 rate1_drive rate1 100
 vrate2 rate2_drive 0 pwl(0 0)
 rrate2 rate2_drive rate2 100

@@ -12,13 +12,16 @@ DELAY = 20e-9  # from the register's outputs to VOUT, longer than any skew of th
 VECTORS = ["v(vout)", "v(vref)", "v(dvdd)", "v(busy)", "v(xdac.qrange)"] + [f"v(xdac.q{bit})" for bit in range(8)]
 
 
-def build(events, end, errors=None, glitches=(), skew=0.0, start=(0, 1), step=STEP):
+def build(events, end, errors=None, glitches=(), skew=0.0, start=(0, 1), step=STEP, hold=None):
     """Register outputs and a first-order VOUT for a sequence of applied pairs.
 
     events: (time, code, gain, busy); code or gain None keeps the applied pair and
     busy None keeps BUSY. errors: {(code, gain): settled error in LSB}. glitches:
     (time, LSB of the range applied then, width) added to VOUT. skew: the bits
-    that rise do so this much later than those that fall.
+    that rise do so this much later than those that fall. hold: (time before, time
+    after, pedestal in LSB) opens the output switch around each step taken while
+    BUSY is high, as dac_ctrl does; VOUT then holds its value plus the pedestal, and
+    the run carries the switch's control v(xdac.track).
     """
     errors = errors or {}
     time = np.arange(0, end + step / 2, step)
@@ -54,15 +57,27 @@ def build(events, end, errors=None, glitches=(), skew=0.0, start=(0, 1), step=ST
     target = code * lsb + np.array([errors.get((c, g), 0.0) for c, g in zip(code, gain)]) * lsb
     late = int(round(DELAY / step))
     target[late:] = target[:-late].copy()
+    track = np.ones(time.size, dtype=int)
+    if hold:
+        before, after, _ = hold
+        for moment, new_code, new_gain, _ in events:
+            index = int(np.searchsorted(time, moment - step / 2))
+            if (new_code is not None or new_gain is not None) and index > 0 and busy[index - 1]:
+                track[(time >= moment - before - step / 2) & (time < moment + after - step / 2)] = 0
     vout = np.empty(time.size)
     vout[0] = target[0]
     decay = math.exp(-step / TAU)
     for index in range(1, time.size):
+        if not track[index]:
+            vout[index] = vout[index - 1] + (hold[2] * lsb[index] if track[index - 1] else 0)
+            continue
         vout[index] = target[index] + (vout[index - 1] - target[index]) * decay
     for moment, size, width in glitches:
         inside = (time >= moment) & (time < moment + width)
         vout[inside] += size * lsb[inside]
     signals["v(vout)"] = vout
+    if hold:
+        signals["v(xdac.track)"] = DVDD * track
     return signals
 
 

@@ -2,7 +2,9 @@
 
 coqladder is an 8-bit voltage-mode R-2R reference DAC for IHP SG13G2. It sets the output voltage of a buck converter under dynamic voltage scaling, with a gain-1 range (0 to 1.2 V) and a gain-2 range (0 to 2.4 V) selected by a pin. It runs from 2.7 to 3.6 V over -40 to 125 C and takes its 1.2 V reference from outside. A DVS ramp in its register steps the output one LSB at a time at a programmed rate. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-Accuracy comes from ratios, not from absolute values. The ladder is built from identical rppd unit strips (2 um by 200 um, about 26 kOhm), and 2R is always two units in series. Each leg is switched between VREF and VSS by a pair of hv NMOS switches built from identical unit fingers whose count halves from each leg to the next lower one, so every leg stays an exact multiple of the unit with the switches included, and the on-resistance and its drift cancel in the ratio. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output. A divider of the same unit strips stays connected from VOUT to VSS, and two tap switches into the buffer's inverting input pick VOUT (gain 1) or its midpoint (gain 2), so no switch carries divider current and the gain is a ratio of units alone.
+Accuracy comes from ratios, not from absolute values. The ladder is built from identical rppd unit strips (2 um by 200 um, about 26 kOhm), and 2R is always two units in series. Each leg is switched between VREF and VSS by a pair of hv NMOS switches built from identical unit fingers whose count halves from each leg to the next lower one, so every leg stays an exact multiple of the unit with the switches included, and the on-resistance and its drift cancel in the ratio. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output onto an internal node BUF. A divider of the same unit strips stays connected from BUF to VSS, and two tap switches into the buffer's inverting input pick BUF (gain 1) or its midpoint (gain 2), so no switch carries divider current and the gain is a ratio of units alone.
+
+An hv transmission gate (out_switch) passes BUF to VOUT. It sits outside the loop and carries no DC current into the capacitive load, so INL, slope ratio and drift are those of BUF. On each step of the DVS ramp the register opens it one clock before the step and closes it five clocks after, so VOUT holds its value on the load while the ladder's carry glitch and the range swap pass on BUF; a RATE 0 load applies with the switch closed. In reset and while DVDD is absent the switch is open and a park device holds VOUT at VSS.
 
 The switch gates swing between VSS and a drive rail VDRV, which drv_clamp regulates to 3.1 V from VDD. Every hv gate then stays below the 3.3 V that the process specification allows, and at 2.7 V the clamp is in dropout so that the switches keep their full drive. The clamp takes its set point from VREF, so the switches stay off until VREF is present.
 
@@ -12,12 +14,12 @@ The switch gates swing between VSS and a drive rail VDRV, which drv_clamp regula
                  DVDD domain                    VDRV domain
 CODE[7:0] ─┐                  ┌────────────────┐    ┌──────────┐  LADDER
 RANGE ─────┤ dac_ctrl         │ level_shifter  │    │ r2r_core │
-RATE[3:0] ─┤ (register and ───┤ x9, break-     ├────┤ 25 units ├────────────┐
-LOAD, CLK ─┤  DVS ramp)       │ before-make    │    │ 8 switch │  VREF ──── │
-RST_N ─────┤                  └───▲────────▲───┘    │ pairs +  │      ┌─────▼──────┐
-BUSY ◄─────┘                      │        │        │ term. sw.│      │ buffer_amp ├──┬── VOUT
-                  dvdd_monitor ───┘ HOLD   │ VDRV   └──────────┘      └─────▲──────┘  │
-                  drv_clamp ───────────────┘ (3.1 V from VDD, VREF)         │         │
+RATE[3:0] ─┤ (register, DVS ──┤ x11, break-    ├────┤ 25 units ├────────────┐
+LOAD, CLK ─┤  ramp, hold and  │ before-make    │    │ 8 switch │  VREF ──── │
+RST_N ─────┤  park)           └───▲────────▲───┘    │ pairs +  │      ┌─────▼──────┐ BUF ┌────────────┐
+BUSY ◄─────┘  TRACK, PARK_N ──────┼────────┼──────────────────────────┤ buffer_amp ├──┬──┤ out_switch ├── VOUT
+                  dvdd_monitor ───┘ HOLD   │ VDRV   └──────────┘      └─────▲──────┘  │  │ gate, park │
+                  drv_clamp ───────────────┘ (3.1 V from VDD, VREF)         │         │  └────────────┘
                   bias_ref ── IBIAS ──────────────────────────────────►     │         │
                   (beta multiplier, start-up)            gain_divider ──────┘ ◄───────┘
                                                          (tap select: RANGE_ON, BYPASS_ON)
@@ -26,13 +28,14 @@ BUSY ◄─────┘                      │        │        │ term. 
 | Block | Source | Contents |
 |---|---|---|
 | r2r_core | xschem/r2r_core.sch, drawn in layout/r2r_core.tcl | 8 legs of two units, 7 series units, 8 binary-scaled switch pairs of unit fingers (one pair a leg), a terminating 2R leg through an always-on copy of the LSB ground switch (XMTERM), two dummy strips |
-| gain_divider | xschem/gain_divider.sch | two halves of 8 units (two strings of 4 in parallel) from VOUT to VSS, and two tap switches that pick VOUT or the midpoint |
+| gain_divider | xschem/gain_divider.sch | two halves of 8 units (two strings of 4 in parallel) from BUF to VSS, and two tap switches that pick BUF or the midpoint |
 | buffer_amp | xschem/buffer_amp.sch | folded-cascode first stage with a PMOS input pair, NMOS common-source output stage, Miller MIM capacitor with an rppd nulling resistor, gate clamp |
+| out_switch | xschem/out_switch.sch | hv transmission gate from BUF to VOUT with gate resistors and charge-cancelling dummies, and the park device from VOUT to VSS |
 | bias_ref | xschem/bias_ref.sch | beta multiplier with an rppd resistor and a start-up device that turns off once the core runs |
 | drv_clamp | xschem/drv_clamp.sch | drive rail: PMOS pass device, error amplifier against VREF, rhigh divider and MOS decoupling |
-| level_shifter | xschem/level_shifter.sch | DVDD to VDRV cross-coupled shifter with a break-before-make driver and a HOLD override |
+| level_shifter | xschem/level_shifter.sch | DVDD to VDRV cross-coupled shifter with a break-before-make driver and a HOLD override; eleven instances: eight legs, the range, the output switch and the park |
 | dvdd_monitor | xschem/dvdd_monitor.sch | holds every shifter at code 0 and gain 1 while DVDD is below about 0.8 V |
-| dac_ctrl | rtl/dac_ctrl.sv | CODE, RANGE and RATE register with the DVS ramp and BUSY, asynchronous reset with synchronous release; taken through the kit's OpenROAD flow in flow/ |
+| dac_ctrl | rtl/dac_ctrl.sv | CODE, RANGE and RATE register with the DVS ramp and BUSY, the output switch's hold (HOLD_CYCLES = 5) and the park, asynchronous reset with synchronous release; taken through the kit's OpenROAD flow in flow/ |
 | coqladder | spice/coqladder.spice | hand-written levels above the leaves: `coqladder_analog`, `coqladder_core` and `coqladder` |
 
 ## Layout
@@ -57,7 +60,7 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 | LOAD | input | DVDD | CODE, RANGE and RATE are taken at the rising CLK edge while LOAD is high |
 | CLK | input | DVDD | register clock, 10 MHz at most |
 | RST_N | input | DVDD | asynchronous reset to code 0, gain 1 and RATE 0, released on the second CLK edge |
-| BUSY | output | DVDD | high while the applied code or range differs from the loaded target |
+| BUSY | output | DVDD | high while the applied code or range differs from the loaded target, and until the output switch has closed after a ramp's last step |
 | VOUT | output | 0 to 2.4 V | buffered output, 5 to 50 pF |
 
 ## Results

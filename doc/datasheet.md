@@ -11,6 +11,7 @@ Accuracy comes from ratios of identical rppd unit strips and of binary-scaled sw
 - Gain-2 to gain-1 slope ratio of 2.000 within 0.3%, set by a divider of the same unit strips with no switch in its current path
 - Settling to 0.5 LSB within 2 us after a 64-code step into 20 pF, 55 degrees of phase margin or more into 5 to 50 pF
 - DVS ramp: one LSB every 8 x RATE clock cycles (0.8 to 12 us per step at 10 MHz), with a range change that swaps at a code both ranges share
+- Output held through each ramp step by an hv transmission gate, so the ladder's carry glitch and the range swap stay off VOUT; VOUT parked at VSS in reset and while DVDD is absent
 - Supply current at most 360 uA at tt, reference current excluded
 - Switch gates held below the 3.3 V rating of the hv devices by a regulated 3.1 V drive rail
 - The switches stay off until VREF is present, and every shifter holds code 0 and gain 1 while DVDD is low
@@ -21,17 +22,19 @@ Accuracy comes from ratios of identical rppd unit strips and of binary-scaled sw
                  DVDD domain                    VDRV domain
 CODE[7:0] ─┐                  ┌────────────────┐    ┌──────────┐  LADDER
 RANGE ─────┤ dac_ctrl         │ level_shifter  │    │ r2r_core │
-RATE[3:0] ─┤ (register and ───┤ x9, break-     ├────┤ 25 units ├────────────┐
-LOAD, CLK ─┤  DVS ramp)       │ before-make    │    │ 8 switch │  VREF ──── │
-RST_N ─────┤                  └───▲────────▲───┘    │ pairs +  │      ┌─────▼──────┐
-BUSY ◄─────┘                      │        │        │ term. sw.│      │ buffer_amp ├──┬── VOUT
-                  dvdd_monitor ───┘ HOLD   │ VDRV   └──────────┘      └─────▲──────┘  │
-                  drv_clamp ───────────────┘ (3.1 V from VDD, VREF)         │         │
+RATE[3:0] ─┤ (register, DVS ──┤ x11, break-    ├────┤ 25 units ├────────────┐
+LOAD, CLK ─┤  ramp, hold and  │ before-make    │    │ 8 switch │  VREF ──── │
+RST_N ─────┤  park)           └───▲────────▲───┘    │ pairs +  │      ┌─────▼──────┐ BUF ┌────────────┐
+BUSY ◄─────┘  TRACK, PARK_N ──────┼────────┼──────────────────────────┤ buffer_amp ├──┬──┤ out_switch ├── VOUT
+                  dvdd_monitor ───┘ HOLD   │ VDRV   └──────────┘      └─────▲──────┘  │  │ gate, park │
+                  drv_clamp ───────────────┘ (3.1 V from VDD, VREF)         │         │  └────────────┘
                   bias_ref ── IBIAS ──────────────────────────────────►     │         │
                   (beta multiplier, start-up)            gain_divider ──────┘ ◄───────┘
 ```
 
-The register takes CODE, RANGE and RATE on a load and applies a code and range to the shifters, at once or one LSB at a time. Each of the eight legs of the ladder is two unit strips, switched to VREF or VSS by a pair of hv NMOS switches whose finger count halves from each leg to the next lower one. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output, and two tap switches of the feedback divider set the gain.
+The register takes CODE, RANGE and RATE on a load and applies a code and range to the shifters, at once or one LSB at a time. Each of the eight legs of the ladder is two unit strips, switched to VREF or VSS by a pair of hv NMOS switches whose finger count halves from each leg to the next lower one. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output onto an internal node BUF, and two tap switches of the feedback divider from BUF set the gain. An hv transmission gate, out_switch, passes BUF to VOUT outside the loop. The register opens it around each ramp step and keeps it open in reset, when a park device holds VOUT at VSS.
+
+coqladder_analog, the analog macro below the register and the shifters, has the ports VDD, VSS, VREF, REF_ON0 to REF_ON7, GND_ON0 to GND_ON7, RANGE_ON, BYPASS_ON, TRACK_ON, TRACK_OFF, PARK_ON, VDRV and VOUT. TRACK_ON and TRACK_OFF are the output switch's gate pair at VDRV level (TRACK_ON high closes it), and PARK_ON turns the park device on. coqladder_core adds the shifters, with the register's outputs QTRACK (high: track) and QPARK_N (low: park) at DVDD level.
 
 ## Ports
 
@@ -47,7 +50,7 @@ The register takes CODE, RANGE and RATE on a load and applies a code and range t
 | LOAD | input | DVDD | CODE, RANGE and RATE are taken at the rising CLK edge while LOAD is high |
 | CLK | input | DVDD | register clock, 10 MHz at most |
 | RST_N | input | DVDD | asynchronous reset to code 0, gain 1 and RATE 0, released on the second CLK edge |
-| BUSY | output | DVDD | high while the applied code or range differs from the target |
+| BUSY | output | DVDD | high while the applied code or range differs from the target, and until the output switch has closed after a ramp's last step |
 | VOUT | output | 0 to 2.4 V | buffered output, 5 to 50 pF |
 
 ## Absolute maximum ratings
@@ -159,7 +162,15 @@ A range change also ramps. The applied code first steps in the present range to 
 
 A load during a ramp retargets it from the pair applied at that moment. A load of the pair already applied leaves BUSY low. Reset gives code 0, gain 1, RATE 0 and BUSY low.
 
-The ramp rows of the table above come from a whole-circuit run with the register in co-simulation: code 125 in gain 1, a ramp to 131 at RATE 1 across the 127 to 128 carry, back to 126 at RATE 2, then gain-2 code 70 at RATE 1, which swaps to gain-2 code 63 and ramps on. VOUT tracks the applied code within the ramp_track figure just before each step and settles within the ramp_settle figure after BUSY falls. VOUT is not yet monotonic on every step. On the 128 to 127 carry it first dips and then rises 3.8 to 4.6 LSB back to its final value within about 0.5 us (over the corners of the CI run named above; 0.23 to 0.89 LSB on the 127 to 128 carry and 0.57 to 0.77 LSB on the gain-2 63 to 64 carry), because the switches of the lower legs connect to VREF later than the MSB leg connects to VSS, and their steps reach LADDER later through the series units. The row ramp_monotonic is open on the project's pending list. A system that needs a glitch-free ramp should filter VOUT or avoid ramping across codes 128 and 64 of either range until this is repaired.
+### Output hold
+
+On each ramp step, range swaps included, the register opens the output switch on the clock edge before the step and closes it HOLD_CYCLES = 5 edges after the step: 600 ns in all, of which 500 ns follow the step, at 10 MHz. VOUT holds its value on the load while the ladder's carry glitch and the range swap pass on BUF, and BUSY stays high until the close. A RATE 1 step therefore leaves 200 ns at 10 MHz between the close and the next open. A slower clock lengthens the hold and the step period alike. A load with RATE 0 applies with the switch closed and ends any hold in progress, so a large step settles as it did without the switch. The hold was set from the gain-2 carry from code 128 to 127 at ss_hot, where the closed loop is slowest: BUF must be within 0.25 LSB of its new value at the close (row hold_settled).
+
+When the switch opens, VOUT moves by the pedestal, the charge that the gate's channel and its dummies leave on the load. It is largest at the ends of the ranges, where one half of the gate holds the charge alone, and smallest on the largest load. The gate's on-resistance is at most 2 kOhm from 0 to 2.4 V at every corner (row out_switch_ron).
+
+The ramp rows of the table above come from a whole-circuit run with the register in co-simulation: code 125 in gain 1, a ramp to 131 at RATE 1 across the 127 to 128 carry, back to 126 at RATE 2, then gain-2 code 70 at RATE 1, which swaps to gain-2 code 63 and ramps on, into 20 pF. VOUT tracks the applied code within the ramp_track figure just before each step, settles within the ramp_settle figure after BUSY falls, and never moves against the ramp by more than 0.5 LSB (ramp_monotonic). The carry rows come from the core with 5 pF on VOUT, the least load, stepped as the register steps it at RATE 1: gain-1 codes 16 down to 0, the 127 to 128 carry both ways in each range, and gain-2 code 255 both ways (carry_small_load, carry_pedestal). On the ramp run, the pedestal reads XX to XX LSB and the glitch impulse, VOUT's area outside the band between its old and new values, XX to XX nV s over the corners; on the carry run, at most XX LSB and XX nV s (CI run named above).
+
+Below gain-1 code 2 (9.4 mV) BUF rests on the buffer's floor, about 9 mV at tt, and approaches it over microseconds. Codes below 16 lie outside the INL range.
 
 ![DVS ramp](ramp_tt.png)
 
@@ -170,6 +181,17 @@ The converter starts in any order of VDD, DVDD and VREF. Three orders were simul
 - With DVDD first and a gain-2 code loaded, VOUT rises above its final value while VDD passes about 2.45 V, because the buffer's PMOS input pair has no headroom for its input at that VDD. The excursion figure of the startup bench reads 0.17 V at tt and 0.05 to 0.17 V over the corners (CI run named above).
 - With VDD first and code 0 held, VOUT pulses to about 0.7 V for about 0.5 us while VDD passes 1.7 V, from the buffer's output stage or the bias start-up (startup bench at tt, the run that `make plots` draws below).
 - With VREF last, the switches stay off until VREF nears 0.9 V, and VOUT then follows VREF up without overshoot.
+
+### Park
+
+While RST_N holds the register in reset, until the second CLK edge after its release, and while DVDD is absent (the monitor's HOLD), the output switch is open and a park device ties VOUT to VSS through about 2 kOhm. In the VDD-first order VOUT stays within XX mV of VSS at every corner until the park releases (row parked_output, at most 4.7 mV, CI run named above), where without the park it pulsed to 0.72 V.
+
+The park needs the drive rail, which needs VREF and VDD. It does not hold VOUT in these cases:
+
+- VREF absent or below about 0.9 V: VDRV is near 0 V, so every shifter output is low, the park device is off and the gate's PMOS conducts. VOUT follows BUF as it would without the switch, for example the pulse of the VREF-last order described above.
+- DVDD first with a code loaded before VDD rises: the register has released the park and asks for track while BUF still follows its low supply, so the excursion of the DVDD-first order above reaches VOUT. The startup bench prints VOUT's largest value in that order until the park's release as a comment line.
+
+A supply supervisor acting from VDD, with a power-down mode, is planned to cover both cases.
 
 The system should hold the converter's load (for example the buck converter's enable) off until all three supplies are within range. RST_N should stay low until DVDD is valid and be released with at least two CLK edges before the first load.
 

@@ -86,6 +86,28 @@ Three repairs were tried, each at tt:
 
 The design was returned to its landed state, and row ramp_monotonic stays on signoff/pending with its figure. The carry deck splits the 128 to 127 dip into two parts of about 14 LSB each at LADDER. The first comes from the switch thresholds and dips LADDER on every carry, so it could be taken out once for all legs, by making the ground-side switch of every shifter connect later. The second comes from the ladder's own RC and has the sign of the carry, so every leg would need its own delay on both edges, growing towards the MSB like the ladder's RC. A track-and-hold between LADDER and the buffer does not help on its own. Its hold capacitor is a filter in the track phase, and the range swap fails with any filter at the buffer input, as the third attempt showed. These are left for a later revision with the 10-bit segmented ladder.
 
+### Holding the output through each step
+The ladder glitch is now kept from VOUT instead of repaired: out_switch opens one clock before each ramp step and closes five clocks after it, and the buffer absorbs the carry and the range swap on BUF (section Output switch). The carry deck described above was reworked for this: it now drives coqladder_core as dac_ctrl drives it at RATE 1 with 5 pF on VOUT, so the figures above come from its earlier form, which applied the codes with the switch always closed and 20 pF on VOUT.
+
+## Output switch
+
+### On-resistance in dropout
+At ss_hot the drive rail is about 2.7 V, so near mid-range both halves of the gate have little overdrive. With MN at 4 um, MP at 8 um gave 2779 ohm at the worst point, 14 um 2205 ohm and 20 um 2109 ohm, each over the 2 kOhm budget, from a first form of the on-resistance deck. MN at 6 um with MP at 24 um gives 1454 ohm at 1.19 V and 543 ohm at 0 V at ss_hot, 689 ohm at tt (`signoff sim signoff/coqladder.toml out_switch_ron --corner tt,ss_hot`, row out_switch_ron).
+
+### VOUT kicked at every open and close
+The first gate took its gates straight from the level shifter, whose edges take about 1 ns, and each dummy from an inverter of its own device's gate. The carry bench at tt read 1.21 LSB against the step at gain-2 code 254 to 255 and about 1 LSB on nearly every step, although the pedestal, VOUT's settled move while held, stayed under 0.13 LSB. Sampled every nanosecond, VOUT dipped 0.21 LSB as MN turned off at gain-1 code 128 and rose back as its dummy turned on an inverter delay later, and at the close BUF itself jumped 2.8 LSB as MN's gate rose. With 1 ns edges the channel charge leaves faster than the buffer can hold BUF and faster than the dummy can take it back.
+
+Fix: an rhigh resistor in series with each gate, so that each edge takes tens of ns. With ideal resistors on a copy of the netlist (switch_edges bench, tt), 300 kOhm on MN and 100 kOhm on MP took the largest open spike at gain-1 code 128 from -0.79 to -0.35 LSB, and 1 MOhm and 300 kOhm to -0.15 LSB. The split between each device and its dummy mattered at gain-2 code 255, where MP holds the charge alone: with the dummies at half their devices' time constant VOUT rose 0.45 LSB as MP closed, and with equal time constants 0.25 LSB as it opened. Dummy resistors of 1.5 times their devices' (1 and 1.5 MOhm on the NMOS side, 600 and 900 kOhm on the PMOS side) gave 0.44 LSB at tt and 0.26 LSB at ss_hot on the carry bench.
+
+### Dummies over-cancelling with slow gates
+Drawn as rhigh (1360 ohm/sq, w = 0.5 um), the resistors carry about 35 fF of their own per MOhm, which slowed the gates further. More of each device's channel charge then left through BUF while the channel still joined it to VOUT, and the half-size dummies took back more than reached VOUT: the pedestal read 0.32 LSB and the largest move against a step 0.51 LSB at tt (carry bench). The dummies were cut: MND from 3 to 2 um left +0.17 LSB of pedestal at gain-1 codes 16 to 0 and 1.5 um +0.07 LSB, MPD from 12 to 6 um left +0.10 LSB at gain-2 code 255 and 8 um -0.03 LSB. MND at 1 um and MPD at 8 um give at most 0.345 LSB against a step and 0.067 LSB of pedestal at tt, with 0.055 to 0.075 LSB against each step at gain-1 codes 16 to 0 (carry bench at tt on a copy of the netlist with those sizes; MND at 1.5 um read 0.200 LSB against and 0.051 LSB of pedestal at ss_hot). The largest move left is at gain-2 code 255, where VOUT rises about 0.3 LSB as MP opens.
+
+### Low codes walked down
+With the low codes first walked up from code 0 after power-up, the step from code 0 to 1 read 0.46 to 0.53 LSB against the ramp on every set of sizes. Below gain-1 code 2 BUF rests on the buffer's floor, about 9 mV at tt, and creeps down along it for microseconds after power-up, so the first steps read that creep as a move against the ramp. The gain-1 codes below 16 lie outside the INL range of the specification. The carry bench now walks them down from 16 to 0, where the creep runs with the ramp, and the floor is stated in the datasheet.
+
+### Hold time
+BUF must be within 0.25 LSB of its new value when the switch closes after the gain-2 carry from 128 to 127 at ss_hot. With HOLD_CYCLES = 5, 500 ns at 10 MHz, it is 0.150 LSB off on the carry bench at ss_hot and 0.067 LSB at tt (row hold_settled). Five cycles leave 200 ns of a RATE 1 step after the close, the least the plan allows, and six would leave 100 ns. A hold of four cycles was not simulated. The ramp deck's windows grew by 0.6 us, since BUSY now falls only at the close, 0.5 us after the last step.
+
 ## Power-up
 
 ### Output excursions while a supply is below its range
