@@ -21,10 +21,11 @@ SEQUENCES = {
     "supply": dict(start=16e-6, window=5e-6, loads=[(255, 0), (255, 1), (0, 1)]),
     # Each ramp gets 2.9 us after its last step: the switch closes 0.5 us after it, which
     # ends BUSY, and a settling time past 2 us must still show. Steps come every 8 x rate
-    # clocks, so 6 steps at rate 1 take 4.8 us, 5 at rate 2 take 8 us, and the swap to
-    # gain 2 with 7 steps at rate 1 takes 6.4 us.
-    "ramp": dict(start=12e-6, window=[2.5e-6, 7.7e-6, 10.9e-6, 9.3e-6], running=True, loads=[
-        (125, 0, 0), (131, 0, 1), (126, 0, 2), (70, 1, 1)]),
+    # clocks, so 2 steps at rate 1 take 1.6 us and 2 at rate 2 take 3.2 us. Each ramp
+    # takes one step into a carry and one out of it (the swap, in the third), since every
+    # held step costs the whole-circuit run about 3 switching events of the shifters.
+    "ramp": dict(start=12e-6, window=[2.5e-6, 4.5e-6, 6.1e-6, 4.5e-6], running=True, loads=[
+        (126, 0, 0), (128, 0, 1), (126, 0, 2), (64, 1, 1)]),
 }
 
 

@@ -27,10 +27,17 @@ iprobe 0 inn dc 0 ac 0
 * load through the switch) and open (hold: BUF alone), each curve written out for the plots
 set wr_singlescale
 set wr_vecnames
+* The open switch leaves the load off the loop, so the hold state is the same at every
+* load and runs only with 5 pF.
 let codes = vector(8)
 compose codes values 16 255 272 511 16 255 272 511
+let last = 8
+let load = @cload[capacitance]
+if load > 10e-12
+  let last = 4
+end
 let index = 0
-while index < 8
+while index < last
   let point = codes[index]
   let tracking = index lt 4
   alter vcode dc = $&point
@@ -38,10 +45,10 @@ while index < 8
 
   alter vprobe acmag = 1
   alter iprobe acmag = 0
-  ac dec 20 10 100meg
+  ac dec 10 10 100meg
   alter vprobe acmag = 0
   alter iprobe acmag = 1
-  ac dec 20 10 100meg
+  ac dec 10 10 100meg
   let v1 = ac1.v(inn)
   let i1 = ac1.i(vprobe)
   let v2 = v(inn)

@@ -1,9 +1,9 @@
 * typed out by benches/make_stimulus.py for the ramp bench, do not edit by hand
 * LOAD TIMES (clock rising edges, s)
-* 1.205e-05 code 125 gain 1 rate 0
-* 1.455e-05 code 131 gain 1 rate 1
-* 2.225e-05 code 126 gain 1 rate 2
-* 3.315e-05 code 70 gain 2 rate 1
+* 1.205e-05 code 126 gain 1 rate 0
+* 1.455e-05 code 128 gain 1 rate 1
+* 1.905e-05 code 126 gain 1 rate 2
+* 2.515e-05 code 64 gain 2 rate 1
 * POWER-UP
 vdd vdd 0 pwl(0 0 1e-07 0 5.1e-06 {vdd})
 vdvdd dvdd 0 pwl(0 0 1e-07 0 5.1e-06 {dvdd})
@@ -24,44 +24,33 @@ vclk clk_drive 0 pwl(0 0 9.998e-06 0 1e-05 {dvdd} 1.005e-05 {dvdd} 1.0052e-05 0 
 + 2.5002e-05 0 2.5048e-05 0 2.505e-05 {dvdd} 2.51e-05 {dvdd} 2.5102e-05 0 2.5148e-05 0 2.515e-05 {dvdd} 2.52e-05 {dvdd} 2.5202e-05 0 2.5248e-05 0 2.525e-05 {dvdd} 2.53e-05 {dvdd} 2.5302e-05 0 2.5348e-05 0 2.535e-05 {dvdd} 2.54e-05 {dvdd} 2.5402e-05 0 2.5448e-05 0 2.545e-05 {dvdd} 2.55e-05 {dvdd} 2.5502e-05 0 2.5548e-05 0 2.555e-05 {dvdd} 2.56e-05 {dvdd} 2.5602e-05 0 2.5648e-05 0 2.565e-05 {dvdd} 2.57e-05 {dvdd} 2.5702e-05 0 2.5748e-05 0 2.575e-05 {dvdd} 2.58e-05 {dvdd} 2.5802e-05 0 2.5848e-05 0 2.585e-05 {dvdd} 2.59e-05 {dvdd} 2.5902e-05 0 2.5948e-05 0 2.595e-05 {dvdd} 2.6e-05 {dvdd} 2.6002e-05 0 2.6048e-05 0 2.605e-05 {dvdd} 2.61e-05 {dvdd} 2.6102e-05 0 2.6148e-05 0 2.615e-05 {dvdd} 2.62e-05 {dvdd}
 + 2.6202e-05 0 2.6248e-05 0 2.625e-05 {dvdd} 2.63e-05 {dvdd} 2.6302e-05 0 2.6348e-05 0 2.635e-05 {dvdd} 2.64e-05 {dvdd} 2.6402e-05 0 2.6448e-05 0 2.645e-05 {dvdd} 2.65e-05 {dvdd} 2.6502e-05 0 2.6548e-05 0 2.655e-05 {dvdd} 2.66e-05 {dvdd} 2.6602e-05 0 2.6648e-05 0 2.665e-05 {dvdd} 2.67e-05 {dvdd} 2.6702e-05 0 2.6748e-05 0 2.675e-05 {dvdd} 2.68e-05 {dvdd} 2.6802e-05 0 2.6848e-05 0 2.685e-05 {dvdd} 2.69e-05 {dvdd} 2.6902e-05 0 2.6948e-05 0 2.695e-05 {dvdd} 2.7e-05 {dvdd} 2.7002e-05 0 2.7048e-05 0 2.705e-05 {dvdd} 2.71e-05 {dvdd} 2.7102e-05 0 2.7148e-05 0 2.715e-05 {dvdd} 2.72e-05 {dvdd} 2.7202e-05 0 2.7248e-05 0 2.725e-05 {dvdd} 2.73e-05 {dvdd} 2.7302e-05 0 2.7348e-05 0 2.735e-05 {dvdd} 2.74e-05 {dvdd}
 + 2.7402e-05 0 2.7448e-05 0 2.745e-05 {dvdd} 2.75e-05 {dvdd} 2.7502e-05 0 2.7548e-05 0 2.755e-05 {dvdd} 2.76e-05 {dvdd} 2.7602e-05 0 2.7648e-05 0 2.765e-05 {dvdd} 2.77e-05 {dvdd} 2.7702e-05 0 2.7748e-05 0 2.775e-05 {dvdd} 2.78e-05 {dvdd} 2.7802e-05 0 2.7848e-05 0 2.785e-05 {dvdd} 2.79e-05 {dvdd} 2.7902e-05 0 2.7948e-05 0 2.795e-05 {dvdd} 2.8e-05 {dvdd} 2.8002e-05 0 2.8048e-05 0 2.805e-05 {dvdd} 2.81e-05 {dvdd} 2.8102e-05 0 2.8148e-05 0 2.815e-05 {dvdd} 2.82e-05 {dvdd} 2.8202e-05 0 2.8248e-05 0 2.825e-05 {dvdd} 2.83e-05 {dvdd} 2.8302e-05 0 2.8348e-05 0 2.835e-05 {dvdd} 2.84e-05 {dvdd} 2.8402e-05 0 2.8448e-05 0 2.845e-05 {dvdd} 2.85e-05 {dvdd} 2.8502e-05 0 2.8548e-05 0 2.855e-05 {dvdd} 2.86e-05 {dvdd}
-+ 2.8602e-05 0 2.8648e-05 0 2.865e-05 {dvdd} 2.87e-05 {dvdd} 2.8702e-05 0 2.8748e-05 0 2.875e-05 {dvdd} 2.88e-05 {dvdd} 2.8802e-05 0 2.8848e-05 0 2.885e-05 {dvdd} 2.89e-05 {dvdd} 2.8902e-05 0 2.8948e-05 0 2.895e-05 {dvdd} 2.9e-05 {dvdd} 2.9002e-05 0 2.9048e-05 0 2.905e-05 {dvdd} 2.91e-05 {dvdd} 2.9102e-05 0 2.9148e-05 0 2.915e-05 {dvdd} 2.92e-05 {dvdd} 2.9202e-05 0 2.9248e-05 0 2.925e-05 {dvdd} 2.93e-05 {dvdd} 2.9302e-05 0 2.9348e-05 0 2.935e-05 {dvdd} 2.94e-05 {dvdd} 2.9402e-05 0 2.9448e-05 0 2.945e-05 {dvdd} 2.95e-05 {dvdd} 2.9502e-05 0 2.9548e-05 0 2.955e-05 {dvdd} 2.96e-05 {dvdd} 2.9602e-05 0 2.9648e-05 0 2.965e-05 {dvdd} 2.97e-05 {dvdd} 2.9702e-05 0 2.9748e-05 0 2.975e-05 {dvdd} 2.98e-05 {dvdd}
-+ 2.9802e-05 0 2.9848e-05 0 2.985e-05 {dvdd} 2.99e-05 {dvdd} 2.9902e-05 0 2.9948e-05 0 2.995e-05 {dvdd} 3e-05 {dvdd} 3.0002e-05 0 3.0048e-05 0 3.005e-05 {dvdd} 3.01e-05 {dvdd} 3.0102e-05 0 3.0148e-05 0 3.015e-05 {dvdd} 3.02e-05 {dvdd} 3.0202e-05 0 3.0248e-05 0 3.025e-05 {dvdd} 3.03e-05 {dvdd} 3.0302e-05 0 3.0348e-05 0 3.035e-05 {dvdd} 3.04e-05 {dvdd} 3.0402e-05 0 3.0448e-05 0 3.045e-05 {dvdd} 3.05e-05 {dvdd} 3.0502e-05 0 3.0548e-05 0 3.055e-05 {dvdd} 3.06e-05 {dvdd} 3.0602e-05 0 3.0648e-05 0 3.065e-05 {dvdd} 3.07e-05 {dvdd} 3.0702e-05 0 3.0748e-05 0 3.075e-05 {dvdd} 3.08e-05 {dvdd} 3.0802e-05 0 3.0848e-05 0 3.085e-05 {dvdd} 3.09e-05 {dvdd} 3.0902e-05 0 3.0948e-05 0 3.095e-05 {dvdd} 3.1e-05 {dvdd}
-+ 3.1002e-05 0 3.1048e-05 0 3.105e-05 {dvdd} 3.11e-05 {dvdd} 3.1102e-05 0 3.1148e-05 0 3.115e-05 {dvdd} 3.12e-05 {dvdd} 3.1202e-05 0 3.1248e-05 0 3.125e-05 {dvdd} 3.13e-05 {dvdd} 3.1302e-05 0 3.1348e-05 0 3.135e-05 {dvdd} 3.14e-05 {dvdd} 3.1402e-05 0 3.1448e-05 0 3.145e-05 {dvdd} 3.15e-05 {dvdd} 3.1502e-05 0 3.1548e-05 0 3.155e-05 {dvdd} 3.16e-05 {dvdd} 3.1602e-05 0 3.1648e-05 0 3.165e-05 {dvdd} 3.17e-05 {dvdd} 3.1702e-05 0 3.1748e-05 0 3.175e-05 {dvdd} 3.18e-05 {dvdd} 3.1802e-05 0 3.1848e-05 0 3.185e-05 {dvdd} 3.19e-05 {dvdd} 3.1902e-05 0 3.1948e-05 0 3.195e-05 {dvdd} 3.2e-05 {dvdd} 3.2002e-05 0 3.2048e-05 0 3.205e-05 {dvdd} 3.21e-05 {dvdd} 3.2102e-05 0 3.2148e-05 0 3.215e-05 {dvdd} 3.22e-05 {dvdd}
-+ 3.2202e-05 0 3.2248e-05 0 3.225e-05 {dvdd} 3.23e-05 {dvdd} 3.2302e-05 0 3.2348e-05 0 3.235e-05 {dvdd} 3.24e-05 {dvdd} 3.2402e-05 0 3.2448e-05 0 3.245e-05 {dvdd} 3.25e-05 {dvdd} 3.2502e-05 0 3.2548e-05 0 3.255e-05 {dvdd} 3.26e-05 {dvdd} 3.2602e-05 0 3.2648e-05 0 3.265e-05 {dvdd} 3.27e-05 {dvdd} 3.2702e-05 0 3.2748e-05 0 3.275e-05 {dvdd} 3.28e-05 {dvdd} 3.2802e-05 0 3.2848e-05 0 3.285e-05 {dvdd} 3.29e-05 {dvdd} 3.2902e-05 0 3.2948e-05 0 3.295e-05 {dvdd} 3.3e-05 {dvdd} 3.3002e-05 0 3.3048e-05 0 3.305e-05 {dvdd} 3.31e-05 {dvdd} 3.3102e-05 0 3.3148e-05 0 3.315e-05 {dvdd} 3.32e-05 {dvdd} 3.3202e-05 0 3.3248e-05 0 3.325e-05 {dvdd} 3.33e-05 {dvdd} 3.3302e-05 0 3.3348e-05 0 3.335e-05 {dvdd} 3.34e-05 {dvdd}
-+ 3.3402e-05 0 3.3448e-05 0 3.345e-05 {dvdd} 3.35e-05 {dvdd} 3.3502e-05 0 3.3548e-05 0 3.355e-05 {dvdd} 3.36e-05 {dvdd} 3.3602e-05 0 3.3648e-05 0 3.365e-05 {dvdd} 3.37e-05 {dvdd} 3.3702e-05 0 3.3748e-05 0 3.375e-05 {dvdd} 3.38e-05 {dvdd} 3.3802e-05 0 3.3848e-05 0 3.385e-05 {dvdd} 3.39e-05 {dvdd} 3.3902e-05 0 3.3948e-05 0 3.395e-05 {dvdd} 3.4e-05 {dvdd} 3.4002e-05 0 3.4048e-05 0 3.405e-05 {dvdd} 3.41e-05 {dvdd} 3.4102e-05 0 3.4148e-05 0 3.415e-05 {dvdd} 3.42e-05 {dvdd} 3.4202e-05 0 3.4248e-05 0 3.425e-05 {dvdd} 3.43e-05 {dvdd} 3.4302e-05 0 3.4348e-05 0 3.435e-05 {dvdd} 3.44e-05 {dvdd} 3.4402e-05 0 3.4448e-05 0 3.445e-05 {dvdd} 3.45e-05 {dvdd} 3.4502e-05 0 3.4548e-05 0 3.455e-05 {dvdd} 3.46e-05 {dvdd}
-+ 3.4602e-05 0 3.4648e-05 0 3.465e-05 {dvdd} 3.47e-05 {dvdd} 3.4702e-05 0 3.4748e-05 0 3.475e-05 {dvdd} 3.48e-05 {dvdd} 3.4802e-05 0 3.4848e-05 0 3.485e-05 {dvdd} 3.49e-05 {dvdd} 3.4902e-05 0 3.4948e-05 0 3.495e-05 {dvdd} 3.5e-05 {dvdd} 3.5002e-05 0 3.5048e-05 0 3.505e-05 {dvdd} 3.51e-05 {dvdd} 3.5102e-05 0 3.5148e-05 0 3.515e-05 {dvdd} 3.52e-05 {dvdd} 3.5202e-05 0 3.5248e-05 0 3.525e-05 {dvdd} 3.53e-05 {dvdd} 3.5302e-05 0 3.5348e-05 0 3.535e-05 {dvdd} 3.54e-05 {dvdd} 3.5402e-05 0 3.5448e-05 0 3.545e-05 {dvdd} 3.55e-05 {dvdd} 3.5502e-05 0 3.5548e-05 0 3.555e-05 {dvdd} 3.56e-05 {dvdd} 3.5602e-05 0 3.5648e-05 0 3.565e-05 {dvdd} 3.57e-05 {dvdd} 3.5702e-05 0 3.5748e-05 0 3.575e-05 {dvdd} 3.58e-05 {dvdd}
-+ 3.5802e-05 0 3.5848e-05 0 3.585e-05 {dvdd} 3.59e-05 {dvdd} 3.5902e-05 0 3.5948e-05 0 3.595e-05 {dvdd} 3.6e-05 {dvdd} 3.6002e-05 0 3.6048e-05 0 3.605e-05 {dvdd} 3.61e-05 {dvdd} 3.6102e-05 0 3.6148e-05 0 3.615e-05 {dvdd} 3.62e-05 {dvdd} 3.6202e-05 0 3.6248e-05 0 3.625e-05 {dvdd} 3.63e-05 {dvdd} 3.6302e-05 0 3.6348e-05 0 3.635e-05 {dvdd} 3.64e-05 {dvdd} 3.6402e-05 0 3.6448e-05 0 3.645e-05 {dvdd} 3.65e-05 {dvdd} 3.6502e-05 0 3.6548e-05 0 3.655e-05 {dvdd} 3.66e-05 {dvdd} 3.6602e-05 0 3.6648e-05 0 3.665e-05 {dvdd} 3.67e-05 {dvdd} 3.6702e-05 0 3.6748e-05 0 3.675e-05 {dvdd} 3.68e-05 {dvdd} 3.6802e-05 0 3.6848e-05 0 3.685e-05 {dvdd} 3.69e-05 {dvdd} 3.6902e-05 0 3.6948e-05 0 3.695e-05 {dvdd} 3.7e-05 {dvdd}
-+ 3.7002e-05 0 3.7048e-05 0 3.705e-05 {dvdd} 3.71e-05 {dvdd} 3.7102e-05 0 3.7148e-05 0 3.715e-05 {dvdd} 3.72e-05 {dvdd} 3.7202e-05 0 3.7248e-05 0 3.725e-05 {dvdd} 3.73e-05 {dvdd} 3.7302e-05 0 3.7348e-05 0 3.735e-05 {dvdd} 3.74e-05 {dvdd} 3.7402e-05 0 3.7448e-05 0 3.745e-05 {dvdd} 3.75e-05 {dvdd} 3.7502e-05 0 3.7548e-05 0 3.755e-05 {dvdd} 3.76e-05 {dvdd} 3.7602e-05 0 3.7648e-05 0 3.765e-05 {dvdd} 3.77e-05 {dvdd} 3.7702e-05 0 3.7748e-05 0 3.775e-05 {dvdd} 3.78e-05 {dvdd} 3.7802e-05 0 3.7848e-05 0 3.785e-05 {dvdd} 3.79e-05 {dvdd} 3.7902e-05 0 3.7948e-05 0 3.795e-05 {dvdd} 3.8e-05 {dvdd} 3.8002e-05 0 3.8048e-05 0 3.805e-05 {dvdd} 3.81e-05 {dvdd} 3.8102e-05 0 3.8148e-05 0 3.815e-05 {dvdd} 3.82e-05 {dvdd}
-+ 3.8202e-05 0 3.8248e-05 0 3.825e-05 {dvdd} 3.83e-05 {dvdd} 3.8302e-05 0 3.8348e-05 0 3.835e-05 {dvdd} 3.84e-05 {dvdd} 3.8402e-05 0 3.8448e-05 0 3.845e-05 {dvdd} 3.85e-05 {dvdd} 3.8502e-05 0 3.8548e-05 0 3.855e-05 {dvdd} 3.86e-05 {dvdd} 3.8602e-05 0 3.8648e-05 0 3.865e-05 {dvdd} 3.87e-05 {dvdd} 3.8702e-05 0 3.8748e-05 0 3.875e-05 {dvdd} 3.88e-05 {dvdd} 3.8802e-05 0 3.8848e-05 0 3.885e-05 {dvdd} 3.89e-05 {dvdd} 3.8902e-05 0 3.8948e-05 0 3.895e-05 {dvdd} 3.9e-05 {dvdd} 3.9002e-05 0 3.9048e-05 0 3.905e-05 {dvdd} 3.91e-05 {dvdd} 3.9102e-05 0 3.9148e-05 0 3.915e-05 {dvdd} 3.92e-05 {dvdd} 3.9202e-05 0 3.9248e-05 0 3.925e-05 {dvdd} 3.93e-05 {dvdd} 3.9302e-05 0 3.9348e-05 0 3.935e-05 {dvdd} 3.94e-05 {dvdd}
-+ 3.9402e-05 0 3.9448e-05 0 3.945e-05 {dvdd} 3.95e-05 {dvdd} 3.9502e-05 0 3.9548e-05 0 3.955e-05 {dvdd} 3.96e-05 {dvdd} 3.9602e-05 0 3.9648e-05 0 3.965e-05 {dvdd} 3.97e-05 {dvdd} 3.9702e-05 0 3.9748e-05 0 3.975e-05 {dvdd} 3.98e-05 {dvdd} 3.9802e-05 0 3.9848e-05 0 3.985e-05 {dvdd} 3.99e-05 {dvdd} 3.9902e-05 0 3.9948e-05 0 3.995e-05 {dvdd} 4e-05 {dvdd} 4.0002e-05 0 4.0048e-05 0 4.005e-05 {dvdd} 4.01e-05 {dvdd} 4.0102e-05 0 4.0148e-05 0 4.015e-05 {dvdd} 4.02e-05 {dvdd} 4.0202e-05 0 4.0248e-05 0 4.025e-05 {dvdd} 4.03e-05 {dvdd} 4.0302e-05 0 4.0348e-05 0 4.035e-05 {dvdd} 4.04e-05 {dvdd} 4.0402e-05 0 4.0448e-05 0 4.045e-05 {dvdd} 4.05e-05 {dvdd} 4.0502e-05 0 4.0548e-05 0 4.055e-05 {dvdd} 4.06e-05 {dvdd}
-+ 4.0602e-05 0 4.0648e-05 0 4.065e-05 {dvdd} 4.07e-05 {dvdd} 4.0702e-05 0 4.0748e-05 0 4.075e-05 {dvdd} 4.08e-05 {dvdd} 4.0802e-05 0 4.0848e-05 0 4.085e-05 {dvdd} 4.09e-05 {dvdd} 4.0902e-05 0 4.0948e-05 0 4.095e-05 {dvdd} 4.1e-05 {dvdd} 4.1002e-05 0 4.1048e-05 0 4.105e-05 {dvdd} 4.11e-05 {dvdd} 4.1102e-05 0 4.1148e-05 0 4.115e-05 {dvdd} 4.12e-05 {dvdd} 4.1202e-05 0 4.1248e-05 0 4.125e-05 {dvdd} 4.13e-05 {dvdd} 4.1302e-05 0 4.1348e-05 0 4.135e-05 {dvdd} 4.14e-05 {dvdd} 4.1402e-05 0 4.1448e-05 0 4.145e-05 {dvdd} 4.15e-05 {dvdd} 4.1502e-05 0 4.1548e-05 0 4.155e-05 {dvdd} 4.16e-05 {dvdd} 4.1602e-05 0 4.1648e-05 0 4.165e-05 {dvdd} 4.17e-05 {dvdd} 4.1702e-05 0 4.1748e-05 0 4.175e-05 {dvdd} 4.18e-05 {dvdd}
-+ 4.1802e-05 0 4.1848e-05 0 4.185e-05 {dvdd} 4.19e-05 {dvdd} 4.1902e-05 0 4.1948e-05 0 4.195e-05 {dvdd} 4.2e-05 {dvdd} 4.2002e-05 0 4.2048e-05 0 4.205e-05 {dvdd} 4.21e-05 {dvdd} 4.2102e-05 0 4.2148e-05 0 4.215e-05 {dvdd} 4.22e-05 {dvdd} 4.2202e-05 0 4.2248e-05 0 4.225e-05 {dvdd} 4.23e-05 {dvdd} 4.2302e-05 0 4.2348e-05 0 4.235e-05 {dvdd} 4.24e-05 {dvdd} 4.2402e-05 0)
++ 2.8602e-05 0 2.8648e-05 0 2.865e-05 {dvdd} 2.87e-05 {dvdd} 2.8702e-05 0 2.8748e-05 0 2.875e-05 {dvdd} 2.88e-05 {dvdd} 2.8802e-05 0 2.8848e-05 0 2.885e-05 {dvdd} 2.89e-05 {dvdd} 2.8902e-05 0 2.8948e-05 0 2.895e-05 {dvdd} 2.9e-05 {dvdd} 2.9002e-05 0 2.9048e-05 0 2.905e-05 {dvdd} 2.91e-05 {dvdd} 2.9102e-05 0 2.9148e-05 0 2.915e-05 {dvdd} 2.92e-05 {dvdd} 2.9202e-05 0 2.9248e-05 0 2.925e-05 {dvdd} 2.93e-05 {dvdd} 2.9302e-05 0 2.9348e-05 0 2.935e-05 {dvdd} 2.94e-05 {dvdd} 2.9402e-05 0 2.9448e-05 0 2.945e-05 {dvdd} 2.95e-05 {dvdd} 2.9502e-05 0 2.9548e-05 0 2.955e-05 {dvdd} 2.96e-05 {dvdd} 2.9602e-05 0)
 rclk clk_drive clk 100
-vload load_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.21e-05 {dvdd} 1.2102e-05 0 1.4498e-05 0 1.45e-05 {dvdd} 1.46e-05 {dvdd} 1.4602e-05 0 2.2198e-05 0 2.22e-05 {dvdd} 2.23e-05 {dvdd} 2.2302e-05 0 3.3098e-05 0 3.31e-05 {dvdd} 3.32e-05 {dvdd} 3.3202e-05 0)
+vload load_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.21e-05 {dvdd} 1.2102e-05 0 1.4498e-05 0 1.45e-05 {dvdd} 1.46e-05 {dvdd} 1.4602e-05 0 1.8998e-05 0 1.9e-05 {dvdd} 1.91e-05 {dvdd} 1.9102e-05 0 2.5098e-05 0 2.51e-05 {dvdd} 2.52e-05 {dvdd} 2.5202e-05 0)
 rload load_drive load 100
 vrst_n rst_n_drive 0 pwl(0 0 8.998e-06 0 9e-06 {dvdd})
 rrst_n rst_n_drive rst_n 100
-vcode0 code0_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 2.2198e-05 {dvdd} 2.22e-05 0)
+vcode0 code0_drive 0 pwl(0 0)
 rcode0 code0_drive code0 100
-vcode1 code1_drive 0 pwl(0 0 1.4498e-05 0 1.45e-05 {dvdd})
+vcode1 code1_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 1.8998e-05 0 1.9e-05 {dvdd} 2.5098e-05 {dvdd} 2.51e-05 0)
 rcode1 code1_drive code1 100
-vcode2 code2_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.2198e-05 0 2.22e-05 {dvdd})
+vcode2 code2_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 1.8998e-05 0 1.9e-05 {dvdd} 2.5098e-05 {dvdd} 2.51e-05 0)
 rcode2 code2_drive code2 100
-vcode3 code3_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.2198e-05 0 2.22e-05 {dvdd} 3.3098e-05 {dvdd} 3.31e-05 0)
+vcode3 code3_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 1.8998e-05 0 1.9e-05 {dvdd} 2.5098e-05 {dvdd} 2.51e-05 0)
 rcode3 code3_drive code3 100
-vcode4 code4_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.2198e-05 0 2.22e-05 {dvdd} 3.3098e-05 {dvdd} 3.31e-05 0)
+vcode4 code4_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 1.8998e-05 0 1.9e-05 {dvdd} 2.5098e-05 {dvdd} 2.51e-05 0)
 rcode4 code4_drive code4 100
-vcode5 code5_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.2198e-05 0 2.22e-05 {dvdd} 3.3098e-05 {dvdd} 3.31e-05 0)
+vcode5 code5_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 1.8998e-05 0 1.9e-05 {dvdd} 2.5098e-05 {dvdd} 2.51e-05 0)
 rcode5 code5_drive code5 100
-vcode6 code6_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 2.2198e-05 0 2.22e-05 {dvdd})
+vcode6 code6_drive 0 pwl(0 0 1.1998e-05 0 1.2e-05 {dvdd} 1.4498e-05 {dvdd} 1.45e-05 0 1.8998e-05 0 1.9e-05 {dvdd})
 rcode6 code6_drive code6 100
-vcode7 code7_drive 0 pwl(0 0 1.4498e-05 0 1.45e-05 {dvdd} 2.2198e-05 {dvdd} 2.22e-05 0)
+vcode7 code7_drive 0 pwl(0 0 1.4498e-05 0 1.45e-05 {dvdd} 1.8998e-05 {dvdd} 1.9e-05 0)
 rcode7 code7_drive code7 100
-vrange range_drive 0 pwl(0 0 3.3098e-05 0 3.31e-05 {dvdd})
+vrange range_drive 0 pwl(0 0 2.5098e-05 0 2.51e-05 {dvdd})
 rrange range_drive range 100
-vrate0 rate0_drive 0 pwl(0 0 1.4498e-05 0 1.45e-05 {dvdd} 2.2198e-05 {dvdd} 2.22e-05 0 3.3098e-05 0 3.31e-05 {dvdd})
+vrate0 rate0_drive 0 pwl(0 0 1.4498e-05 0 1.45e-05 {dvdd} 1.8998e-05 {dvdd} 1.9e-05 0 2.5098e-05 0 2.51e-05 {dvdd})
 rrate0 rate0_drive rate0 100
-vrate1 rate1_drive 0 pwl(0 0 2.2198e-05 0 2.22e-05 {dvdd} 3.3098e-05 {dvdd} 3.31e-05 0)
+vrate1 rate1_drive 0 pwl(0 0 1.8998e-05 0 1.9e-05 {dvdd} 2.5098e-05 {dvdd} 2.51e-05 0)
 rrate1 rate1_drive rate1 100
 vrate2 rate2_drive 0 pwl(0 0)
 rrate2 rate2_drive rate2 100

@@ -143,4 +143,4 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the drawn core (signoff/r2r_core.toml) and of the whole circuit (signoff/coqladder.toml), and `.ci/run` does everything that CI does. `make yield` runs the model bench in 10 mismatch samples at each corner and writes the 1000-draw model yield to doc/yield.md. `make plots` makes the datasheet's curves from runs at tt under build/plots. `signoff sim benches/design.toml carry --corner tt` runs the carry-glitch deck, which is outside CI.
+`make signoff` runs the whole sign-off of the drawn core (signoff/r2r_core.toml) and of the whole circuit (signoff/coqladder.toml), and `.ci/run` does everything that CI does. `make yield` runs the model bench in 10 mismatch samples at each corner and writes the 1000-draw model yield to doc/yield.md. `make plots` makes the datasheet's curves from runs at tt under build/plots. `make carry` runs the carry rows of the output switch on 5 pF at tt and ss_hot (benches/design.toml), which are outside CI for their time; doc/design_notes.md records its run. `signoff sim benches/design.toml switch_edges --corner tt` shows the switch's open and close with the code held.

@@ -168,7 +168,9 @@ On each ramp step, range swaps included, the register opens the output switch on
 
 When the switch opens, VOUT moves by the pedestal, the charge that the gate's channel and its dummies leave on the load. It is largest at the ends of the ranges, where one half of the gate holds the charge alone, and smallest on the largest load. The gate's on-resistance is at most 2 kOhm from 0 to 2.4 V at every corner (row out_switch_ron).
 
-The ramp rows of the table above come from a whole-circuit run with the register in co-simulation: code 125 in gain 1, a ramp to 131 at RATE 1 across the 127 to 128 carry, back to 126 at RATE 2, then gain-2 code 70 at RATE 1, which swaps to gain-2 code 63 and ramps on, into 20 pF. VOUT tracks the applied code within the ramp_track figure just before each step, settles within the ramp_settle figure after BUSY falls, and never moves against the ramp by more than 0.5 LSB (ramp_monotonic). The carry rows come from the core with 5 pF on VOUT, the least load, stepped as the register steps it at RATE 1: gain-1 codes 16 down to 0, the 127 to 128 carry both ways in each range, and gain-2 code 255 both ways (carry_small_load, carry_pedestal). On the ramp run, the pedestal reads XX to XX LSB and the glitch impulse, VOUT's area outside the band between its old and new values, XX to XX nV s over the corners; on the carry run, at most XX LSB and XX nV s (CI run named above).
+The ramp rows of the table above come from a whole-circuit run with the register in co-simulation, into 20 pF: code 126 in gain 1, a ramp to 128 at RATE 1 across the 127 to 128 carry, back to 126 at RATE 2 across the 128 to 127 carry, then gain-2 code 64 at RATE 1, which swaps to gain-2 code 63 and steps across the 63 to 64 carry. VOUT tracks the applied code within the ramp_track figure just before each step, settles within the ramp_settle figure after BUSY falls, and never moves against the ramp by more than 0.5 LSB (ramp_monotonic). On that run the pedestal reads XX to XX LSB and the glitch impulse, VOUT's area outside the band between its old and new values, XX to XX nV s over the corners (CI run named above).
+
+The carry rows come from the core with 5 pF on VOUT, the least load, stepped as the register steps it at RATE 1: gain-1 codes 16 down to 0, the 127 to 128 carry both ways in each range, and gain-2 code 255 both ways. They run outside CI for their time, by `make carry`, whose run doc/design_notes.md records (section Output switch, 2026-12-26): at most 0.345 LSB against a step at tt and 0.204 LSB at ss_hot (limit 0.5 LSB), a pedestal of at most 0.067 LSB at tt and 0.098 LSB at ss_hot (limit 0.25 LSB), BUF within 0.150 LSB of its new value at the close at ss_hot (limit 0.25 LSB), and a glitch impulse of at most 0.42 nV s.
 
 Below gain-1 code 2 (9.4 mV) BUF rests on the buffer's floor, about 9 mV at tt, and approaches it over microseconds. Codes below 16 lie outside the INL range.
 

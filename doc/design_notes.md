@@ -100,13 +100,33 @@ The first gate took its gates straight from the level shifter, whose edges take 
 Fix: an rhigh resistor in series with each gate, so that each edge takes tens of ns. With ideal resistors on a copy of the netlist (switch_edges bench, tt), 300 kOhm on MN and 100 kOhm on MP took the largest open spike at gain-1 code 128 from -0.79 to -0.35 LSB, and 1 MOhm and 300 kOhm to -0.15 LSB. The split between each device and its dummy mattered at gain-2 code 255, where MP holds the charge alone: with the dummies at half their devices' time constant VOUT rose 0.45 LSB as MP closed, and with equal time constants 0.25 LSB as it opened. Dummy resistors of 1.5 times their devices' (1 and 1.5 MOhm on the NMOS side, 600 and 900 kOhm on the PMOS side) gave 0.44 LSB at tt and 0.26 LSB at ss_hot on the carry bench.
 
 ### Dummies over-cancelling with slow gates
-Drawn as rhigh (1360 ohm/sq, w = 0.5 um), the resistors carry about 35 fF of their own per MOhm, which slowed the gates further. More of each device's channel charge then left through BUF while the channel still joined it to VOUT, and the half-size dummies took back more than reached VOUT: the pedestal read 0.32 LSB and the largest move against a step 0.51 LSB at tt (carry bench). The dummies were cut: MND from 3 to 2 um left +0.17 LSB of pedestal at gain-1 codes 16 to 0 and 1.5 um +0.07 LSB, MPD from 12 to 6 um left +0.10 LSB at gain-2 code 255 and 8 um -0.03 LSB. MND at 1 um and MPD at 8 um give at most 0.345 LSB against a step and 0.067 LSB of pedestal at tt, with 0.055 to 0.075 LSB against each step at gain-1 codes 16 to 0 (carry bench at tt on a copy of the netlist with those sizes; MND at 1.5 um read 0.200 LSB against and 0.051 LSB of pedestal at ss_hot). The largest move left is at gain-2 code 255, where VOUT rises about 0.3 LSB as MP opens.
+Drawn as rhigh (1360 ohm/sq, w = 0.5 um), the resistors carry about 35 fF of their own per MOhm, which slowed the gates further. More of each device's channel charge then left through BUF while the channel still joined it to VOUT, and the half-size dummies took back more than reached VOUT: the pedestal read 0.32 LSB and the largest move against a step 0.51 LSB at tt (carry bench). The dummies were cut: MND from 3 to 2 um left +0.17 LSB of pedestal at gain-1 codes 16 to 0 and 1.5 um +0.07 LSB, MPD from 12 to 6 um left +0.10 LSB at gain-2 code 255 and 8 um -0.03 LSB. MND at 1 um and MPD at 8 um are the drawn sizes (record below). The largest move left is at gain-2 code 255, where VOUT rises about 0.3 LSB at tt as MP opens.
 
 ### Low codes walked down
 With the low codes first walked up from code 0 after power-up, the step from code 0 to 1 read 0.46 to 0.53 LSB against the ramp on every set of sizes. Below gain-1 code 2 BUF rests on the buffer's floor, about 9 mV at tt, and creeps down along it for microseconds after power-up, so the first steps read that creep as a move against the ramp. The gain-1 codes below 16 lie outside the INL range of the specification. The carry bench now walks them down from 16 to 0, where the creep runs with the ramp, and the floor is stated in the datasheet.
 
+### Carry rows outside CI
+Each switching of a level shifter costs the whole-circuit transient about 330 time points within 10 ns, and the hold adds two such events to every ramp step. The ramp deck at tt went from 18047 points and 304 s (landed design) to 32525 points and 720 s, with no other change to the run than the switch, its two shifters and the register's new outputs, and 1.8 us of longer windows; a maximum step of 5 or 10 ns, trtol of 15 or 30 and itl4 of 40 or 100 gave the same figures to the last digit and no shorter run. With the carry bench's two runs (407 s at tt) CI would pass 150 CPU-minutes, so the carry rows carry_small_load, hold_settled and carry_pedestal stand in benches/design.toml and run by `make carry`, as the work order allows.
+
+Record of `make carry` (`signoff sim benches/design.toml carry --corner tt,ss_hot`) on 2026-12-26, run on the working tree that became commit a32c692, whose coqladder_core, out_switch and carry bench are those of that commit:
+
+| Row | Limit | tt | ss_hot | Verdict |
+|---|---|---|---|---|
+| carry_small_load, largest move against a step | at most 0.5 LSB | 0.345 (gain-2 code 255 to 254) | 0.204 (gain-2 code 254 to 255) | met |
+| carry_pedestal, largest pedestal | at most 0.25 LSB | 0.067 | 0.098 | met |
+| hold_settled, BUF at the close, gain-2 code 128 to 127 | at most 0.25 LSB | 0.067 | 0.150 | met |
+
+The glitch impulse, VOUT's area outside the band between its old and new values, reads at most 0.416 nV s at tt and 0.347 nV s at ss_hot. At the ends of the ranges the pedestal reads -0.031 to -0.044 LSB at gain-1 codes 16 to 0 and -0.058 to -0.064 LSB at gain-2 code 255 at tt (-0.041 to -0.048 and -0.024 to -0.026 LSB at ss_hot).
+
+### A CI run over its budget
+A whole `signoff run signoff/coqladder.toml` of the working tree before the cuts below took 179 CPU-minutes and 27 min 14 s on 8 cores (2026-12-26, 05:15 to 05:43 UTC), against 150 CPU-minutes and 22 minutes for all of CI. Every row passed. The ramp deck then held its earlier sequence of 19 steps (code 125 to 131 at RATE 1, back to 126 at RATE 2, then gain-2 code 70 through the swap), and VOUT moved against the ramp by at most 0.169 LSB (ff_cold) and 0.059 to 0.169 LSB over the corners, where the landed design read 3.8 to 4.6 LSB. Its four runs took 666 to 766 s each, and started 10.6 minutes into the sign-off. Three changes brought CI back:
+
+- The ramp deck's three ramps take two steps each: one into a carry and one out of it (code 126 to 128 at RATE 1 and back at RATE 2, then gain-2 code 64 through the swap and the 63 to 64 carry), which keeps every carry, both rates and the swap. At tt the run went from 720 s to 287 s, with ramp_track 0.109 LSB, ramp_settle 0.046 us and ramp_monotonic 1 as before (`signoff sim` of the ramp bench at tt).
+- The stability bench runs the hold state with 5 pF only. With the switch open the load is off the loop, and the hold state read the same margins at 5 and 50 pF to every printed digit in that run.
+- The stability bench steps 10 points a decade instead of 20. At tt and ff_cold the 24 margins moved by at most 0.08 degrees (72.129 to 72.047 degrees at tt, gain 2, 50 pF), and a run took about 42 s instead of 56 to 78 s.
+
 ### Hold time
-BUF must be within 0.25 LSB of its new value when the switch closes after the gain-2 carry from 128 to 127 at ss_hot. With HOLD_CYCLES = 5, 500 ns at 10 MHz, it is 0.150 LSB off on the carry bench at ss_hot and 0.067 LSB at tt (row hold_settled). Five cycles leave 200 ns of a RATE 1 step after the close, the least the plan allows, and six would leave 100 ns. A hold of four cycles was not simulated. The ramp deck's windows grew by 0.6 us, since BUSY now falls only at the close, 0.5 us after the last step.
+BUF must be within 0.25 LSB of its new value when the switch closes after the gain-2 carry from 128 to 127 at ss_hot. With HOLD_CYCLES = 5, 500 ns at 10 MHz, it is 0.150 LSB off on the carry bench at ss_hot and 0.067 LSB at tt (row hold_settled, record above). Five cycles leave 200 ns of a RATE 1 step after the close, the least the plan allows, and six would leave 100 ns. A hold of four cycles was not simulated. The ramp deck's windows grew by 0.6 us, since BUSY now falls only at the close, 0.5 us after the last step.
 
 ## Power-up
 
