@@ -121,7 +121,7 @@ HOLD_CYCLES = 5
 STEP_EDGES = 8
 CARRY_FIRST_STEP = 3e-6   # supplies are up at 1.1 us and the buffer settled by 3 us
 # The low codes are walked down: below gain-1 code 2 BUF rests on the buffer's floor
-# (about 9 mV at tt) and creeps down along it for microseconds after power-up, so an
+# (about 9.5 mV at tt, still falling) and creeps down along it after power-up, so an
 # up ramp from code 0 would read that creep as a move against the ramp (design notes).
 CARRY_JUMP_SETTLE = 2e-6  # a RATE 0 load lands within 2 us (settling row)
 CARRY_SEGMENTS = [         # (range bit, codes): the first code, then one step to each next

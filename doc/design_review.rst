@@ -205,7 +205,7 @@ hand from the kit's model cards. Nothing was simulated for it.
      - row switch_resistance on the extracted core at ss_hot (CI run)
 
 Findings on the ramp, model and datasheet work
----------------------------------------------
+----------------------------------------------
 
 A third review read the work order for the DVS ramp, the error and noise
 model and the datasheet, with the landed netlists and benches. Its cases were
@@ -271,7 +271,8 @@ A fourth review read the changed plan and the work order for the output switch,
 its hold and the park, with the landed netlists, decks and RTL, and worked each
 case by hand from the netlists and the kit's model cards. Nothing was simulated
 for the review. The plan and the work order were fixed before the work began.
-The covering runs are those of the CI run that the README names.
+The covering runs are those of the CI run that the README names, but for the
+carry rows, which run by ``make carry``.
 
 .. list-table::
    :header-rows: 1
@@ -328,13 +329,16 @@ The covering runs are those of the CI run that the README names.
      - minor
      - The carry bench walks gain-1 codes 16 to 0 and steps at gain-2 code
        255 on 5 pF, besides both carries in both ranges.
-     - rows carry_small_load and carry_pedestal at tt and ss_hot (CI run)
+     - rows carry_small_load and carry_pedestal at tt and ss_hot, run by
+       ``make carry`` outside CI for its time (record in doc/design_notes.md,
+       section Output switch)
    * - E7. A hold set from the gain-1 carry leaves BUF about 0.5 LSB off in
        gain 2, where the closed-loop bandwidth halves.
      - minor
      - The hold comes from the gain-2 carry from 128 to 127 at ss_hot, where
        BUF must be within 0.25 LSB of its new value at the close.
-     - row hold_settled at ss_hot (CI run)
+     - row hold_settled at ss_hot, run by ``make carry`` (record in
+       doc/design_notes.md, section Output switch)
 
 Crossings outside CI
 --------------------
@@ -401,7 +405,7 @@ and capacitors).
      - 0.053
      - 0.061
      - 0.061
-   * - function, largest |VGS| of any device (V)
+   * - function, largest \|VGS\| of any device (V)
      - 3.193
      - 2.845
      - 2.790
@@ -421,7 +425,7 @@ and capacitors).
      - 0.034
      - 0.031
      - 0.039
-   * - startup, largest |VGS| of any device (V)
+   * - startup, largest \|VGS\| of any device (V)
      - 3.163
      - 2.842
      - 2.782

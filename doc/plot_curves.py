@@ -184,8 +184,8 @@ def plot_ramp(folder):
     axis.plot(time[inside] * 1e6, state["vout"][inside], label="VOUT", linewidth=1)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("DVS ramp: 125 to 131 (rate 1), to 126 (rate 2), to gain-2 70 (rate 1),\n"
-                   "ramp bench, tt", fontsize=10)
+    axis.set_title("DVS ramp: 126 to 128 (rate 1), to 126 (rate 2), to gain-2 64 (rate 1),\n"
+                   "output held through each step, ramp bench, tt", fontsize=10)
     axis.legend(fontsize=8, loc="upper left")
     axis.grid(alpha=0.3)
     save(figure, "ramp_tt.png")

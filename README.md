@@ -65,63 +65,69 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 
 ## Results
 
-The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commit 65c9203 with an empty HOME, on 8 cores, which took 19 min 4 s (01:04 to 01:24 UTC) and 135.7 CPU-minutes (user 134.4, sys 1.3). They are those of its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. Every figure of both values.csv lies within the comparison bounds of doc/design_notes.md (section "Simulation time of a CI run") of the figures of the clean-clone run of commit 37e6802, and most are equal to the last digit. The largest moves are in the settling row, whose band crossing is now interpolated (at most 0.0092 us, 0.2468 to 0.2560 us at ff_cold), and in the DVDD-first start time of the shortened start-up run (0.0059 us at ss_cold). The coqladder run reported its lock check as not applicable, because the clone had no copy of the specification's lock beside it when that run started. The r2r_core run, started after one was put there, compared its lock and passed.
+The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commit 079b862 with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which took 20 min 35 s (05:54 to 06:15 UTC) and 144.0 CPU-minutes (user 142.9, sys 1.1). They are those of its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`, which both end in SIGNOFF PASS and compared their lock. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`; doc/design_notes.md (section Output switch) records that run.
 
 | Row | Limit | Worst over the corners |
 |---|---|---|
-| INL, codes 16 to 255, both ranges | 0.5 LSB | 0.022 LSB |
+| INL, codes 16 to 255, both ranges | 0.5 LSB | 0.024 LSB |
 | INL, mismatch samples | 0.5 LSB | 0.100 LSB |
 | DNL | 0.5 LSB | 0.010 LSB |
 | DNL, mismatch samples | 0.5 LSB | 0.149 LSB |
 | Monotonic, nominal and mismatch | 1 | 1 |
-| Slope ratio, gain 2 over gain 1 | 1.994 to 2.006 | 2.00002 (1.9994 to 2.0008 in mismatch) |
+| Slope ratio, gain 2 over gain 1 | 1.994 to 2.006 | 2.00001 (1.9994 to 2.0008 in mismatch) |
 | MSB switch on-resistance at ss_hot | 0.2% of R | 0.096% |
 | Full-scale drift, -40 to 125 C | 30 ppm/C | 0.13 ppm/C |
-| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 1.08 us |
-| Phase margin, 5 and 50 pF, codes 16 and 255, both ranges | 55 deg | 60.8 deg |
+| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 1.09 us |
+| Phase margin, 5 and 50 pF, codes 16 and 255, both ranges, output switch closed and open | 55 deg | 65.0 deg (ff_cold, 50 pF, switch closed) |
 | Supply current at tt | 360 uA | 232.7 uA |
 | PSRR at 10 kHz (stretch) | 40 dB | 64.3 dB |
-| Output noise, 10 Hz to 1 MHz, on the model (stretch) | 100 uV | 120.7 uV at ss_hot in gain 2, missed (96.6 uV at tt) |
+| Output noise, 10 Hz to 1 MHz, on the model (stretch) | 100 uV | 120.6 uV at ss_hot in gain 2, missed (96.6 uV at tt) |
 | Model against transistors, peak INL at tt | 0.1 LSB | 0.00033 LSB |
 | Model residual against the equal-unit model, 10 samples at tt | 0.5 | 0.068 |
-| Model yield, 1000 draws at each corner (`make yield`, doc/yield.md) | | 100% at every corner, worst INL 0.168 LSB, worst DNL 0.318 LSB |
+| Model yield, 1000 draws at each corner (`make yield`, doc/yield.md) | | 100% at every corner, worst INL 0.168 LSB, worst DNL 0.319 LSB; margins (limit - mean) / sigma of 8.8 (DNL) to 25.7 |
 | Noise check: rppd unit against 4kTR, hv switch against 4kT/Ron | 0.9 to 1.1, 0.5 to 2 | 0.99999 to 1.0, 1.0048 to 1.0124 |
 | Whole circuit through the register, tt | 1 LSB | 0.040 LSB |
 | Whole circuit through the register, every corner | 1 LSB | 0.058 LSB |
 | Whole circuit at ss, -40 C, VDD 3.6 V, DVDD 1.08 V | 1 LSB | 0.050 LSB |
 | Start-up, either supply order | 50 us | 6.32 us |
-| Start-up with VREF last | 50 us | 1.38 us |
+| VOUT above VSS until the park releases, VDD first | 4.7 mV | 0.76 mV |
+| Start-up with VREF last | 50 us | 1.39 us |
 | VOUT above its final value, VREF last | 0.5 LSB | 0 LSB |
 | Largest gate-source voltage, function and start-up runs | 3.3 V | 3.225 V (ff_cold) |
 | VDRV, highest over every run | 3.2 V | 3.123 V |
-| VDRV, lowest where VDD is 3.3 V or more | 3.0 V | 3.043 V |
+| VDRV, lowest where VDD is 3.3 V or more | 3.0 V | 3.042 V |
 | VREF current averaged over 100 ns, start-up | 1 mA | 0.042 mA |
-| DVS ramp, tracking just before each step | 1 LSB | 0.054 LSB |
-| DVS ramp, settling after BUSY falls | 2 us | 0.17 us |
-| DVS ramp, monotonic | 1 | 0: VOUT moves 3.8 to 4.6 LSB against the ramp on the 128 to 127 carry, unmet and on signoff/pending |
+| DVS ramp, tracking just before each step | 1 LSB | 0.123 LSB |
+| DVS ramp, settling after BUSY falls (at the switch's close) | 2 us | 0.065 us |
+| DVS ramp, monotonic | 1 | 1: VOUT moves at most 0.17 LSB against the ramp (3.8 to 4.6 LSB before the output switch) |
+| Output switch on-resistance, 0 to 2.4 V | 2 kOhm | 1454 ohm (ss_hot) |
+| Carry steps on 5 pF, against each step (`make carry`, tt and ss_hot) | 0.5 LSB | 0.345 LSB |
+| Pedestal on 5 pF, gain-1 codes 16 to 0 and gain-2 code 255 included (`make carry`) | 0.25 LSB | 0.098 LSB |
+| BUF at the switch's close, gain-2 code 128 to 127, ss_hot (`make carry`) | 0.25 LSB | 0.150 LSB |
 | Logic bench failures, reset-test unknowns | 0 | 0 and 0 |
-| dac_ctrl flow: setup and hold slack, violations | 0 ns, 0 | 47.5 ns, 0.116 ns, 0 |
+| dac_ctrl flow: setup and hold slack, violations | 0 ns, 0 | 47.3 ns, 0.134 ns, 0 |
 | Core alone, INL of the unloaded ladder | 0.5 LSB | 0.022 LSB |
 | Worst strap and link path of a leg | 0.02% of R | 0.0136% (3.1 ohm) |
 
-The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same CI run, which ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 44 devices and 20 ports, the core bench at every corner, and its layout fault caught by LVS. The layout's make step also measures LU.b (8.0 um from a substrate tie, against 20 um) and the spacing beside its wide lines (0.020 um above the rule). The whole-circuit run ends in SIGNOFF OPEN, because the ramp_monotonic row is unmet and stands on signoff/pending after three recorded attempts (doc/design_notes.md), and its three faults (a divider slip, a halved bias resistor that moves the model's noise and INL figures, and a ramp that swaps at an odd code) are each caught. The noise stretch goal is missed at ss_hot in gain 2 and is listed there too. The crossings outside CI are recorded in doc/design_review.rst.
+The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same CI run, which ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 44 devices and 20 ports, the core bench at every corner, and its layout fault caught by LVS. The layout's make step also measures LU.b (8.0 um from a substrate tie, against 20 um) and the spacing beside its wide lines (0.020 um above the rule). The whole-circuit run ends in SIGNOFF PASS. Its four faults (a divider slip, a halved bias resistor that moves the model's noise and INL figures, a ramp that swaps at an odd code, and a hold of zero cycles) are each caught, as is the drawn core's layout fault: five in all. The noise stretch goal is missed at ss_hot in gain 2 and stays on signoff/pending as `model_noise`. The crossings outside CI are recorded in doc/design_review.rst.
 
 ### Simulation time
 
-CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. The run above took 135.7 CPU-minutes and 19 min 4 s. The table gives each bench's runs in the run above and in the clean-clone run of commit 37e6802 (220 CPU-minutes, 33 min 7 s), from the start of each run's deck to the end of its log with eight runs sharing the cores.
+CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. The run above took 144.0 CPU-minutes and 20 min 35 s. The table gives each bench's runs in the run above and in the clean-clone run of commit 65c9203 (135.7 CPU-minutes, 19 min 4 s), from the start of each run's deck to the end of its log with eight runs sharing the cores. The whole-circuit runs are 10 to 20% slower for the two new level shifters and the output switch. The ramp runs started 9.6 minutes into the sign-off and the last run ended at 17.6 minutes.
 
-| Bench | Runs | Seconds a run, 37e6802 | Seconds a run, 65c9203 | Minutes, 37e6802 | Minutes, 65c9203 |
+| Bench | Runs | Seconds a run, 65c9203 | Seconds a run, 079b862 | Minutes, 65c9203 | Minutes, 079b862 |
 |---|---|---|---|---|---|
-| linearity | 44 | 57 to 182 | 23 to 86 | about 81 | 31.9 |
-| model | 14 | 39 to 149 | 31 to 94 | about 28 | 17.2 |
-| ramp | 4 | 427 to 507 | 322 to 382 | about 32 | 23.6 |
-| startup | 5 | 366 to 388 | 226 to 293 | about 32 | 21.0 |
-| function | 5 | 243 to 287 | 133 to 184 | about 23 | 13.3 |
-| settling | 4 | 239 to 280 | 135 to 156 | about 18 | 9.9 |
-| startup_vref | 5 | 65 to 81 | 52 to 61 | about 6 | 4.7 |
-| the rest, with the build, the tests and the faults | | | | about 20 | about 14, by difference |
+| linearity | 44 | 23 to 86 | 25 to 80 | 31.9 | 32.2 |
+| startup | 5 | 226 to 293 | 245 to 276 | 21.0 | 22.2 |
+| ramp | 4 | 322 to 382 | 281 to 337 | 23.6 | 21.3 |
+| model | 14 | 31 to 94 | 52 to 96 | 17.2 | 18.1 |
+| function | 5 | 133 to 184 | 151 to 198 | 13.3 | 14.9 |
+| settling | 4 | 135 to 156 | 152 to 184 | 9.9 | 11.5 |
+| stability | 8 at 079b862 | | 23 to 68 | | 5.4 |
+| startup_vref | 5 | 52 to 61 | 55 to 70 | 4.7 | 5.2 |
+| the rest, with the build, the tests and the faults | | | | about 14 | about 13, by difference |
 
-The sweeps step whole codes instead of quarter codes, the function, settling, supply, ramp and VREF-last decks run on ngspice's KLU solver, the function deck takes steps of up to 50 ns and the settling deck of up to 10 ns, and the start-up run lost 72 us of idle time. doc/design_notes.md gives each change with the figures it held, and the changes that moved a figure too far and were undone. signoff starts the runs in the order of the rows that need them, with the specification's rows first, so the order of the [[bench]] tables does not change it. The ramp rows, the longest of the project's own, head the project's rows in signoff/coqladder.toml, and the ramp runs started 8.6 minutes into the sign-off, once every run of the specification's rows had started.
+Every held ramp step adds two switching events of a level shifter, each about 330 time points of the whole-circuit transient, so the ramp deck's three ramps now take two steps each, into and out of their carry, and the carry rows on 5 pF run by `make carry` outside CI. The stability bench runs the hold state with 5 pF only, where the load is off the loop, and steps 10 points a decade. doc/design_notes.md (section Output switch) gives each change with the figures it held. Before that, from commit 37e6802 (220 CPU-minutes, 33 min 7 s) to 65c9203, the sweeps came to step whole codes instead of quarter codes, the function, settling, supply, ramp and VREF-last decks came to run on ngspice's KLU solver, the function deck took steps of up to 50 ns and the settling deck of up to 10 ns, and the start-up run lost 72 us of idle time; doc/design_notes.md (section Simulation time of a CI run) gives those changes. At 65c9203 the stability bench was counted in the rest. signoff starts the runs in the order of the rows that need them, with the specification's rows first, so the order of the [[bench]] tables does not change it. The ramp rows, the longest of the project's own, head the project's rows in signoff/coqladder.toml.
 
 ## Set-up and use
 

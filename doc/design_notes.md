@@ -103,7 +103,7 @@ Fix: an rhigh resistor in series with each gate, so that each edge takes tens of
 Drawn as rhigh (1360 ohm/sq, w = 0.5 um), the resistors carry about 35 fF of their own per MOhm, which slowed the gates further. More of each device's channel charge then left through BUF while the channel still joined it to VOUT, and the half-size dummies took back more than reached VOUT: the pedestal read 0.32 LSB and the largest move against a step 0.51 LSB at tt (carry bench). The dummies were cut: MND from 3 to 2 um left +0.17 LSB of pedestal at gain-1 codes 16 to 0 and 1.5 um +0.07 LSB, MPD from 12 to 6 um left +0.10 LSB at gain-2 code 255 and 8 um -0.03 LSB. MND at 1 um and MPD at 8 um are the drawn sizes (record below). The largest move left is at gain-2 code 255, where VOUT rises about 0.3 LSB at tt as MP opens.
 
 ### Low codes walked down
-With the low codes first walked up from code 0 after power-up, the step from code 0 to 1 read 0.46 to 0.53 LSB against the ramp on every set of sizes. Below gain-1 code 2 BUF rests on the buffer's floor, about 9 mV at tt, and creeps down along it for microseconds after power-up, so the first steps read that creep as a move against the ramp. The gain-1 codes below 16 lie outside the INL range of the specification. The carry bench now walks them down from 16 to 0, where the creep runs with the ramp, and the floor is stated in the datasheet.
+With the low codes first walked up from code 0 after power-up, the step from code 0 to 1 read 0.46 to 0.53 LSB against the ramp on every set of sizes. Below gain-1 code 2 BUF rests on the buffer's floor (codes 0 to 2 all read about 9.5 mV at tt 2.6 us after the supplies were up, and were still falling) and creeps down along it for microseconds after power-up, so the first steps read that creep as a move against the ramp. The gain-1 codes below 16 lie outside the INL range of the specification. The carry bench now walks them down from 16 to 0, where the creep runs with the ramp, and the floor is stated in the datasheet.
 
 ### Carry rows outside CI
 Each switching of a level shifter costs the whole-circuit transient about 330 time points within 10 ns, and the hold adds two such events to every ramp step. The ramp deck at tt went from 18047 points and 304 s (landed design) to 32525 points and 720 s, with no other change to the run than the switch, its two shifters and the register's new outputs, and 1.8 us of longer windows; a maximum step of 5 or 10 ns, trtol of 15 or 30 and itl4 of 40 or 100 gave the same figures to the last digit and no shorter run. With the carry bench's two runs (407 s at tt) CI would pass 150 CPU-minutes, so the carry rows carry_small_load, hold_settled and carry_pedestal stand in benches/design.toml and run by `make carry`, as the work order allows.
@@ -124,6 +124,9 @@ A whole `signoff run signoff/coqladder.toml` of the working tree before the cuts
 - The ramp deck's three ramps take two steps each: one into a carry and one out of it (code 126 to 128 at RATE 1 and back at RATE 2, then gain-2 code 64 through the swap and the 63 to 64 carry), which keeps every carry, both rates and the swap. At tt the run went from 720 s to 287 s, with ramp_track 0.109 LSB, ramp_settle 0.046 us and ramp_monotonic 1 as before (`signoff sim` of the ramp bench at tt).
 - The stability bench runs the hold state with 5 pF only. With the switch open the load is off the loop, and the hold state read the same margins at 5 and 50 pF to every printed digit in that run.
 - The stability bench steps 10 points a decade instead of 20. At tt and ff_cold the 24 margins moved by at most 0.08 degrees (72.129 to 72.047 degrees at tt, gain 2, 50 pF), and a run took about 42 s instead of 56 to 78 s.
+
+### Phase margin with the load behind the switch
+In track the load sees BUF through the switch's on-resistance, which isolates it from the buffer's output pole. The least phase margin of the CI run of commit 079b862 is 65.0 degrees (ff_cold, 50 pF, switch closed), where the landed design read 60.8 degrees with the load on the buffer's output. In hold the buffer drives only BUF and the divider, and the margins read 76.4 to 85.7 degrees.
 
 ### Hold time
 BUF must be within 0.25 LSB of its new value when the switch closes after the gain-2 carry from 128 to 127 at ss_hot. With HOLD_CYCLES = 5, 500 ns at 10 MHz, it is 0.150 LSB off on the carry bench at ss_hot and 0.067 LSB at tt (row hold_settled, record above). Five cycles leave 200 ns of a RATE 1 step after the close, the least the plan allows, and six would leave 100 ns. A hold of four cycles was not simulated. The ramp deck's windows grew by 0.6 us, since BUSY now falls only at the close, 0.5 us after the last step.
@@ -170,6 +173,9 @@ The whole circuit with its register has no operating point that ngspice can find
 
 ### Reset synchroniser needs clock edges
 The first function run read code 0 for the first two loads, because the reset synchroniser consumed the first two clock edges after release while the clock ran only around loads. Two clock edges now follow each reset release.
+
+### Operating point with the switch's shifters
+The first deck of the output switch at the level of coqladder_analog with its own level shifters began with an operating point, which fell back to a transient and took about 4 minutes at tt before the run started. Like the other transient benches, the switch decks now ramp their supplies from rest over 1 us and start with uic.
 
 ### One co-simulated register per deck
 A start-up deck with two instances of the circuit failed, because the second d_cosim instance found no Icarus model ("mismatched input counts 12/0"). The start-up bench now runs both supply orders in one instance, with a power cycle between them.
