@@ -16,11 +16,12 @@ CODE[7:0] ─┐                  ┌──────────────�
 RANGE ─────┤ dac_ctrl         │ level_shifter  │    │ r2r_core │
 RATE[3:0] ─┤ (register, DVS ──┤ x11, break-    ├────┤ 25 units ├────────────┐
 LOAD, CLK ─┤  ramp, hold and  │ before-make    │    │ 8 switch │  VREF ──── │
-RST_N ─────┤  park)           └───▲────────▲───┘    │ pairs +  │      ┌─────▼──────┐ BUF ┌────────────┐
-BUSY ◄─────┘  TRACK, PARK_N ──────┼────────┼──────────────────────────┤ buffer_amp ├──┬──┤ out_switch ├── VOUT
-                  dvdd_monitor ───┘ HOLD   │ VDRV   └──────────┘      └─────▲──────┘  │  │ gate, park │
-                  drv_clamp ───────────────┘ (3.1 V from VDD, VREF)         │         │  └────────────┘
-                  bias_ref ── IBIAS ──────────────────────────────────►     │         │
+RST_N ─────┤  park)           └─▲──────▲─────┬─┘    │ pairs +  │      ┌─────▼──────┐ BUF ┌────────────┐
+BUSY ◄─────┘                    │      │     │      │ term. sw.│      │ buffer_amp ├──┬──┤ out_switch ├── VOUT
+                  dvdd_monitor ─┘ HOLD │     │      └──────────┘      └─────▲──────┘  │  │ gate, park │
+                  drv_clamp ───────────┘VDRV └── TRACK_ON, TRACK_OFF, PARK_ON ───────────►└────────────┘
+                  (3.1 V from VDD, VREF)                                    │         │
+                  bias_ref ── IBIAS ───────────────────────────────────►    │         │
                   (beta multiplier, start-up)            gain_divider ──────┘ ◄───────┘
                                                          (tap select: RANGE_ON, BYPASS_ON)
 ```

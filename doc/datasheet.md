@@ -24,12 +24,14 @@ CODE[7:0] ─┐                  ┌──────────────�
 RANGE ─────┤ dac_ctrl         │ level_shifter  │    │ r2r_core │
 RATE[3:0] ─┤ (register, DVS ──┤ x11, break-    ├────┤ 25 units ├────────────┐
 LOAD, CLK ─┤  ramp, hold and  │ before-make    │    │ 8 switch │  VREF ──── │
-RST_N ─────┤  park)           └───▲────────▲───┘    │ pairs +  │      ┌─────▼──────┐ BUF ┌────────────┐
-BUSY ◄─────┘  TRACK, PARK_N ──────┼────────┼──────────────────────────┤ buffer_amp ├──┬──┤ out_switch ├── VOUT
-                  dvdd_monitor ───┘ HOLD   │ VDRV   └──────────┘      └─────▲──────┘  │  │ gate, park │
-                  drv_clamp ───────────────┘ (3.1 V from VDD, VREF)         │         │  └────────────┘
-                  bias_ref ── IBIAS ──────────────────────────────────►     │         │
+RST_N ─────┤  park)           └─▲──────▲─────┬─┘    │ pairs +  │      ┌─────▼──────┐ BUF ┌────────────┐
+BUSY ◄─────┘                    │      │     │      │ term. sw.│      │ buffer_amp ├──┬──┤ out_switch ├── VOUT
+                  dvdd_monitor ─┘ HOLD │     │      └──────────┘      └─────▲──────┘  │  │ gate, park │
+                  drv_clamp ───────────┘VDRV └── TRACK_ON, TRACK_OFF, PARK_ON ───────────►└────────────┘
+                  (3.1 V from VDD, VREF)                                    │         │
+                  bias_ref ── IBIAS ───────────────────────────────────►    │         │
                   (beta multiplier, start-up)            gain_divider ──────┘ ◄───────┘
+                                                         (tap select: RANGE_ON, BYPASS_ON)
 ```
 
 The register takes CODE, RANGE and RATE on a load and applies a code and range to the shifters, at once or one LSB at a time. Each of the eight legs of the ladder is two unit strips, switched to VREF or VSS by a pair of hv NMOS switches whose finger count halves from each leg to the next lower one. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output onto an internal node BUF, and two tap switches of the feedback divider from BUF set the gain. An hv transmission gate, out_switch, passes BUF to VOUT outside the loop. The register opens it around each ramp step and keeps it open in reset, when a park device holds VOUT at VSS.
@@ -229,7 +231,7 @@ The noise row is estimated on the model from .noise of the analog path at codes 
 
 coqladder/model.py solves the ladder's nodal equations with every unit resistance, each leg's reference-side and ground-side switch on-resistance, every strap, link and track resistance that the layout script reports, the buffer's offset and its input difference per volt of output, and the divider's ratio. The model bench measures each of these elements in the same ngspice run, corner and mismatch sample as the transistor sweep that the model is compared with, and never fits the transfer curve itself. The rows model_agreement (peak INL of the model against the transistors) and model_residual (rms INL error of the model against that of a model with equal units, in 10 mismatch samples) in the table show how closely it follows the transistors.
 
-`make yield` draws 1000 model instances at each corner, with the spreads of the units, switches, offset and divider ratio taken from 10 mismatch samples of the model bench at that corner, and judges each instance on INL, DNL, monotonicity and slope ratio in both ranges. doc/yield.md records the run, its command and its date. In the run it records (2026-12-26, 03:27 UTC, on the working tree of this work, whose out_switch was not yet at its final sizes; the switch lies outside the model's DC path), all 1000 draws pass at every corner, with a worst peak INL of 0.168 LSB, a worst peak DNL of 0.319 LSB and slope ratios from 1.9985 to 2.0016. Since 1000 passing draws show only a yield above about 99.7%, the file also gives each row's margin, (limit - mean) / sigma over the draws: 18.4 to 19.8 for peak INL, 8.8 to 9.8 for peak DNL, 21.2 to 25.7 for the smallest step and 13.9 to 14.3 for the slope ratio over the corners. The peak figures have heavier upper tails than a normal distribution, so the margins are not to be read through a normal tail.
+`make yield` draws 1000 model instances at each corner, with the spreads of the units, switches, offset and divider ratio taken from 10 mismatch samples of the model bench at that corner, and judges each instance on INL, DNL, monotonicity and slope ratio in both ranges. doc/yield.md records the run, its command and its date. In the run it records (2026-12-26, 06:20 UTC, on the netlists of commit 079b862), all 1000 draws pass at every corner, with a worst peak INL of 0.168 LSB, a worst peak DNL of 0.319 LSB and slope ratios from 1.9985 to 2.0016. Since 1000 passing draws show only a yield above about 99.7%, the file also gives each row's margin, (limit - mean) / sigma over the draws: 18.4 to 19.8 for peak INL, 8.8 to 9.8 for peak DNL, 21.2 to 25.7 for the smallest step and 13.9 to 14.3 for the slope ratio over the corners. The peak figures have heavier upper tails than a normal distribution, so the margins are not to be read through a normal tail.
 
 ![Model yield](yield.png)
 
@@ -241,4 +243,4 @@ The ladder core (r2r_core) is drawn by a Magic script that places the kit's rppd
 
 ## Sources of the figures
 
-`make plots` makes every curve of this datasheet with doc/plot_curves.py from `signoff sim` runs at tt under build/plots, which it names as it runs them. doc/make_tables.py writes the table of electrical characteristics from the values that the named `signoff run` left in its spec/values.csv.
+`make plots` makes every curve of this datasheet with doc/plot_curves.py from `signoff sim` runs at tt under build/plots, which it names as it runs them. doc/make_tables.py writes the table of electrical characteristics from the values that the named `signoff run` left in its spec/values.csv. The carry rows of the output switch come from the `make carry` run that doc/design_notes.md records, and the yield from the `make yield` run that doc/yield.md records. The ramp, stability and start-up curves and the yield histogram were redrawn on the netlists of commit 079b862; the linearity, settling, VREF-last and noise curves are from runs of the landed design before the output switch, whose DC path and noise it does not enter.
