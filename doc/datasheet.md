@@ -243,4 +243,4 @@ The ladder core (r2r_core) is drawn by a Magic script that places the kit's rppd
 
 ## Sources of the figures
 
-`make plots` makes every curve of this datasheet with doc/plot_curves.py from `signoff sim` runs at tt under build/plots, which it names as it runs them. doc/make_tables.py writes the table of electrical characteristics from the values that the named `signoff run` left in its spec/values.csv. The carry rows of the output switch come from the `make carry` run that doc/design_notes.md records, and the yield from the `make yield` run that doc/yield.md records. The ramp, stability and start-up curves and the yield histogram were redrawn on the netlists of commit 079b862; the linearity, settling, VREF-last and noise curves are from runs of the landed design before the output switch, whose DC path and noise it does not enter.
+`make plots` makes every curve of this datasheet with doc/plot_curves.py from `signoff sim` runs at tt under build/plots, which it names as it runs them. doc/make_tables.py writes the table of electrical characteristics from the values that the named `signoff run` left in its spec/values.csv. The carry rows of the output switch come from the `make carry` run that doc/design_notes.md records, and the yield from the `make yield` run that doc/yield.md records. The ramp, stability and start-up curves and the yield histogram were redrawn on the netlists of commit 079b862; the linearity, settling, VREF-last and noise curves are from runs of the landed design before the output switch.
