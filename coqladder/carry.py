@@ -11,8 +11,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from coqladder.ramp import BITS, CODES, GUARD, RampError, edges, held_step, settled_runs
-from coqladder.stress import StressError, read_raw
+from coqladder.ramp import BITS, CODES, GUARD, RampError, edges, held_step, hold_window, settled_runs
+from coqladder.ramp import read_signals as ramp_signals
 
 BUF = "v(xcore.xanalog.buf)"
 VECTORS = ["v(vout)", BUF, "v(vref)", "v(dvdd)", "v(qrange)", "v(qtrack)"] + [f"v(q{bit})" for bit in range(BITS)]
@@ -37,23 +37,9 @@ class Step:
 def read_signals(path):
     """Time and the carry bench's vectors of the first transient in an ngspice raw file."""
     try:
-        plots = read_raw(path)
-    except StressError as error:
+        return ramp_signals(path, VECTORS, ())
+    except RampError as error:
         raise CarryError(str(error)) from None
-    transients = [plot for plot in plots if plot[0][0] == "time"]
-    if not transients:
-        raise CarryError(f"{path}: holds no transient (no time scale)")
-    names, data = transients[0]
-    missing = [name for name in VECTORS if name not in names]
-    if missing:
-        raise CarryError(f"{path}: lacks {', '.join(missing)}")
-    signals = {name: data[:, names.index(name)] for name in ["time"] + VECTORS}
-    for name, values in signals.items():
-        if not np.all(np.isfinite(values)):
-            raise CarryError(f"{path}: {name} is not finite")
-    if signals["time"].size < 2 or np.any(np.diff(signals["time"]) < 0):
-        raise CarryError(f"{path}: the time scale is not rising")
-    return signals
 
 
 def against_step(path, direction):
@@ -90,13 +76,12 @@ def measure(signals, expected):
         moment = time[first]
         old = (int(pairs[number - 1][2] // 2), int(pairs[number - 1][2] % 2 + 1))
         new = (int(code[first]), int(gain[first]))
-        later = [time[run[0]] for run in pairs[number + 1:]] + [time[-1]]
-        finish = min(later[0], opens[opens > moment].min(initial=np.inf))
-        opened = opens[opens < moment].max(initial=-np.inf)
-        closed = closes[closes > moment].min(initial=np.inf)
-        if not (np.isfinite(opened) and closed < finish):
+        following = time[pairs[number + 1][0]] if number + 1 < len(pairs) else time[-1]
+        window = hold_window(opens, closes, moment, following)
+        if window is None:
             raise CarryError(f"the step at {moment * 1e6:.4g} us is not held: the switch must open "
                              "before it and close before the next step")
+        opened, closed, finish = window
         lsb = vref[first] * new[1] / CODES
         direction = np.sign(new[0] * new[1] - old[0] * old[1])
         if direction == 0:

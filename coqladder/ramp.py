@@ -39,8 +39,9 @@ class Ramp:
 
 # SIGNALS
 
-def read_signals(path):
-    """Time and the named vectors of the first transient in an ngspice raw file."""
+def read_signals(path, vectors=VECTORS, optional=(TRACK,)):
+    """Time, the named vectors and those optional vectors that the run saved, from the
+    first transient in an ngspice raw file."""
     try:
         plots = read_raw(path)
     except StressError as error:
@@ -49,10 +50,10 @@ def read_signals(path):
     if not transients:
         raise RampError(f"{path}: holds no transient (no time scale)")
     names, data = transients[0]
-    missing = [name for name in VECTORS if name not in names]
+    missing = [name for name in vectors if name not in names]
     if missing:
         raise RampError(f"{path}: lacks {', '.join(missing)}")
-    signals = {name: data[:, names.index(name)] for name in ["time"] + VECTORS + [TRACK] if name in names}
+    signals = {name: data[:, names.index(name)] for name in ["time"] + list(vectors) + list(optional) if name in names}
     for name, values in signals.items():
         if not np.all(np.isfinite(values)):
             raise RampError(f"{path}: {name} is not finite")
@@ -95,6 +96,18 @@ def edges(time, level, rising):
     """Times at which a logic level read as 0 or 1 rises (or falls)."""
     change = np.flatnonzero(np.diff(level) == (1 if rising else -1)) + 1
     return time[change]
+
+
+def hold_window(opens, closes, moment, following):
+    """The switch's open before a step at moment, its close after it, and the end of the
+    step's window: the next change of the applied pair or the next open, whichever is
+    first. None unless the switch opens before the step and closes within its window."""
+    opened = opens[opens < moment].max(initial=-np.inf)
+    closed = closes[closes > moment].min(initial=np.inf)
+    finish = min(following, opens[opens > moment].min(initial=np.inf))
+    if not (np.isfinite(opened) and closed < finish):
+        return None
+    return opened, closed, finish
 
 
 def held_step(time, vout, lsb, opened, closed, end):
@@ -214,14 +227,12 @@ def measure(signals, expected):
                 moment = time[pairs[number][0]]
                 if state["track"][pairs[number][0]]:
                     continue
-                opened = opens[opens < moment].max(initial=-np.inf)
-                closed = closes[closes > moment].min(initial=np.inf)
-                following = [time[pairs[later][0]] for later in steps[position + 1:]] + [time[end]]
-                finish = min(following[0], opens[opens > moment].min(initial=np.inf))
-                if not (np.isfinite(opened) and closed < finish):
+                following = time[pairs[steps[position + 1]][0]] if position + 1 < len(steps) else time[end]
+                window = hold_window(opens, closes, moment, following)
+                if window is None:
                     raise RampError(f"the step at {moment * 1e6:.4g} us is taken while the switch is open, "
                                     "but the switch does not open before it and close after it")
-                pedestal, impulse = held_step(time, vout, lsb[pairs[number][0]], opened, closed, finish)
+                pedestal, impulse = held_step(time, vout, lsb[pairs[number][0]], *window)
                 ramp.held.append((float(moment), pedestal, impulse))
         ramps.append(ramp)
     return ramps
