@@ -6,6 +6,9 @@
 .options klu
 
 .control
+* Any XSPICE device makes ngspice cut trtol from 7 to 1. Back at 7 the figures hold
+* within their tolerance in about half the time (design notes).
+set xtrtol=7
 * the gate-stress post reads every MOS from this listing and its nodes from function.raw;
 * nointernals leaves out the seven internal nodes of each PSP device
 listing e

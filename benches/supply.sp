@@ -6,6 +6,9 @@
 .options klu
 
 .control
+* Any XSPICE device makes ngspice cut trtol from 7 to 1. Back at 7 the figures hold
+* within their tolerance in about half the time (design notes).
+set xtrtol=7
 save v(vout) i(vdd) i(vdvdd)
 tran 2n 31u 0 10n uic
 * code 0 gain 1 after reset, then 255 gain 1, 255 gain 2 and 0 gain 2
