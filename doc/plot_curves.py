@@ -40,10 +40,14 @@ class PlotError(RuntimeError):
 
 # RUNS
 
-def run_folder(bench, reuse):
-    """The run folder of BENCH at tt, simulated afresh unless reuse finds its files."""
+def run_folder(bench, reuse, run=None):
+    """The run folder of BENCH at tt, simulated afresh unless reuse finds its files.
+
+    With run, the folders come from that signoff run (its build/signoff/NAME folder),
+    and nothing is simulated.
+    """
     files, extra = RUNS[bench]
-    out = ROOT / "build" / "plots" / bench
+    out = Path(run).resolve() if run else ROOT / "build" / "plots" / bench
 
     def found():
         for folder in sorted((out / "spec" / bench).glob(f"{CORNER}*")):
@@ -51,8 +55,10 @@ def run_folder(bench, reuse):
                 return folder
         return None
 
-    if reuse and found():
+    if (reuse or run) and found():
         return found()
+    if run:
+        raise PlotError(f"{bench}: {out} holds no {CORNER} run with {', '.join(files)}")
     command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "-j", "1", "--out", str(out.relative_to(ROOT))]
     print(" ".join(command + extra), flush=True)
     result = subprocess.run(command + extra, cwd=ROOT)
@@ -237,6 +243,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("benches", nargs="*", default=list(PLOTS), help="benches to plot, all by default")
     parser.add_argument("--reuse", action="store_true", help="read earlier runs under build/plots where found")
+    parser.add_argument("--run", metavar="DIR", help="read the runs of a signoff run's folder, such as "
+                        "build/signoff/coqladder of a CI run, and simulate nothing")
     args = parser.parse_args(argv)
     unknown = [bench for bench in args.benches if bench not in PLOTS]
     if unknown:
@@ -247,7 +255,7 @@ def main(argv=None):
             if bench == "yield":
                 plot_yield()
             else:
-                PLOTS[bench](run_folder(bench, args.reuse))
+                PLOTS[bench](run_folder(bench, args.reuse, args.run))
     except (PlotError, linearity.SweepError, ramp.RampError, stress.StressError, OSError, ValueError) as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1
