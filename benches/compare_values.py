@@ -55,13 +55,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     before, after = read(args.before), read(args.after)
 
-    outside, compared, problems = [], 0, []
+    outside, compared, recounted, missing = [], 0, [], []
     for key in sorted(set(before) | set(after)):
         old, new = before.get(key, []), after.get(key, [])
-        if len(old) != len(new):
-            problems.append(f"{key[0]} at {key[1]}: {len(old)} figures before, {len(new)} after")
+        if not old or not new:
+            missing.append(f"{key[0]} at {key[1]}: {len(old)} figures before, {len(new)} after")
             continue
-        for index, ((old_value, unit), (new_value, _)) in enumerate(zip(old, new)):
+        # signoff lists a row's equal values once, so where the counts differ every
+        # figure is held against the nearest figure of the other run
+        if len(old) == len(new):
+            pairs = list(zip(old, new))
+        else:
+            recounted.append(f"{key[0]} at {key[1]}: {len(old)} figures before, {len(new)} after")
+            pairs = [(min(old, key=lambda item: abs(item[0] - value)), (value, unit)) for value, unit in new]
+            pairs += [((value, unit), min(new, key=lambda item: abs(item[0] - value))) for value, unit in old]
+        for index, ((old_value, unit), (new_value, _)) in enumerate(pairs):
             absolute, relative = tolerance(key[0], unit)
             allowed = max(absolute, relative * abs(old_value))
             compared += 1
@@ -69,11 +77,11 @@ def main(argv=None):
                 outside.append(f"{key[0]} at {key[1]} #{index + 1}: {old_value:.6g} to {new_value:.6g} {unit} "
                                f"(moved {new_value - old_value:+.3g}, tolerance {allowed:.3g})")
 
-    for line in problems + outside:
+    for line in missing + recounted + outside:
         print(line)
-    print(f"{compared} figures compared, {len(outside)} outside the tolerance, {len(problems)} rows with "
-          f"another count")
-    return 1 if outside or problems else 0
+    print(f"{compared} comparisons, {len(outside)} outside the tolerance, {len(missing)} rows or places "
+          f"missing on one side, {len(recounted)} with another count of distinct figures")
+    return 1 if outside or missing else 0
 
 
 if __name__ == "__main__":

@@ -34,16 +34,20 @@ xdac vdd dvdd 0 vref 0 0 0 0 high high high high high 0 0 0 0 load clk rst_n bus
 cload vout 0 20p
 
 .control
+* This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices.
+* With trtol 7, or 3 and the 20 ns step, it stops with a timestep too small during the
+* VDD ramp at some corners. The 20 ns step shortens the idle stretches (design notes).
 * the gate-stress post reads every MOS from this listing and its nodes from startup.raw
 listing e
 save nointernals
-tran 2n 108u 0 10n uic
+tran 2n 108u 0 20n uic
 write startup.raw
 let ideal = 240*1.2*2/256
 let tolerance = 0.5*1.2*2/256
 
 * START TIMES
 * from the later supply at 90% to the output staying within 0.5 LSB of its final value
+let ordinal = vector(length(time))
 let later = vector(2)
 let finish = vector(2)
 let rising = vector(2)
@@ -57,11 +61,15 @@ while index < 2
   * a failed meas keeps its old value, so clear it first and a failure voids the run
   unlet final
   meas tran final find v(vout) at=$&end
+  * the start time is the last band crossing, interpolated between the two time points
+  * on either side of it
+  let excess = abs(v(vout) - final) - tolerance
   let window = (time ge begin)*(time le end)
-  let outside = abs(v(vout) - final) gt tolerance
-  let start = 1e6*(vecmax(outside*window*time) - begin)
-  if start < 0
-    let start = 0
+  let last = vecmax((excess gt 0)*window*ordinal)
+  let start = 0
+  if last > 0
+    let fraction = excess[last]/(excess[last] - excess[last + 1])
+    let start = 1e6*(time[last] + fraction*(time[last + 1] - time[last]) - begin)
   end
   let offset = (final - ideal)/(2*tolerance)
   echo "* order $&index (0 VDD first, 1 DVDD first): final $&final V, $&offset LSB from ideal"
