@@ -27,6 +27,7 @@ BUFFER_CODES = (16, 64, 128, 192, 255)
 NOISE_POINTS = ((1, 128), (1, 255), (2, 128), (2, 255))
 SWEEP_CORNER = "tt"
 VALUE = re.compile(r"^(\S.*?)\s+=\s+(\S+)\s*$")
+SWEEP_INDEX = re.compile(r"\[\d+\]$")  # a value read from one point of a sweep
 
 
 class BenchError(RuntimeError):
@@ -107,19 +108,60 @@ def vcode(gain, code):
     return code + 256 * (gain - 1)
 
 
+def sweeps_for(sweep):
+    """DC sweeps that hold every element and buffer point, as (start, stop, step) in sweep codes.
+
+    Every point but the first of a sweep starts from the point before it, where a cold
+    operating point falls back to gmin stepping at about a thousand iterations.
+    """
+    if sweep:
+        return [(0, 511, 1)]
+    return [(0, 192, 64), (16, 272, 256), (255, 511, 256), (320, 448, 64)]
+
+
+def dc_points():
+    """Point names of the log at each sweep code, elements first."""
+    points = {code: [f"elements {code}"] for code in (0, 255)}
+    for gain in model.GAINS:
+        for code in BUFFER_CODES:
+            points.setdefault(vcode(gain, code), []).append(f"buffer {gain} {code}")
+    return points
+
+
 def control(units, fingers, sweep):
-    """The control section: the sweep at tt, then element points, buffer points and noise."""
+    """The control section: DC sweeps for the element and buffer points, the sweep of every code at tt, then noise."""
     lines = [".control"]
+    switches = [name for group in fingers.values() for name, _, _ in group]
     on_at = {0: [name for gate, group in fingers.items() if switch_place(gate)[1] == "ground"
                  for name, _, _ in group],
              255: [name for gate, group in fingers.items()
                    if switch_place(gate)[1] == "reference" or gate == "VDRV" for name, _, _ in group]}
+    nodes = ["v(vout)", "v(vrefsrc)", "v(vref)", "i(vrefsrc)", "v(xdac.ladder)", "v(xdac.fb)", "v(xdac.xdivider.mid)"]
+    parameters = [r_dc(unit) for unit, _, _ in units] + [gds(name) for name in switches]
+
+    # SAVED VECTORS
+    # a DC sweep keeps a device's parameter only when it is saved, and a save list keeps nothing else
+    saves = nodes + parameters
+    lines += [f"save {' '.join(saves[n:n + 8])}" for n in range(0, len(saves), 8)]
+
+    # DC POINTS
+    points = dc_points()
+    for start, stop, step in sweeps_for(sweep):
+        lines.append(f"dc vcode {start} {stop} {step}")
+        for code in range(start, stop + 1, step):
+            index = (code - start) // step
+            for point in points.get(code, []):
+                probes = nodes[1:] if point.startswith("elements") else nodes[:1] + nodes[4:]
+                if point.startswith("elements"):
+                    probes += [r_dc(unit) for unit, _, _ in units] + [gds(name) for name in on_at[code]]
+                lines.append(f"echo \"point {point}\"")
+                lines += [f"print {' '.join(f'{probe}[{index}]' for probe in probes[n:n + 8])}"
+                          for n in range(0, len(probes), 8)]
 
     # SWEEP
     # whole codes, each point starting from the code below, as the linearity bench sweeps
     if sweep:
-        lines += ["dc vcode 0 511 1",
-                  "shell rm -f sweep_gain1.txt sweep_gain2.txt",
+        lines += ["shell rm -f sweep_gain1.txt sweep_gain2.txt",
                   "let step = 0",
                   "while step < 512",
                   "  let out = v(vout)[step]",
@@ -131,19 +173,7 @@ def control(units, fingers, sweep):
                   "  end",
                   "  let step = step + 1",
                   "end"]
-
-    # ELEMENT POINTS
-    for code, names in on_at.items():
-        lines += [f"alter vcode dc = {code}", "op", f"echo \"point elements {code}\""]
-        probes = ["v(vrefsrc)", "v(vref)", "i(vrefsrc)"] + [r_dc(unit) for unit, _, _ in units]
-        probes += [gds(name) for name in names]
-        lines += [f"print {' '.join(probes[n:n + 8])}" for n in range(0, len(probes), 8)]
-
-    # BUFFER POINTS
-    for gain in model.GAINS:
-        for code in BUFFER_CODES:
-            lines += [f"alter vcode dc = {vcode(gain, code)}", "op", f"echo \"point buffer {gain} {code}\"",
-                      "print v(xdac.ladder) v(xdac.fb) v(vout) v(xdac.xdivider.mid)"]
+    lines.append("delete all")
 
     # NOISE
     low, high = model.NOISE_BAND_HZ
@@ -181,7 +211,7 @@ def read_points(text):
         if current is None or current == "end" or not match:
             continue
         try:
-            points[current].append((match.group(1).lower(), float(match.group(2))))
+            points[current].append((SWEEP_INDEX.sub("", match.group(1).lower()), float(match.group(2))))
         except ValueError:
             raise BenchError(f"point {current}: '{line.strip()}' holds no number") from None
     return points

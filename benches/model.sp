@@ -7,4 +7,7 @@ vdd vdd 0 dc {vdd} ac 1
 
 * KLU breaks .noise
 .options sparse
+* Every cold operating point of this deck fails its first Newton run, and gmin stepping
+* then starts again from zero, so the first run is skipped.
+.options noopiter
 .end

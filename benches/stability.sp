@@ -22,6 +22,10 @@ cload vout 0 {cload}
 vprobe inn fb dc 0 ac 0
 iprobe 0 inn dc 0 ac 0
 
+* Every ac's operating point fails its first Newton run, and gmin stepping then starts
+* again from zero, so the first run is skipped.
+.options noopiter
+
 .control
 * codes 16 and 255 in gain 1, then in gain 2, each with the switch closed (track: the
 * load through the switch) and open (hold: BUF alone), each curve written out for the plots
