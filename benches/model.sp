@@ -8,6 +8,7 @@ vdd vdd 0 dc {vdd} ac 1
 * KLU breaks .noise
 .options sparse
 * Every cold operating point of this deck fails its first Newton run, and gmin stepping
-* then starts again from zero, so the first run is skipped.
-.options noopiter
+* then starts again from zero, so the first run is skipped. Gmin steps of 2 instead of 10
+* take a third to a half fewer iterations to the same solution.
+.options noopiter gminfactor=2
 .end

@@ -23,8 +23,9 @@ vprobe inn fb dc 0 ac 0
 iprobe 0 inn dc 0 ac 0
 
 * Every ac's operating point fails its first Newton run, and gmin stepping then starts
-* again from zero, so the first run is skipped.
-.options noopiter
+* again from zero, so the first run is skipped. Gmin steps of 2 instead of 10 take a third
+* to a half fewer iterations to the same solution.
+.options noopiter gminfactor=2
 
 .control
 * codes 16 and 255 in gain 1, then in gain 2, each with the switch closed (track: the
