@@ -111,10 +111,11 @@ def vcode(gain, code):
 def sweeps_for(sweep):
     """DC sweeps that hold every element and buffer point, as (start, stop, step) in sweep codes.
 
-    Every point but the first of a sweep starts from the point before it, where a cold
-    operating point falls back to gmin stepping at about a thousand iterations.
+    Only the first point of a sweep is a cold operating point, which falls back to gmin
+    stepping. Every later point starts from the one before it.
     """
     if sweep:
+        # whole codes, each point starting from the code below, as the linearity bench sweeps
         return [(0, 511, 1)]
     return [(0, 192, 64), (16, 272, 256), (255, 511, 256), (320, 448, 64)]
 
@@ -129,37 +130,35 @@ def dc_points():
 
 
 def control(units, fingers, sweep):
-    """The control section: DC sweeps for the element and buffer points, the sweep of every code at tt, then noise."""
+    """The control section: element and buffer points from DC sweeps, the sweep of every code at tt, then noise."""
     lines = [".control"]
-    switches = [name for group in fingers.values() for name, _, _ in group]
     on_at = {0: [name for gate, group in fingers.items() if switch_place(gate)[1] == "ground"
                  for name, _, _ in group],
              255: [name for gate, group in fingers.items()
                    if switch_place(gate)[1] == "reference" or gate == "VDRV" for name, _, _ in group]}
-    nodes = ["v(vout)", "v(vrefsrc)", "v(vref)", "i(vrefsrc)", "v(xdac.ladder)", "v(xdac.fb)", "v(xdac.xdivider.mid)"]
-    parameters = [r_dc(unit) for unit, _, _ in units] + [gds(name) for name in switches]
+    reference = ["v(vrefsrc)", "v(vref)", "i(vrefsrc)"]
+    units_dc = [r_dc(unit) for unit, _, _ in units]
+    buffer = ["v(xdac.ladder)", "v(xdac.fb)", "v(vout)", "v(xdac.xdivider.mid)"]
 
     # SAVED VECTORS
-    # a DC sweep keeps a device's parameter only when it is saved, and a save list keeps nothing else
-    saves = nodes + parameters
+    # a DC sweep keeps a device parameter only when it is saved, and a save list keeps nothing else
+    saves = reference + buffer + units_dc + [gds(name) for group in fingers.values() for name, _, _ in group]
     lines += [f"save {' '.join(saves[n:n + 8])}" for n in range(0, len(saves), 8)]
 
-    # DC POINTS
+    # ELEMENT AND BUFFER POINTS
     points = dc_points()
     for start, stop, step in sweeps_for(sweep):
         lines.append(f"dc vcode {start} {stop} {step}")
         for code in range(start, stop + 1, step):
             index = (code - start) // step
             for point in points.get(code, []):
-                probes = nodes[1:] if point.startswith("elements") else nodes[:1] + nodes[4:]
-                if point.startswith("elements"):
-                    probes += [r_dc(unit) for unit, _, _ in units] + [gds(name) for name in on_at[code]]
+                probes = reference + units_dc + [gds(name) for name in on_at[code]] \
+                    if point.startswith("elements") else buffer
                 lines.append(f"echo \"point {point}\"")
                 lines += [f"print {' '.join(f'{probe}[{index}]' for probe in probes[n:n + 8])}"
                           for n in range(0, len(probes), 8)]
 
-    # SWEEP
-    # whole codes, each point starting from the code below, as the linearity bench sweeps
+    # SWEEP FILES
     if sweep:
         lines += ["shell rm -f sweep_gain1.txt sweep_gain2.txt",
                   "let step = 0",
@@ -173,6 +172,7 @@ def control(units, fingers, sweep):
                   "  end",
                   "  let step = step + 1",
                   "end"]
+    # the save list would also drop the noise plots
     lines.append("delete all")
 
     # NOISE
