@@ -27,6 +27,7 @@ BUFFER_CODES = (16, 64, 128, 192, 255)
 NOISE_POINTS = ((1, 128), (1, 255), (2, 128), (2, 255))
 SWEEP_CORNER = "tt"
 VALUE = re.compile(r"^(\S.*?)\s+=\s+(\S+)\s*$")
+SWEEP_INDEX = re.compile(r"\[\d+\]$")  # a value read from one point of a sweep
 
 
 class BenchError(RuntimeError):
@@ -107,19 +108,59 @@ def vcode(gain, code):
     return code + 256 * (gain - 1)
 
 
+def sweeps_for(sweep):
+    """DC sweeps that hold every element and buffer point, as (start, stop, step) in sweep codes.
+
+    Only the first point of a sweep is a cold operating point, which falls back to gmin
+    stepping. Every later point starts from the one before it.
+    """
+    if sweep:
+        # whole codes, each point starting from the code below, as the linearity bench sweeps
+        return [(0, 511, 1)]
+    return [(0, 192, 64), (16, 272, 256), (255, 511, 256), (320, 448, 64)]
+
+
+def dc_points():
+    """Point names of the log at each sweep code, elements first."""
+    points = {code: [f"elements {code}"] for code in (0, 255)}
+    for gain in model.GAINS:
+        for code in BUFFER_CODES:
+            points.setdefault(vcode(gain, code), []).append(f"buffer {gain} {code}")
+    return points
+
+
 def control(units, fingers, sweep):
-    """The control section: the sweep at tt, then element points, buffer points and noise."""
+    """The control section: element and buffer points from DC sweeps, the sweep of every code at tt, then noise."""
     lines = [".control"]
     on_at = {0: [name for gate, group in fingers.items() if switch_place(gate)[1] == "ground"
                  for name, _, _ in group],
              255: [name for gate, group in fingers.items()
                    if switch_place(gate)[1] == "reference" or gate == "VDRV" for name, _, _ in group]}
+    reference = ["v(vrefsrc)", "v(vref)", "i(vrefsrc)"]
+    units_dc = [r_dc(unit) for unit, _, _ in units]
+    buffer = ["v(xdac.ladder)", "v(xdac.fb)", "v(vout)", "v(xdac.xdivider.mid)"]
 
-    # SWEEP
-    # whole codes, each point starting from the code below, as the linearity bench sweeps
+    # SAVED VECTORS
+    # a DC sweep keeps a device parameter only when it is saved, and a save list keeps nothing else
+    saves = reference + buffer + units_dc + [gds(name) for group in fingers.values() for name, _, _ in group]
+    lines += [f"save {' '.join(saves[n:n + 8])}" for n in range(0, len(saves), 8)]
+
+    # ELEMENT AND BUFFER POINTS
+    points = dc_points()
+    for start, stop, step in sweeps_for(sweep):
+        lines.append(f"dc vcode {start} {stop} {step}")
+        for code in range(start, stop + 1, step):
+            index = (code - start) // step
+            for point in points.get(code, []):
+                probes = reference + units_dc + [gds(name) for name in on_at[code]] \
+                    if point.startswith("elements") else buffer
+                lines.append(f"echo \"point {point}\"")
+                lines += [f"print {' '.join(f'{probe}[{index}]' for probe in probes[n:n + 8])}"
+                          for n in range(0, len(probes), 8)]
+
+    # SWEEP FILES
     if sweep:
-        lines += ["dc vcode 0 511 1",
-                  "shell rm -f sweep_gain1.txt sweep_gain2.txt",
+        lines += ["shell rm -f sweep_gain1.txt sweep_gain2.txt",
                   "let step = 0",
                   "while step < 512",
                   "  let out = v(vout)[step]",
@@ -131,19 +172,8 @@ def control(units, fingers, sweep):
                   "  end",
                   "  let step = step + 1",
                   "end"]
-
-    # ELEMENT POINTS
-    for code, names in on_at.items():
-        lines += [f"alter vcode dc = {code}", "op", f"echo \"point elements {code}\""]
-        probes = ["v(vrefsrc)", "v(vref)", "i(vrefsrc)"] + [r_dc(unit) for unit, _, _ in units]
-        probes += [gds(name) for name in names]
-        lines += [f"print {' '.join(probes[n:n + 8])}" for n in range(0, len(probes), 8)]
-
-    # BUFFER POINTS
-    for gain in model.GAINS:
-        for code in BUFFER_CODES:
-            lines += [f"alter vcode dc = {vcode(gain, code)}", "op", f"echo \"point buffer {gain} {code}\"",
-                      "print v(xdac.ladder) v(xdac.fb) v(vout) v(xdac.xdivider.mid)"]
+    # the save list would also drop the noise plots
+    lines.append("delete all")
 
     # NOISE
     low, high = model.NOISE_BAND_HZ
@@ -181,7 +211,7 @@ def read_points(text):
         if current is None or current == "end" or not match:
             continue
         try:
-            points[current].append((match.group(1).lower(), float(match.group(2))))
+            points[current].append((SWEEP_INDEX.sub("", match.group(1).lower()), float(match.group(2))))
         except ValueError:
             raise BenchError(f"point {current}: '{line.strip()}' holds no number") from None
     return points
