@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from coqladder import linearity, straps  # noqa: E402
 
 USAGE = "usage: python3 benches/drawn_core.py DECK STRAP_REPORT SWEEP [SWEEP]"
+BUFFER_NODES = "buffer_nodes.txt"  # written by the deck at every point
 
 
 def compose(deck, header, cells):
@@ -51,8 +52,8 @@ def main(argv=None):
     (folder / "run.sp").write_text(compose(deck, header, folder / "cells_straps.spice"))
 
     # SIMULATION
-    for sweep in sweeps:
-        (folder / sweep).unlink(missing_ok=True)
+    for name in sweeps + [BUFFER_NODES]:
+        (folder / name).unlink(missing_ok=True)
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
@@ -62,7 +63,8 @@ def main(argv=None):
         return 1
 
     # FIGURES
-    status = linearity.main(["--log", str(folder / "run.log")] + [str(folder / sweep) for sweep in sweeps])
+    status = linearity.main(["--log", str(folder / "run.log"), "--nodes", str(folder / BUFFER_NODES)]
+                            + [str(folder / sweep) for sweep in sweeps])
     if status:
         return status
     try:

@@ -8,22 +8,48 @@ vdd vdd 0 {vdd}
 vunit unit 0 1
 xunit unit 0 0 rppd w=2e-6 l=200e-6 b=0
 
+* A few points of every sweep fail plain Newton from the code below and fall back to
+* gmin stepping, which restarts from zero, so more Newton iterations there only add cost.
+* With itl2=15 and noopiter the fallback comes sooner and the curve is unchanged.
+.options itl2=15 noopiter
+
 .control
 set numdgt=10
+set buffer_nodes = ( tail fd fo mg x ld lo vbn vbnc vpc pk nk z )
+save vout i(vunit) vdd
+foreach node $buffer_nodes
+  save xdac.xbuffer.$node
+end
+
 * codes 0 to 255 in gain 1, then in gain 2, each point starting from the code below
 dc vcode 0 511 1
-shell rm -f sweep_gain1.txt sweep_gain2.txt unit_ohm.txt
+shell rm -f sweep_gain1.txt sweep_gain2.txt unit_ohm.txt buffer_nodes.txt
 let unit_ohm = 1/abs(i(vunit)[0])
 echo "$&unit_ohm" > unit_ohm.txt
+
+* buffer nodes at every point, for the check against nonphysical solutions
+let supply = v(vdd)[0]
+echo "vdd $&supply" > buffer_nodes.txt
+echo nodes $buffer_nodes >> buffer_nodes.txt
+
 let step = 0
 while step < 512
   let out = v(vout)[step]
   if step < 256
+    let gain = 1
+    let range_code = step
     echo "$&step $&out" >> sweep_gain1.txt
   else
+    let gain = 2
     let range_code = step - 256
     echo "$&range_code $&out" >> sweep_gain2.txt
   end
+  set row = "$&gain $&range_code"
+  foreach node $buffer_nodes
+    let volts = v(xdac.xbuffer.$node)[step]
+    set row = "$row $&volts"
+  end
+  echo "$row" >> buffer_nodes.txt
   let step = step + 1
 end
 .endc

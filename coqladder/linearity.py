@@ -187,6 +187,27 @@ def _summary(label, result):
 
 TRANSIENT_FALLBACK = "Transient op started"
 
+# A DC state of the buffer lies within its rails but for leakage, since every source
+# in the deck does. The nonphysical solution in the tool notes put X at -620 V.
+NODE_MARGIN = 0.5  # V beyond VSS or VDD
+VSS = 0.0
+GAINS = (1, 2)
+
+
+@dataclass
+class BufferNodes:
+    path: str
+    vdd: float
+    names: list
+    volts: dict  # (gain, code) to the node voltages, in the order of names
+
+    def extremes(self):
+        """Lowest and highest node voltage over the sweep, each as (volts, node, gain, code)."""
+        points = [(value, name, gain, code)
+                  for (gain, code), values in self.volts.items()
+                  for name, value in zip(self.names, values)]
+        return min(points), max(points)
+
 
 def check_log(path):
     """A point that ngspice settled by its transient fallback leaves latches unsettled, so the sweep is refused."""
@@ -199,19 +220,94 @@ def check_log(path):
         raise SweepError(f"{path}: {count} operating point(s) fell back to a transient")
 
 
+def read_nodes(path):
+    """Buffer node voltages at every code of both ranges, as the linearity deck writes them."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.readlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SweepError(f"{path}: cannot read buffer nodes ({error})") from None
+
+    vdd = None
+    names = None
+    volts = {}
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if not text or text[0] in "*#":
+            continue
+        where = f"{path} line {number}"
+        fields = text.split()
+
+        # header lines
+        if fields[0] == "vdd":
+            if vdd is not None or len(fields) != 2:
+                raise SweepError(f"{where}: expected one 'vdd VOLTS' line")
+            vdd = _parse_volts(fields[1], where)
+            continue
+        if fields[0] == "nodes":
+            if names is not None or len(fields) < 2:
+                raise SweepError(f"{where}: expected one 'nodes NAME...' line")
+            names = fields[1:]
+            continue
+        if vdd is None or names is None:
+            raise SweepError(f"{where}: point before the vdd and nodes lines")
+
+        # one point
+        if len(fields) != 2 + len(names):
+            raise SweepError(f"{where}: expected gain, code and {len(names)} voltages, found {len(fields)} fields")
+        gain = _parse_code(fields[0], where)
+        code = _parse_code(fields[1], where)
+        if gain not in GAINS:
+            raise SweepError(f"{where}: gain {gain} is not 1 or 2")
+        if not 0 <= code < CODES:
+            raise SweepError(f"{where}: code {code} is outside 0 to {CODES - 1}")
+        if (gain, code) in volts:
+            raise SweepError(f"{where}: gain-{gain} code {code} repeats")
+        volts[(gain, code)] = [_parse_volts(field, where) for field in fields[2:]]
+
+    if vdd is None or names is None:
+        raise SweepError(f"{path}: no vdd or nodes line")
+    for gain in GAINS:
+        missing = [code for code in range(CODES) if (gain, code) not in volts]
+        if missing:
+            raise SweepError(f"{path}: gain {gain} misses codes {_ranges(missing)}")
+    return BufferNodes(path=str(path), vdd=vdd, names=names, volts=volts)
+
+
+def check_nodes(nodes, margin=NODE_MARGIN):
+    """Refuse a sweep in which any buffer node lies more than margin outside VSS to VDD."""
+    for (gain, code), values in sorted(nodes.volts.items()):
+        for name, value in zip(nodes.names, values):
+            if value < VSS - margin:
+                side = f"{VSS - value:.4g} V below VSS"
+            elif value > nodes.vdd + margin:
+                side = f"{value - nodes.vdd:.4g} V above VDD ({nodes.vdd:g} V)"
+            else:
+                continue
+            raise SweepError(
+                f"{nodes.path}: gain-{gain} code {code}: buffer node {name} at {value:.6g} V lies {side}, "
+                f"beyond the {margin:g} V margin, so the point is not a physical DC state")
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
-    log = None
-    if args[:1] == ["--log"] and len(args) > 1:
-        log, args = args[1], args[2:]
+    options = {"--log": None, "--nodes": None}
+    while args[:1] and args[0] in options and len(args) > 1:
+        options[args[0]], args = args[1], args[2:]
+    log, node_file = options["--log"], options["--nodes"]
     if len(args) not in (1, 2):
-        print("usage: python3 -m coqladder.linearity [--log RUN_LOG] SWEEP | GAIN1_FILE GAIN2_FILE", file=sys.stderr)
+        print("usage: python3 -m coqladder.linearity [--log RUN_LOG] [--nodes BUFFER_NODES] "
+              "SWEEP | GAIN1_FILE GAIN2_FILE", file=sys.stderr)
         return 2
 
     # every figure is formed before any is printed
     try:
         if log is not None:
             check_log(log)
+        nodes = None
+        if node_file is not None:
+            nodes = read_nodes(node_file)
+            check_nodes(nodes)
         results = [analyse(read_sweep(path)) for path in args]
         ratio = slope_ratio(*results) if len(results) == 2 else None
     except SweepError as error:
@@ -230,6 +326,10 @@ def main(argv=None):
     for label, result in zip(labels, results):
         for line in _summary(label, result):
             print(line)
+    if nodes is not None:
+        low, high = nodes.extremes()
+        print(f"* buffer nodes: lowest {low[0]:.6g} V ({low[1]}, gain-{low[2]} code {low[3]}), "
+              f"highest {high[0]:.6g} V ({high[1]}, gain-{high[2]} code {high[3]}), VDD {nodes.vdd:g} V")
     return 0
 
 

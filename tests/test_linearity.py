@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coqladder.linearity import SweepError, analyse, read_sweep, slope_ratio
+from coqladder.linearity import SweepError, analyse, check_nodes, read_nodes, read_sweep, slope_ratio
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -230,3 +230,52 @@ def test_missing_and_blank_files(tmp_path):
         read_sweep(blank)
     with pytest.raises(SweepError, match="cannot read"):
         read_sweep(tmp_path / "absent.txt")
+
+
+# BUFFER NODES
+
+def test_clean_nodes_pass():
+    nodes = read_nodes(CASES / "nodes_clean.txt")
+    assert nodes.vdd == pytest.approx(3.3)
+    assert len(nodes.names) == 13
+    assert len(nodes.volts) == 512
+    check_nodes(nodes)
+    low, high = nodes.extremes()
+    assert low == (pytest.approx(-0.45), "nk", 1, 0)
+    assert high == (pytest.approx(3.75), "pk", 2, 255)
+
+
+def test_clean_nodes_pass_the_command():
+    done = run("--log", "log_converged.txt", "--nodes", "nodes_clean.txt", "bow_plus.txt", "ratio_gain2_error.txt")
+    assert done.returncode == 0
+    assert done.stdout.splitlines()[0] == "inl_lsb = 0.3"
+    assert "* buffer nodes: lowest -0.45 V (nk, gain-1 code 0)" in done.stdout
+
+
+@pytest.mark.parametrize("name, message", [
+    ("nodes_below_vss.txt", "gain-2 code 37: buffer node tail at -43 V lies 43 V below VSS"),
+    ("nodes_above_vdd.txt", "gain-1 code 200: buffer node mg at 3.85 V lies 0.55 V above VDD"),
+])
+def test_node_outside_the_rails_fails(name, message):
+    with pytest.raises(SweepError, match=message):
+        check_nodes(read_nodes(CASES / name))
+    done = run("--nodes", name, "bow_plus.txt", "ratio_gain2_error.txt")
+    assert done.returncode == 1
+    assert " = " not in done.stdout
+    assert message in done.stderr
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such_nodes.txt", "cannot read buffer nodes"),
+    ("nodes_garbled.txt", "line 302: voltage 'abc' is not a number"),
+    ("nodes_short_row.txt", "line 302: expected gain, code and 13 voltages, found 4 fields"),
+    ("nodes_missing_code.txt", "gain 2 misses codes 255"),
+    ("empty.txt", "no vdd or nodes line"),
+])
+def test_unreadable_nodes_fail(name, message):
+    with pytest.raises(SweepError, match=message):
+        read_nodes(CASES / name)
+    done = run("--nodes", name, "bow_plus.txt", "ratio_gain2_error.txt")
+    assert done.returncode == 1
+    assert " = " not in done.stdout
+    assert message in done.stderr

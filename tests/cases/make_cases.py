@@ -99,3 +99,26 @@ write("code_out_of_range.txt", good + ["256 1.2012"])
 write("empty.txt", [])
 write("falling.txt", rows(list(reversed(ramp()))))
 write("flat.txt", rows([0.6] * 256))
+
+# BUFFER NODES
+NODES = ["tail", "fd", "fo", "mg", "x", "ld", "lo", "vbn", "vbnc", "vpc", "pk", "nk", "z"]
+
+
+def node_rows(changes=None):
+    changes = changes or {}
+    lines = ["vdd 3.3", "nodes " + " ".join(NODES)]
+    for gain in (1, 2):
+        for code in CODES:
+            volts = [0.3 + 2.3 * index / (len(NODES) - 1) for index in range(len(NODES))]
+            for name, value in changes.get((gain, code), {}).items():
+                volts[NODES.index(name)] = value
+            lines.append(f"{gain} {code} " + " ".join(f"{value:.6g}" for value in volts))
+    return lines
+
+
+write("nodes_clean.txt", node_rows({(1, 0): {"nk": -0.45}, (2, 255): {"pk": 3.75}}))
+write("nodes_below_vss.txt", node_rows({(2, 37): {"x": -620.0, "tail": -43.0}}))
+write("nodes_above_vdd.txt", node_rows({(1, 200): {"mg": 3.85}}))
+write("nodes_garbled.txt", replace(node_rows(), 300, "2 42 0.3 0.49 0.68 abc 1.07 1.26 1.45 1.65 1.84 2.03 2.22 2.42 2.6"))
+write("nodes_short_row.txt", replace(node_rows(), 300, "2 42 0.3 0.49"))
+write("nodes_missing_code.txt", node_rows()[:-1])
