@@ -8,10 +8,10 @@ vdd vdd 0 {vdd}
 vunit unit 0 1
 xunit unit 0 0 rppd w=2e-6 l=200e-6 b=0
 
-* A few points of every sweep fail plain Newton from the code below and fall back to
-* gmin stepping, which restarts from zero, so more Newton iterations there only add cost.
-* With itl2=15 and noopiter the fallback comes sooner and the curve is unchanged.
-.options itl2=15 noopiter
+* The few points that fail plain Newton from the code below fall back to gmin stepping,
+* which starts again from zero. noopiter skips the operating-point try of up to 100
+* iterations before it, which almost never converges where the sweep's 50 did not.
+.options noopiter
 
 .control
 set numdgt=10
