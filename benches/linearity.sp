@@ -10,8 +10,9 @@ xunit unit 0 0 rppd w=2e-6 l=200e-6 b=0
 
 * The few points that fail plain Newton from the code below fall back to gmin stepping,
 * which starts again from zero. noopiter skips the operating-point try of up to 100
-* iterations before it, which almost never converges where the sweep's 50 did not.
-.options noopiter
+* iterations before it, which almost never converges where the sweep's 50 did not, and
+* gmin steps of 2 instead of 10 reach the same point in fewer iterations.
+.options noopiter gminfactor=2
 
 .control
 set numdgt=10
