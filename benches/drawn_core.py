@@ -9,8 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from coqladder import linearity, straps  # noqa: E402
 
-USAGE = "usage: python3 benches/drawn_core.py DECK STRAP_REPORT SWEEP [SWEEP]"
-BUFFER_NODES = "buffer_nodes.txt"  # written by the deck at every point
+USAGE = "usage: python3 benches/drawn_core.py [--nodes BUFFER_NODES] DECK STRAP_REPORT SWEEP [SWEEP]"
 
 
 def compose(deck, header, cells):
@@ -27,6 +26,10 @@ def compose(deck, header, cells):
 
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
+    # the buffer's node file, which only a deck with the buffer writes
+    nodes = None
+    if args[:1] == ["--nodes"] and len(args) > 1:
+        nodes, args = args[1], args[2:]
     if len(args) < 3:
         print(USAGE, file=sys.stderr)
         return 2
@@ -52,7 +55,7 @@ def main(argv=None):
     (folder / "run.sp").write_text(compose(deck, header, folder / "cells_straps.spice"))
 
     # SIMULATION
-    for name in sweeps + [BUFFER_NODES]:
+    for name in sweeps + ([nodes] if nodes else []):
         (folder / name).unlink(missing_ok=True)
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -63,8 +66,8 @@ def main(argv=None):
         return 1
 
     # FIGURES
-    status = linearity.main(["--log", str(folder / "run.log"), "--nodes", str(folder / BUFFER_NODES)]
-                            + [str(folder / sweep) for sweep in sweeps])
+    checks = ["--log", str(folder / "run.log")] + (["--nodes", str(folder / nodes)] if nodes else [])
+    status = linearity.main(checks + [str(folder / sweep) for sweep in sweeps])
     if status:
         return status
     try:
