@@ -6,9 +6,10 @@
 .options klu
 
 .control
-* Any XSPICE device makes ngspice cut trtol from 7 to 1. Back at 7 the figures hold
-* within their tolerance in about half the time (design notes).
-set xtrtol=7
+* Any XSPICE device makes ngspice cut trtol from 7 to 1. At 7 the gate-stress peak at
+* ss_hot reads 3.1 mV low, between coarser time points, and at 2 it reads 0.5 mV low
+* in 10% less time than at 1 (design notes).
+set xtrtol=2
 * the gate-stress post reads every MOS from this listing and its nodes from function.raw;
 * nointernals leaves out the seven internal nodes of each PSP device
 listing e
