@@ -38,9 +38,10 @@ test:
 function: all
 	signoff sim signoff/coqladder.toml function --corner tt
 
-# curves in doc/, from runs at tt under build/plots
+# curves in doc/, from runs at tt under build/plots, or from the run folders of a
+# signoff run with RUN=build/signoff/coqladder
 plots: all
-	python3 doc/plot_curves.py
+	python3 doc/plot_curves.py $(if $(RUN),--run $(RUN))
 
 # the error model drawn 1000 times at each corner, from ten mismatch samples of the
 # model bench there, into doc/yield.md
