@@ -213,6 +213,8 @@ A clean-clone CI run of commit 37e6802 took 220 CPU-minutes, about 110 minutes o
 
 - With xtrtol at 7 the start-up deck stopped at tt ("Timestep too small" at 4.87 us, trouble with node vref), during the VDD-first ramp. With xtrtol at 3 and a 20 ns step it ran at tt, ss_hot and ff_cold but stopped in the same way at ss_cold (6.03 us) and with VDD at 3.6 V at tt (4.60 us) and ss_cold (4.96 us). With xtrtol at 3 and the 10 ns step every run passed, in 967 CPU-seconds for the four runs at tt and ss_cold, against 830 s with trtol 1 and the 20 ns step, which the deck keeps. With trtol 1, a 20 ns step stays clear of the failure at every run tried, where the earlier 50 ns step had stopped at tt.
 - Other paths of the linearity sweep did not remove its gmin steppings. Half or quarter codes before the failing codes moved the fallback to the half code at 127.5 at tt and to most half codes at ss_cold. A descending sweep took 11316 iterations at tt and 18642 at ss_cold, Gray-code order 13922 and interleaved ranges 62419. maxord made no difference, gmin factors of 100 and 1000 cost more, and `gminsteps=10` fell back to a transient three times. A higher itl2 costs more (63246 iterations at ss_cold with itl2=400). A lower one also limits each gmin step: itl2=15 saved 20% at tt and ss_cold, but at ff_cold sample 6 a gmin stepping failed into a transient operating point, which the linearity measure refuses, so the sweep keeps the default itl2.
+- The function deck first ran at xtrtol 7 as well. In the clean-clone CI run of commit 53843b6 its largest gate-source voltage at ss_hot read 2.78355 V against 2.78668 V, 3.1 mV lower and outside the 2 mV tolerance. The peak lies at 10.51 us on the park shifter's sense node, as the second clock after the reset release lets the park go, and the coarser steps of trtol 7 pass it at a lower value, so the earlier figure is the more accurate one. On copies of that run's ss_hot deck, xtrtol 1, 2, 3 and 4 read 2.78668, 2.78614, 2.78489 and 2.78411 V in 133, 120, 108 and 103 s of CPU (four runs at once). The deck now runs at 2. The other corners had read at most 0.77 mV low at 7.
+- In the same run the drawn core's own bench failed at every corner, because drawn_core.py now asked every deck for the buffer's node file and the core deck has no buffer. The node file is now an option of drawn_core.py that only the linearity bench gives.
 - A 20 ns maximum step in the settling deck, with xtrtol at 7, moved the settling times at tt by up to 0.009 us and a 50 ns step by up to 0.032 us, since the step changes the waveform near the band. The deck keeps 10 ns.
 
 ### Buffer nodes against nonphysical DC solutions
@@ -225,18 +227,18 @@ signoff starts the runs of a configuration in the order of the rows that need th
 A clean-clone CI run of commit 1798c3a took 160.2 CPU-minutes and 22 min 44 s on eight cores. The figures below come from one `signoff sim` of each bench at tt on that commit, with up to eight runs sharing the cores, and from copies of its run decks with `rusage all` after the analysis.
 
 - Whole-circuit transients (function, settling, ramp, start-up, VREF last, supply). Each deck holds the register in d_cosim, and ngspice prints "Reducing trtol to 1 for xspice 'A' devices": any XSPICE device lowers trtol from 7 to 1 unless the control variable xtrtol says otherwise, so these decks stepped under a truncation-error bound seven times tighter than the analog decks. A `.options trtol` line does not change it, which is why the trtol of 15 or 30 tried on the ramp deck (section Carry rows outside CI) changed nothing. The function run at tt took 7189 time points, 2432 rejected points, 31262 Newton iterations and 164 s.
-- Ramp deck, 322 s at tt. Of its 14948 time points about 2100 fall in the 12 us of power-up, about 280 in every microsecond of running clock and 800 to 1600 in every microsecond around a held step. The running clock costs 28 points a period: each 2 ns edge is a pair of PWL breakpoints, after which the step starts again at a tenth of the last one and doubles up to the 10 ns maximum.
+- Ramp deck, 322 s at tt. Of its 14948 time points about 2100 fall in the 12 us of power-up, about 280 in every microsecond of running clock and 800 to 1600 in every microsecond around a held step. The running clock costs 28 points a period: each 2 ns edge is a pair of PWL breakpoints, and after each the step falls to about 0.2 ns and doubles back up to the 10 ns maximum.
 - Start-up deck, 292 s at tt. 10800 of its 13988 time points lie in stretches where the 10 ns maximum step sets the pace (100 points a microsecond): the settled outputs before each final value, the power-down and the 20 us off time.
-- Settling and VREF-last decks, 180 s and 133 s at tt. Outside the loads and the reference ramp the 10 ns maximum step sets the pace in both.
+- Settling and VREF-last decks, 180 s and about 66 s a run at tt. Outside the loads and the reference ramp the 10 ns maximum step sets the pace in both.
 - Linearity bench, 28.8 s at tt, 30.5 s at ss_hot, 81.6 s at ss_cold and 37.8 s at ff_cold (nominal runs, user time, two at once). The whole-code sweep spends most of its Newton iterations in dynamic gmin stepping. ngspice's dynamic gmin stepping first sets every node and state to zero, so each point that fails plain Newton from the code below costs a whole operating point, 900 to 1400 iterations. With the sweep paused at every point (`stop after`, `resume` and `rusage totiter` in a copy of the run deck), the points that fell back at tt were the first point and gain-1 and gain-2 codes 4 and 128 (9178 iterations in all). At ss_cold the first point and 16 more fell back, at carries and near the floor of gain 2 (23317 iterations). The other corners and the samples fell back at 4 to 17 points.
 - Model bench, 67.5 s of ngspice time at tt and 36.6 s at ss_hot (copies of the run decks, one process on each of two cores). Every cold operating point of the whole core fails its first Newton run and falls back to dynamic gmin stepping, at about 1000 iterations. A tt run spent 25584 Newton iterations, about 1000 for each of its 16 cold operating points (2 for the element values, 10 for the buffer points, and one in each of the 4 noise analyses) and 9340 for the sweep.
 - Stability bench, 43.9 s at tt and 5 pF. Its 16 ac analyses each make their own cold operating point, two at every bias, and spent 16314 iterations.
-- Saved vectors and listings. The function, start-up and VREF-last decks keep every node (`save nointernals`, about 530 vectors and a 30 MB raw file for the function run) and print a 19 MB device listing for the gate-stress post. The post reads both in 1.2 s, and writing the raw file is a small share of the run, so these were left as they are.
+- Saved vectors and listings. The function, start-up and VREF-last decks keep every node (`save nointernals`, about 530 vectors and a 30 MB raw file for the function run) and print a 19 MB device listing for the gate-stress post. The post needs every node, since it judges every device, and reads both in 1.2 s, so these were left as they are. The time that ngspice spends writing the raw file was not measured apart.
 
 ### Cuts of the second CI work order
 We changed how the figures are computed, not the circuit, and compared every figure of both configurations' values.csv with the CI run of commit 1798c3a (`python3 benches/compare_values.py`, with the tolerance of the earlier work order: LSB figures within 0.005 LSB, times within 1% or 0.01 us, phase margin within 0.2 degrees, PSRR and noise within 0.2 dB and 1 uV, currents within 0.5 uA or 1%, voltages within 2 mV, the slope ratio within 5e-5, the model's residual ratio within 0.01, and flags, counts and the flow's figures as given).
 
-- The function, settling, ramp, VREF-last and supply decks set `xtrtol=7`, ngspice's own trtol for analog decks. At tt the function run took 4307 time points and 97.7 s instead of 7189 and 164 s, with the eight settled outputs unchanged to every printed digit and VDRV within 30 uV. The ramp run took 10617 points and 184 s instead of 14948 and 322 s, and its figures moved by at most 0.0002 LSB and 0.0053 us (ramp_settle, which reads the last time point outside the band). The settling run moved by at most 0.0005 us, the VREF-last run kept its start time of 1.245 us in 46 s instead of 133 s, and the supply current read 232.737 uA as before. The same decks at ss_cold, VDD 2.7 and 3.6 V, stayed within the tolerance (`signoff sim signoff/coqladder.toml BENCH --corner ss_cold`).
+- The settling, ramp, VREF-last and supply decks set `xtrtol=7`, ngspice's own trtol for analog decks, and the function deck sets `xtrtol=2` (below). At xtrtol 7 and tt the function run took 4307 time points and 97.7 s instead of 7189 and 164 s, with the eight settled outputs unchanged to every printed digit and VDRV within 30 uV (two copies of the deck run side by side). The ramp run took 10617 points and 184 s instead of 14948 and 322 s, and its figures moved by at most 0.0002 LSB and 0.0053 us (ramp_settle, which reads the last time point outside the band). The settling run moved by at most 0.0005 us, the VREF-last run kept its start time of 1.245 us and gained only about 10%, since its 10 ns maximum step sets the pace through most of the run, and the supply current read 232.737 uA as before. The same decks at ss_cold, VDD 2.7 and 3.6 V, stayed within the tolerance (`signoff sim signoff/coqladder.toml BENCH --corner ss_cold`).
 - The linearity deck sets `noopiter`, which skips the operating-point try of up to 100 iterations before each gmin stepping, and saves only the vectors that the bench reads. A nominal run took 25.4 s instead of 28.8 s at tt and 75.4 s instead of 81.6 s at ss_cold (user time, two at once), and over the 44 runs of the four corners every sweep point stayed within 0.1 uV (0.094 uV at ff_cold, read with `wrdata`). inl_lsb moved by at most 6.1e-5 LSB and dnl_lsb by 1.07e-4 LSB.
 - The model bench reads its element and buffer points from DC sweeps instead of 12 cold operating points. ngspice keeps `@n...nr1[r_dc]` and `@n...[gds]` in a sweep when they are saved. At tt the points come from the 512-point sweep, and at the other corners from four short sweeps (`0 192 64`, `16 272 256`, `255 511 256`, `320 448 64`). The jump between codes 255 and 511 falls back to a cold operating point whichever way it is swept. The save list would also drop the noise plots, so it is cleared before the noise analyses.
 - The model and stability decks set `noopiter gminfactor=2`. The first Newton run of a cold operating point is discarded anyway, since gmin stepping starts again from zero, and gmin steps of 2 reach the same solution in 377 to 836 iterations where steps of 10 took 892 to 1257. Steps of 1.5, 2.5, 3 and 4, and ngspice's fixed gmin stepping, took more.
