@@ -299,7 +299,11 @@ carry rows, which run by ``make carry``.
        before, the case is printed, and the supervisor of the power-state
        work order acts from VDD.
      - figure powerup_excursion_v of the startup_vref bench (CI run); the
-       datasheet's power-up section
+       datasheet's power-up section. The CI run of commit f87adcb shows
+       that this pulse (0.70 to 0.81 V on BUF over the corners) stays off
+       VOUT, at most 1.6 mV, since the PMOS, whose gate is at VSS, has
+       only that much gate drive, near its threshold; a larger excursion of
+       BUF would pass.
    * - E3. In the DVDD-first order the register is released and loaded
        before VDD ramps, and BUF peaks at 2.42 V as VDD passes 2.45 V;
        nothing in dac_ctrl knows VDD.

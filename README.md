@@ -66,7 +66,7 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 
 ## Results
 
-The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commit 079b862 with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which took 20 min 35 s (05:54 to 06:15 UTC) and 144.0 CPU-minutes (user 142.9, sys 1.1). They are those of its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`, which both end in SIGNOFF PASS and compared their lock. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`; doc/design_notes.md (section Output switch) records that run.
+The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commit f87adcb with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which took 17 min 3 s (11:56 to 12:13 UTC) and 118.6 CPU-minutes (user 117.1, sys 1.5). They are those of its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`, which both end in SIGNOFF PASS and compared their lock. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`; doc/design_notes.md (section Output switch) records that run.
 
 | Row | Limit | Worst over the corners |
 |---|---|---|
@@ -99,7 +99,7 @@ The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commi
 | VDRV, lowest where VDD is 3.3 V or more | 3.0 V | 3.042 V |
 | VREF current averaged over 100 ns, start-up | 1 mA | 0.042 mA |
 | DVS ramp, tracking just before each step | 1 LSB | 0.123 LSB |
-| DVS ramp, settling after BUSY falls (at the switch's close) | 2 us | 0.065 us |
+| DVS ramp, settling after BUSY falls (at the switch's close) | 2 us | 0.060 us |
 | DVS ramp, monotonic | 1 | 1: VOUT moves at most 0.17 LSB against the ramp (3.8 to 4.6 LSB before the output switch) |
 | Output switch on-resistance, 0 to 2.4 V | 2 kOhm | 1454 ohm (ss_hot) |
 | Carry steps on 5 pF, against each step (`make carry`, tt and ss_hot) | 0.5 LSB | 0.345 LSB |
@@ -114,21 +114,31 @@ The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same 
 
 ### Simulation time
 
-CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. The run above took 144.0 CPU-minutes and 20 min 35 s. The table gives each bench's runs in the run above and in the clean-clone run of commit 65c9203 (135.7 CPU-minutes, 19 min 4 s), from the start of each run's deck to the end of its log with eight runs sharing the cores. The whole-circuit runs are 10 to 20% slower for the two new level shifters and the output switch. The ramp runs started 9.6 minutes into the sign-off and the last run ended at 17.6 minutes.
+CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. The supervisor and power-down work that comes next adds whole-circuit runs at every corner, so the benches were first made cheaper, with no change to the circuit and no row, corner, sample or fault left out, to at most 125 CPU-minutes and 18 minutes. The run above took 118.6 CPU-minutes and 17 min 3 s, against 160.2 CPU-minutes and 22 min 44 s for the clean-clone run of commit 1798c3a on this kind of machine. Two earlier clean-clone runs of the same benches here took 113.2 CPU-minutes and 17 min 6 s (commit 0b108f6, the rows in another order) and 107.9 CPU-minutes and 16 min 40 s (commit 53843b6, with the function deck at trtol 7), so a run's CPU time varies by about 5% on this machine.
 
-| Bench | Runs | Seconds a run, 65c9203 | Seconds a run, 079b862 | Minutes, 65c9203 | Minutes, 079b862 |
+Every figure of both configurations' values.csv of the run above lies within the tolerance of the change against the run of 1798c3a (`python3 benches/compare_values.py`, 506 and 8 comparisons, none outside). doc/design_notes.md (sections Where each deck spent its time at commit 1798c3a, and Cuts of the second CI work order) gives each deck's profile, each cut with the figures it held, and the tries that failed.
+
+| Bench | Runs in all | CPU-minutes at tt, 1798c3a | at tt, 0b108f6 | in all, 1798c3a | in all, f87adcb |
 |---|---|---|---|---|---|
-| linearity | 44 | 23 to 86 | 25 to 80 | 31.9 | 32.2 |
-| startup | 5 | 226 to 293 | 245 to 276 | 21.0 | 22.2 |
-| ramp | 4 | 322 to 382 | 281 to 337 | 23.6 | 21.3 |
-| model | 14 | 31 to 94 | 52 to 96 | 17.2 | 18.1 |
-| function | 5 | 133 to 184 | 151 to 198 | 13.3 | 14.9 |
-| settling | 4 | 135 to 156 | 152 to 184 | 9.9 | 11.5 |
-| stability | 8 at 079b862 | | 23 to 68 | | 5.4 |
-| startup_vref | 5 | 52 to 61 | 55 to 70 | 4.7 | 5.2 |
-| the rest, with the build, the tests and the faults | | | | about 14 | about 13, by difference |
+| linearity | 44 | 4.68 | 4.06 | 39.2 | 29.3 |
+| startup | 5 | 5.03 | 3.74 | 24.4 | 19.9 |
+| ramp | 4 | 5.61 | 3.41 | 24.8 | 16.4 |
+| function | 5 | 3.12 | 2.87 | 16.0 | 14.1 |
+| settling | 4 | 2.70 | 2.02 | 11.6 | 9.8 |
+| model | 14 | 13.46 | 6.51 | 19.4 | 9.3 |
+| stability | 8 | 1.31 | 0.78 | 5.6 | 4.8 |
+| startup_vref | 5 | 1.11 | 1.02 | 6.3 | 4.8 |
+| supply | 1 | 1.70 | 1.34 | 1.9 | 1.6 |
+| flow | 1 | | | 2.1 | 2.2 |
+| drift | 4 | 0.18 | 0.19 | 1.0 | 1.0 |
+| psrr | 4 | 0.09 | 0.08 | 0.5 | 0.5 |
+| switches (ss_hot only) | 1 | | | under 0.2 | 0.1 |
+| out_switch_ron, noise_check, logic | 9 | under 0.01 each | under 0.01 each | under 0.2 each | under 0.05 in all |
+| the four faults' runs | | | | 9.1 | 3.7 |
 
-Every held ramp step adds two switching events of a level shifter, each about 330 time points of the whole-circuit transient, so the ramp deck's three ramps now take two steps each, into and out of their carry, and the carry rows on 5 pF run by `make carry` outside CI. The stability bench runs the hold state with 5 pF only, where the load is off the loop, and steps 10 points a decade. doc/design_notes.md (section Output switch) gives each change with the figures it held. Before that, from commit 37e6802 (220 CPU-minutes, 33 min 7 s) to 65c9203, the sweeps came to step whole codes instead of quarter codes, the function, settling, supply, ramp and VREF-last decks came to run on ngspice's KLU solver, the function deck took steps of up to 50 ns and the settling deck of up to 10 ns, and the start-up run lost 72 us of idle time; doc/design_notes.md (section Simulation time of a CI run) gives those changes. At 65c9203 the stability bench was counted in the rest. signoff starts the runs in the order of the rows that need them, with the specification's rows first, so the order of the [[bench]] tables does not change it. The ramp rows, the longest of the project's own, head the project's rows in signoff/coqladder.toml.
+The columns in all are the sums of each run's time, from the first to the last file of its run folder under build/signoff, with eight runs sharing the cores: for 1798c3a from its CI run (the sums kept with its values.csv), for f87adcb from the run above. The later fault figure is the sum of the runs inside the faults' folders, without their builds. The baselines do not say how the earlier one was read, so the two fault figures may not compare. The columns at tt come from `signoff sim signoff/coqladder.toml BENCH --corner tt -j 4` on worktrees of 1798c3a and 0b108f6, whose benches are those of f87adcb, run side by side so that both shared the eight cores alike, and hold only the runs that CI makes at tt (for linearity and model the 10 mismatch samples as well). flow and logic run at no corner.
+
+Most of the cut came from three findings. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, so the whole-circuit decks stepped under a seven times tighter error bound than the analog decks: the settling, ramp, VREF-last and supply decks now set trtol back to 7 and the function deck to 2, which holds its gate-stress peak. Every cold operating point of the whole core fails its first Newton run and restarts dynamic gmin stepping from zero, at about 1000 iterations: the model bench now takes its element and buffer points from DC sweeps instead of 12 cold operating points, and the linearity, model and stability decks skip the first Newton run and step gmin by 2 instead of 10. The start-up deck steps at up to 20 ns instead of 10 ns through its idle stretches, and reads its start time by interpolation. signoff starts the runs in the order of the rows that need them, with the specification's rows first, so the project's rows now begin with those of its longest runs: the start-up run at ss_cold with VDD 3.6 V, the ramp, and the function run at the same point.
 
 ## Set-up and use
 
@@ -150,4 +160,4 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the drawn core (signoff/r2r_core.toml) and of the whole circuit (signoff/coqladder.toml), and `.ci/run` does everything that CI does. `make yield` runs the model bench in 10 mismatch samples at each corner and writes the 1000-draw model yield to doc/yield.md. `make plots` makes the datasheet's curves from runs at tt under build/plots. `make carry` runs the carry rows of the output switch on 5 pF at tt and ss_hot (benches/design.toml), which are outside CI for their time; doc/design_notes.md records its run. `signoff sim benches/design.toml switch_edges --corner tt` shows the switch's open and close with the code held.
+`make signoff` runs the whole sign-off of the drawn core (signoff/r2r_core.toml) and of the whole circuit (signoff/coqladder.toml), and `.ci/run` does everything that CI does. `make yield` runs the model bench in 10 mismatch samples at each corner and writes the 1000-draw model yield to doc/yield.md. `make plots` makes the datasheet's curves from runs at tt under build/plots, and `make plots RUN=build/signoff/coqladder` draws them from the tt runs of a finished `signoff run` instead. `make carry` runs the carry rows of the output switch on 5 pF at tt and ss_hot (benches/design.toml), which are outside CI for their time; doc/design_notes.md records its run. `signoff sim benches/design.toml switch_edges --corner tt` shows the switch's open and close with the code held.

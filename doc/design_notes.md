@@ -211,10 +211,11 @@ A clean-clone CI run of commit 37e6802 took 220 CPU-minutes, about 110 minutes o
 - A 4 us off time between the two supply orders, instead of 20 us, moved the DVDD-first start time at ss_cold from 0.087 to 0.106 us. At the end of the shorter gap VOUT was still at -22 mV and VDRV at 0.43 V from the power-down, so the second start-up began from another state. The gap stays 20 us.
 - A 50 ns maximum step in the ramp and VREF-last decks moved ramp.settle_us by 0.01 us and startup_vref.start_us by 0.05 us at tt, since both read the last time point outside a band. Both decks keep 10 ns.
 
-- With xtrtol at 7 the start-up deck stopped at tt ("Timestep too small" at 4.87 us, trouble with node vref), during the VDD-first ramp. With xtrtol at 3 and a 20 ns step it ran at tt, ss_hot and ff_cold but stopped in the same way at ss_cold (6.03 us) and with VDD at 3.6 V at tt (4.60 us) and ss_cold (4.96 us). With xtrtol at 3 and the 10 ns step every run passed, in 967 CPU-seconds for the four runs at tt and ss_cold, against 830 s with trtol 1 and the 20 ns step, which the deck keeps. With trtol 1, a 20 ns step stays clear of the failure at every run tried, where the earlier 50 ns step had stopped at tt.
+- With xtrtol at 7 the start-up deck stopped at tt ("Timestep too small" at 4.87 us, trouble with node vref), during the VDD-first ramp. With xtrtol at 3 and a 20 ns step it ran at tt, ss_hot and ff_cold but stopped in the same way at ss_cold (6.03 us) and with VDD at 3.6 V at tt (4.60 us) and ss_cold (4.96 us). With xtrtol at 3 and the 10 ns step every run passed, in 967 CPU-seconds for the four runs at tt and ss_cold, against 830 s with trtol 1 and the 20 ns step, which the deck keeps. With trtol 1 the 20 ns step ran at every corner, and at tt, ss_hot and ss_cold with VDD at 3.6 V, where the earlier 50 ns step had stopped at tt. A 30 ns step stopped in the same way at ff_cold and with VDD at 3.6 V at tt, ss_cold and ff_cold (4.47 to 4.94 us). The margin of the 20 ns step to this failure is therefore small, and a change to the start-up deck or the circuit should be tried at every corner and at VDD 3.6 V before it enters CI.
 - Other paths of the linearity sweep did not remove its gmin steppings. Half or quarter codes before the failing codes moved the fallback to the half code at 127.5 at tt and to most half codes at ss_cold. A descending sweep took 11316 iterations at tt and 18642 at ss_cold, Gray-code order 13922 and interleaved ranges 62419. maxord made no difference, gmin factors of 100 and 1000 cost more, and `gminsteps=10` fell back to a transient three times. A higher itl2 costs more (63246 iterations at ss_cold with itl2=400). A lower one also limits each gmin step: itl2=15 saved 20% at tt and ss_cold, but at ff_cold sample 6 a gmin stepping failed into a transient operating point, which the linearity measure refuses, so the sweep keeps the default itl2.
 - The function deck first ran at xtrtol 7 as well. In the clean-clone CI run of commit 53843b6 its largest gate-source voltage at ss_hot read 2.78355 V against 2.78668 V, 3.1 mV lower and outside the 2 mV tolerance. The peak lies at 10.51 us on the park shifter's sense node, as the second clock after the reset release lets the park go, and the coarser steps of trtol 7 pass it at a lower value, so the earlier figure is the more accurate one. On copies of that run's ss_hot deck, xtrtol 1, 2, 3 and 4 read 2.78668, 2.78614, 2.78489 and 2.78411 V in 133, 120, 108 and 103 s of CPU (four runs at once). The deck now runs at 2. The other corners had read at most 0.77 mV low at 7.
 - In the same run the drawn core's own bench failed at every corner, because drawn_core.py now asked every deck for the buffer's node file and the core deck has no buffer. The node file is now an option of drawn_core.py that only the linearity bench gives.
+- A 20 ns maximum step in the ramp deck, with xtrtol at 7, took 211 s of CPU at tt, no less than the 206 s at 10 ns, since the running clock's breakpoints set the step through most of the run. The deck keeps 10 ns.
 - A 20 ns maximum step in the settling deck, with xtrtol at 7, moved the settling times at tt by up to 0.009 us and a 50 ns step by up to 0.032 us, since the step changes the waveform near the band. The deck keeps 10 ns.
 
 ### Buffer nodes against nonphysical DC solutions
@@ -239,12 +240,13 @@ A clean-clone CI run of commit 1798c3a took 160.2 CPU-minutes and 22 min 44 s on
 We changed how the figures are computed, not the circuit, and compared every figure of both configurations' values.csv with the CI run of commit 1798c3a (`python3 benches/compare_values.py`, with the tolerance of the earlier work order: LSB figures within 0.005 LSB, times within 1% or 0.01 us, phase margin within 0.2 degrees, PSRR and noise within 0.2 dB and 1 uV, currents within 0.5 uA or 1%, voltages within 2 mV, the slope ratio within 5e-5, the model's residual ratio within 0.01, and flags, counts and the flow's figures as given).
 
 - The settling, ramp, VREF-last and supply decks set `xtrtol=7`, ngspice's own trtol for analog decks, and the function deck sets `xtrtol=2` (below). At xtrtol 7 and tt the function run took 4307 time points and 97.7 s instead of 7189 and 164 s, with the eight settled outputs unchanged to every printed digit and VDRV within 30 uV (two copies of the deck run side by side). The ramp run took 10617 points and 184 s instead of 14948 and 322 s, and its figures moved by at most 0.0002 LSB and 0.0053 us (ramp_settle, which reads the last time point outside the band). The settling run moved by at most 0.0005 us, the VREF-last run kept its start time of 1.245 us and gained only about 10%, since its 10 ns maximum step sets the pace through most of the run, and the supply current read 232.737 uA as before. The same decks at ss_cold, VDD 2.7 and 3.6 V, stayed within the tolerance (`signoff sim signoff/coqladder.toml BENCH --corner ss_cold`).
-- The linearity deck sets `noopiter`, which skips the operating-point try of up to 100 iterations before each gmin stepping, and saves only the vectors that the bench reads. A nominal run took 25.4 s instead of 28.8 s at tt and 75.4 s instead of 81.6 s at ss_cold (user time, two at once), and over the 44 runs of the four corners every sweep point stayed within 0.1 uV (0.094 uV at ff_cold, read with `wrdata`). inl_lsb moved by at most 6.1e-5 LSB and dnl_lsb by 1.07e-4 LSB.
+- The linearity deck sets `noopiter`, which skips the operating-point try of up to 100 iterations before each gmin stepping, and saves only the vectors that the bench reads. A nominal run took 25.4 s instead of 28.8 s at tt and 75.4 s instead of 81.6 s at ss_cold (user time, two at once), and over the 44 runs of the four corners every sweep point stayed within 0.1 uV (0.094 uV at ff_cold, read with `wrdata`). inl_lsb moved by at most 6.1e-5 LSB and dnl_lsb by 1.07e-4 LSB. With `gminfactor=2` as well, as the model and stability decks have it (below), a tt run took 7119 iterations instead of 8835, with the same curve, and over the 44 runs of `signoff sim signoff/coqladder.toml linearity --corner tt,ss_hot,ss_cold,ff_cold` every sweep point stayed within the last printed digit (10 uV) of the earlier sweep files and every figure within the tolerance. The number of gmin steppings did not change (376 against 375 over the 44 runs), only their cost.
 - The model bench reads its element and buffer points from DC sweeps instead of 12 cold operating points. ngspice keeps `@n...nr1[r_dc]` and `@n...[gds]` in a sweep when they are saved. At tt the points come from the 512-point sweep, and at the other corners from four short sweeps (`0 192 64`, `16 272 256`, `255 511 256`, `320 448 64`). The jump between codes 255 and 511 falls back to a cold operating point whichever way it is swept. The save list would also drop the noise plots, so it is cleared before the noise analyses.
 - The model and stability decks set `noopiter gminfactor=2`. The first Newton run of a cold operating point is discarded anyway, since gmin stepping starts again from zero, and gmin steps of 2 reach the same solution in 377 to 836 iterations where steps of 10 took 892 to 1257. Steps of 1.5, 2.5, 3 and 4, and ngspice's fixed gmin stepping, took more.
 - Each noise analysis and each ac analysis still makes its own cold operating point. ngspice skips it (`noopac`) only in a circuit of R, L, C, I, V, E, G, F, H and K cards.
 - A model run then took 29.8 s at tt and 17.7 s at ss_hot, and a stability run at tt and 5 pF 31.1 s. Over `signoff sim signoff/coqladder.toml model stability --corner tt,ss_hot --samples 2` and `--corner ss_cold,ff_cold --samples 0`, every model and stability figure held to its printed digits (model.inl_error_lsb within 1e-9 LSB, model.residual_ratio within 1e-7), and the tt sweep files were identical. In the model's element file the unit resistances were unchanged and the other values moved by at most 2.3e-6 relative, except the buffer's input difference per output volt. That slope is itself about 1e-7 to 1e-6 V/V and moved by at most 6.8e-11 V/V (5.5e-4 relative), because LADDER - FB moved by at most 2.1 nV and VOUT by at most 87 nV at the buffer points, below ngspice's 1 uV vntol.
 - The start-up deck keeps trtol at 1 and steps at up to 20 ns instead of 10 ns, and its start time is now the last crossing of the half-LSB band, interpolated between the time points on either side, as in the settling deck. At tt, ss_cold and VDD 3.6 V the figures stayed within the tolerance.
+- In the clean-clone CI run of commit f87adcb (118.6 CPU-minutes, 17 min 3 s, against 160.2 and 22 min 44 s for 1798c3a), all 506 figures of signoff/coqladder.toml and the 8 of signoff/r2r_core.toml lay within the tolerance of the run of 1798c3a, and the same five faults were caught by the same rows. The largest move against its tolerance was the DVDD-first start time at ss_hot, 0.6799 to 0.6882 us (0.84 of the 0.01 us tolerance): the old figure was the last 10 ns time point outside the band, which reads up to a step early, and the new one the interpolated crossing. ramp_settle moved by up to 0.0053 us at tt, and it now lists one value at ss_hot and ss_cold where it listed two and three, since the three ramps settle in the same time to every printed digit there (0.0598688 us at ss_cold) and signoff lists equal values once. The same figures came from the run of commit 0b108f6, whose rows stood in another order.
 
 ## Ladder layout
 
