@@ -85,22 +85,26 @@ def _ranges(codes):
     return ", ".join(spans)
 
 
-def read_sweep(path):
-    """Output voltage at each code 0..255, from a two-column text file in any code order."""
+def _records(path, what):
+    """Line number, place and fields of every line that is neither blank nor a comment."""
     try:
         with open(path, encoding="utf-8") as handle:
             lines = handle.readlines()
     except (OSError, UnicodeDecodeError) as error:
-        raise SweepError(f"{path}: cannot read sweep ({error})") from None
-
-    volts = np.full(CODES, np.nan)
-    seen = {}
+        raise SweepError(f"{path}: cannot read {what} ({error})") from None
+    records = []
     for number, line in enumerate(lines, start=1):
         text = line.strip()
-        if not text or text[0] in "*#":
-            continue
-        where = f"{path} line {number}"
-        fields = text.split()
+        if text and text[0] not in "*#":
+            records.append((number, f"{path} line {number}", text.split()))
+    return records
+
+
+def read_sweep(path):
+    """Output voltage at each code 0..255, from a two-column text file in any code order."""
+    volts = np.full(CODES, np.nan)
+    seen = {}
+    for number, where, fields in _records(path, "sweep"):
         if len(fields) != 2:
             raise SweepError(f"{where}: expected code and voltage, found {len(fields)} fields")
         code = _parse_code(fields[0], where)
@@ -222,22 +226,10 @@ def check_log(path):
 
 def read_nodes(path):
     """Buffer node voltages at every code of both ranges, as the linearity deck writes them."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.readlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SweepError(f"{path}: cannot read buffer nodes ({error})") from None
-
     vdd = None
     names = None
     volts = {}
-    for number, line in enumerate(lines, start=1):
-        text = line.strip()
-        if not text or text[0] in "*#":
-            continue
-        where = f"{path} line {number}"
-        fields = text.split()
-
+    for _, where, fields in _records(path, "buffer nodes"):
         # header lines
         if fields[0] == "vdd":
             if vdd is not None or len(fields) != 2:
