@@ -114,7 +114,7 @@ The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same 
 
 ### Simulation time
 
-CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. The supervisor and power-down work that comes next adds whole-circuit runs at every corner, so the benches were first made cheaper, with no change to the circuit and no row, corner, sample or fault left out, to at most 125 CPU-minutes and 18 minutes. The run above took 118.6 CPU-minutes and 17 min 3 s, against 160.2 CPU-minutes and 22 min 44 s for the clean-clone run of commit 1798c3a on this kind of machine. Two earlier clean-clone runs of the same benches here took 113.2 CPU-minutes and 17 min 6 s (commit 0b108f6, the rows in another order) and 107.9 CPU-minutes and 16 min 40 s (commit 53843b6, with the function deck at trtol 7), so a run's CPU time varies by about 5% on this machine.
+CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. The supervisor and power-down work that comes next adds whole-circuit runs at every corner, so the benches were first made cheaper, with no change to the circuit and no row, corner, sample or fault left out, to at most 125 CPU-minutes and 18 minutes. The run above took 118.6 CPU-minutes and 17 min 3 s, against 160.2 CPU-minutes and 22 min 44 s for the clean-clone run of commit 1798c3a on this kind of machine. Two earlier clean-clone runs of the same benches here took 113.2 CPU-minutes and 17 min 6 s (commit 0b108f6, the rows in another order) and 107.9 CPU-minutes and 16 min 40 s (commit 53843b6, with the function deck at trtol 7), and a later one of commit 298df12, which changes only documents and how the linearity measure reads its files, took 114.7 CPU-minutes and 17 min 14 s with the same figures, so a run's CPU time varies by about 5% on this machine.
 
 Every figure of both configurations' values.csv of the run above lies within the tolerance of the change against the run of 1798c3a (`python3 benches/compare_values.py`, 506 and 8 comparisons, none outside). doc/design_notes.md (sections Where each deck spent its time at commit 1798c3a, and Cuts of the second CI work order) gives each deck's profile, each cut with the figures it held, and the tries that failed.
 
