@@ -30,7 +30,7 @@ cload vout 0 20p
 
 .control
 * Any XSPICE device makes ngspice cut trtol from 7 to 1. Back at 7 the figures hold
-* within their tolerance in about half the time (design notes).
+* within their tolerance in less time (README, section Simulation time).
 set xtrtol=7
 * the gate-stress post reads every MOS from this listing and its nodes from startup_vref.raw
 listing e

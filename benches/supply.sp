@@ -7,7 +7,7 @@
 
 .control
 * Any XSPICE device makes ngspice cut trtol from 7 to 1. Back at 7 the figures hold
-* within their tolerance in about half the time (design notes).
+* within their tolerance in less time (README, section Simulation time).
 set xtrtol=7
 save v(vout) i(vdd) i(vdvdd)
 tran 2n 31u 0 10n uic
