@@ -8,11 +8,13 @@ module dac_ctrl #(
     input  logic [7:0] code,
     input  logic       range_in,
     input  logic [3:0] rate,
+    input  logic       sup_ready,  // supply supervisor, asynchronous
     output logic [7:0] code_q,     // applied code
     output logic       range_q,    // applied range, 1 for gain 2
     output logic       busy,
     output logic       track,      // high closes the output switch (BUF to VOUT)
-    output logic       park_n      // low parks VOUT at VSS
+    output logic       park_n,     // low parks VOUT at VSS
+    output logic       ready
 );
 
     // A hold must end before the pre-open of the next step, which comes 7 edges
@@ -35,6 +37,10 @@ module dac_ctrl #(
 
     assign reset_sync_n = reset_pipe[1];
     assign park_n       = reset_pipe[1];
+
+    // READY
+    // Left without a flop, so that it follows sup_ready while CLK is stopped.
+    assign ready = sup_ready && reset_sync_n;
 
     // TARGET AND TICK
     logic [7:0] target_code;

@@ -5,38 +5,45 @@ module dac_ctrl_bench;
 
     localparam int CYCLE_LIMIT = 1000000;  // watchdog, far above the longest sequence
     localparam int SEED = 20261;
+    localparam int SUPPLY_SEED = 20262;    // sup_ready in the random loads
     localparam int HOLD = 5;               // edges the switch stays open after a step
 
     logic       clk = 1'b0;
+    logic       clock_on = 1'b1;
     logic       rst_n = 1'b1;
     logic       load = 1'b0;
     logic [7:0] code = 8'd0;
     logic       range_in = 1'b0;
     logic [3:0] rate = 4'd0;
+    logic       sup_ready = 1'b1;
 
     logic [7:0] code_q, model_code;
     logic       range_q, model_range;
     logic       busy, model_busy;
     logic       track, model_track;
     logic       park_n, model_park_n;
+    logic       ready;
 
     int failures = 0;
     int checks = 0;
     int cycles = 0;
     int seed = SEED;
+    int supply_seed = SUPPLY_SEED;
 
     dac_ctrl dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .load     (load),
-        .code     (code),
-        .range_in (range_in),
-        .rate     (rate),
-        .code_q   (code_q),
-        .range_q  (range_q),
-        .busy     (busy),
-        .track    (track),
-        .park_n   (park_n)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .load      (load),
+        .code      (code),
+        .range_in  (range_in),
+        .rate      (rate),
+        .sup_ready (sup_ready),
+        .code_q    (code_q),
+        .range_q   (range_q),
+        .busy      (busy),
+        .track     (track),
+        .park_n    (park_n),
+        .ready     (ready)
     );
 
     ramp_model #(.HOLD(HOLD)) model (
@@ -53,8 +60,8 @@ module dac_ctrl_bench;
         .park_n   (model_park_n)
     );
 
-    // 10 MHz clock
-    always #50 clk = !clk;
+    // 10 MHz clock, stopped low while clock_on is low
+    always #50 if (clock_on) clk = !clk;
 
     always @(posedge clk) begin
         cycles++;
@@ -187,6 +194,12 @@ module dac_ctrl_bench;
         if (released && track === 1'b0)
             check(busy === 1'b1, "BUSY high while the switch is open");
 
+        // ready
+        checks++;
+        if (ready !== (released && sup_ready === 1'b1))
+            fail($sformatf("ready %b with sup_ready %b, %0d edges after rst_n rose",
+                           ready, sup_ready, edges_released));
+
         // RATE 0 loads
         if (!released || edge_ramp_load)
             quiet = 1'b0;
@@ -286,6 +299,7 @@ module dac_ctrl_bench;
         #20 rst_n = 1'b0;
         #1 compare("asynchronous reset");
         check(park_n === 1'b0 && track === 1'b0, "park at once with rst_n");
+        check(ready === 1'b0, "ready low at once with rst_n");
         cycles_of(count);
         #20 rst_n = 1'b1;
     endtask
@@ -302,6 +316,7 @@ module dac_ctrl_bench;
         #10 rst_n = 1'b0;
         #1 compare("power-up reset");
         check(park_n === 1'b0 && track === 1'b0, "park at once with rst_n");
+        check(ready === 1'b0, "ready low at once with rst_n");
 
         // reset and its release
         cycles_of(3);
@@ -436,10 +451,43 @@ module dac_ctrl_bench;
         expect_closed("released on the second edge after reset");
         expect_pair(0, 0, "reset during a hold");
 
+        // READY WITH THE CLOCK STOPPED
+        // The clock stops low after a falling edge and restarts with a rising edge.
+        @(negedge clk);
+        clock_on = 1'b0;
+        #20 sup_ready = 1'b0;
+        #1 check(ready === 1'b0, "ready falls with sup_ready, clock stopped");
+        #20 sup_ready = 1'b1;
+        #1 check(ready === 1'b1, "ready rises with sup_ready, clock stopped");
+        #20 rst_n = 1'b0;
+        #1 check(ready === 1'b0, "ready falls with rst_n, clock stopped");
+        #20 rst_n = 1'b1;
+        #300 check(ready === 1'b0, "ready low after rst_n rose, clock stopped");
+
+        // release with sup_ready low, then sup_ready rises with the clock stopped
+        sup_ready = 1'b0;
+        #1 clock_on = 1'b1;
+        cycles_of(4);
+        check(park_n === 1'b1 && ready === 1'b0, "ready low after release with sup_ready low");
+        clock_on = 1'b0;
+        #20 sup_ready = 1'b1;
+        #1 check(ready === 1'b1, "ready rises with sup_ready after release, clock stopped");
+        #20 clock_on = 1'b1;
+
+        // sup_ready low through a ramp, which it must not disturb
+        load_pair(0, 0, 0);
+        load_pair(30, 0, 1);   cycles_of(8 * 10);
+        #10 sup_ready = 1'b0;
+        settle(ramp_limit(1)); expect_pair(30, 0, "ramp with sup_ready low");
+        #10 sup_ready = 1'b1;
+
         // RANDOM LOADS
+        // sup_ready draws from its own seed, so the loads stay those of SEED, and
+        // changes 10 ns after a falling edge to keep clear of the checks made there.
         repeat (60) begin
             int next_code, next_rate, wait_cycles;
             bit next_range;
+            #10 sup_ready = ($unsigned($random(supply_seed)) % 4 != 0);
             next_code  = $unsigned($random(seed)) % 256;
             next_range = $unsigned($random(seed)) % 2;
             next_rate  = $unsigned($random(seed)) % 5;
