@@ -42,8 +42,8 @@ rcode7 code7_s code7 1k
 rrange range_s range 1k
 
 * REGISTER
-xreg clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range 0 0 0 0
-+ q0 q1 q2 q3 q4 q5 q6 q7 qrange busy track park_n dvdd 0 dac_ctrl_cosim
+xreg clk rst_n load code0 code1 code2 code3 code4 code5 code6 code7 range 0 0 0 0 dvdd
++ q0 q1 q2 q3 q4 q5 q6 q7 qrange busy track park_n ready dvdd 0 dac_ctrl_cosim
 
 * NEXT STAGE
 * the nine level shifters, their switch gates left out
