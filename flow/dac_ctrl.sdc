@@ -18,6 +18,10 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]
 # synchroniser's clear pins is not timed.
 set_false_path -from [get_ports rst_n]
 
+# SUP_READY comes from the supply supervisor with no relation to CLK and passes to
+# READY through one gate, so its path is not timed either.
+set_false_path -from [get_ports sup_ready]
+
 # OUTPUTS
 # The level shifters and the controller, which samples BUSY on the next edge, get
 # the second half of the period. The load is a level shifter input (about 10 fF of
