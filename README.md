@@ -36,7 +36,7 @@ BUSY ◄─────┘                    │      │     │      │ term
 | drv_clamp | xschem/drv_clamp.sch | drive rail: PMOS pass device, error amplifier against VREF, rhigh divider and MOS decoupling |
 | level_shifter | xschem/level_shifter.sch | DVDD to VDRV cross-coupled shifter with a break-before-make driver and a HOLD override; eleven instances: eight legs, the range, the output switch and the park |
 | dvdd_monitor | xschem/dvdd_monitor.sch | holds every shifter at code 0 and gain 1 while DVDD is below about 0.8 V |
-| dac_ctrl | rtl/dac_ctrl.sv | CODE, RANGE and RATE register with the DVS ramp and BUSY, the output switch's hold (HOLD_CYCLES = 5) and the park, asynchronous reset with synchronous release; taken through the kit's OpenROAD flow in flow/ |
+| dac_ctrl | rtl/dac_ctrl.sv | CODE, RANGE and RATE register with the DVS ramp and BUSY, READY from the supervisor's SUP_READY, the output switch's hold (HOLD_CYCLES = 5) and the park, asynchronous reset with synchronous release; taken through the kit's OpenROAD flow in flow/ |
 | coqladder | spice/coqladder.spice | hand-written levels above the leaves: `coqladder_analog`, `coqladder_core` and `coqladder` |
 
 ## Layout
@@ -62,6 +62,7 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 | CLK | input | DVDD | register clock, 10 MHz at most |
 | RST_N | input | DVDD | asynchronous reset to code 0, gain 1 and RATE 0, released on the second CLK edge |
 | BUSY | output | DVDD | high while the applied code or range differs from the loaded target, and until the output switch has closed after a ramp's last step |
+| READY | output | DVDD | high while supply and reference are valid, the register is out of reset and VOUT follows its code. It is the combinational AND of the supervisor's ready (the register's SUP_READY input) and the synchronised reset, so it needs no CLK edge |
 | VOUT | output | 0 to 2.4 V | buffered output, 5 to 50 pF |
 
 ## Results
