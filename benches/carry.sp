@@ -8,7 +8,7 @@
 
 * gain-1 codes 0 to 16, the carry both ways in each range and gain-2 code 255; the
 * step times are listed in the stimulus
-xcore vdd dvdd 0 vref q0 q1 q2 q3 q4 q5 q6 q7 qrange qtrack qpark_n vout coqladder_core
+xcore vdd dvdd 0 vref q0 q1 q2 q3 q4 q5 q6 q7 qrange qtrack qpark_n vout ready coqladder_core
 cload vout 0 5p
 
 .control

@@ -10,7 +10,7 @@ rref vrefsrc vref 2
 * and the load hangs on VOUT behind the output switch
 xladder vref ladder p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vdrv 0 r2r_core
 xdivider buf fb pr nr 0 gain_divider
-xbias vdd 0 ibias bias_ref
+xbias vdd 0 ibias vdrv vn vp bias_ref
 xbuffer ladder inn buf ibias vdd 0 buffer_amp
 xswitch buf vout ton toff park vdrv vdd 0 out_switch
 xclamp vdd vref vdrv 0 drv_clamp

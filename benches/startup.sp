@@ -30,17 +30,17 @@ rload load_s load 100
 vhigh high_s 0 {dvdd}
 rhigh high_s high 100
 
-xdac vdd dvdd 0 vref 0 0 0 0 high high high high high 0 0 0 0 load clk rst_n busy vout coqladder
+xdac vdd dvdd 0 vref 0 0 0 0 high high high high high 0 0 0 0 load clk rst_n busy ready vout coqladder
 cload vout 0 20p
 
 .control
-* This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices.
-* With trtol 7, or 3 and the 20 ns step, it stops with a timestep too small during the
-* VDD ramp at some corners. The 20 ns step shortens the idle stretches (design notes).
+* This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices,
+* and a step of at most 10 ns. With trtol 7, or with 20 ns steps once the supervisor
+* was in, it stops with a timestep too small during the VDD ramp (design notes).
 * the gate-stress post reads every MOS from this listing and its nodes from startup.raw
 listing e
 save nointernals
-tran 2n 108u 0 20n uic
+tran 2n 108u 0 10n uic
 write startup.raw
 let ideal = 240*1.2*2/256
 let tolerance = 0.5*1.2*2/256
@@ -101,6 +101,43 @@ echo "parked_v = $&parked_v"
 let parked_dvdd_first = (time ge 74e-6)*(time le 85.5e-6)
 let parked_later = vecmax(v(vout)*parked_dvdd_first)
 echo "* order 1: VOUT reaches $&parked_later V above VSS from 74 us until the park releases at 85.5 us"
+
+* SUPERVISED START
+* In each order: VOUT parked from the start (from 54 us, both supplies off, in the
+* DVDD-first order) until the output switch first closes, then never above its final
+* value by more than 0.5 LSB, and within 0.5 LSB of the applied code's output when
+* READY rises: code 0 in the VDD-first order, whose load comes after the reset, and
+* the final value in the other. ready_us runs from the later supply at 90% to READY.
+let lsb = 2*tolerance
+let starts = vector(2)
+compose starts values 0 54e-6
+let applied = vector(2)
+let index = 0
+while index < 2
+  let begin = starts[index]
+  let end = finish[index]
+  unlet closed ready_at final at_ready
+  meas tran final find v(vout) at=$&end
+  compose applied values 0 $&final
+  meas tran closed when v(xdac.xcore.track_on)=0.5 rise=1 from=$&begin
+  meas tran ready_at when v(ready)=0.5 rise=1 from=$&begin
+  meas tran at_ready find v(vout) at=$&ready_at
+  let before = (time ge begin)*(time le closed)
+  let parked_track_v = vecmax(v(vout)*before)
+  let after = (time ge closed)*(time le end)
+  let peak = vecmax(v(vout)*after - 10*(1 - after))
+  let peak_lsb = (peak - final)/lsb
+  let overshoot_lsb = peak_lsb*(peak_lsb gt 0)
+  let ready_error_lsb = abs(at_ready - applied[index])/lsb
+  let ready_us = 1e6*(ready_at - later[index])
+  let closed_us = 1e6*closed
+  echo "* order $&index: the output switch first closes at $&closed_us us"
+  echo "parked_track_v = $&parked_track_v"
+  echo "overshoot_lsb = $&overshoot_lsb"
+  echo "ready_error_lsb = $&ready_error_lsb"
+  echo "ready_us = $&ready_us"
+  let index = index + 1
+end
 
 * DRIVE RAIL
 * vdrv_max covers the whole run. vdrv_min runs from the later supply at its full level

@@ -23,7 +23,7 @@ rload load_s load 100
 vhigh high_s 0 {dvdd}
 rhigh high_s high 100
 
-xdac vdd dvdd 0 vref 0 0 0 0 high high high high high 0 0 0 0 load clk rst_n busy vout coqladder
+xdac vdd dvdd 0 vref 0 0 0 0 high high high high high 0 0 0 0 load clk rst_n busy ready vout coqladder
 cload vout 0 20p
 
 .options klu

@@ -19,10 +19,10 @@ vqtrack qtrack_s 0 pwl(0 0 1.1u 0 1.102u {dvdd} 2.5u {dvdd} 2.502u 0 3u 0 3.002u
 rqtrack qtrack_s qtrack 100
 vqpark qpark_s 0 pwl(0 0 1.1u 0 1.102u {dvdd})
 rqpark qpark_s qpark_n 100
-xmonitor dvdd vdrv 0 hold dvdd_monitor
+xmonitor dvdd vdrv 0 0 0 hold hold_track dvdd_monitor
 xshiftt qtrack hold track_on track_off dvdd vdrv 0 level_shifter
 xshiftp qpark_n hold park_off park_on dvdd vdrv 0 level_shifter
-xdac vdd 0 vref p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 pr nr track_on track_off park_on vdrv vout coqladder_analog
+xdac vdd 0 vref p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 pr nr track_on track_off park_on vdrv vout vdrv bias_vn bias_vp buf coqladder_analog
 cload vout 0 5p
 
 .control

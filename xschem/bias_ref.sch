@@ -11,6 +11,9 @@ T {WIRE LOAD ESTIMATES} 1180 -140 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=IBIAS}
+C {ipin.sym} -400 -310 0 0 {name=p4 lab=RUN}
+C {opin.sym} -400 -280 0 0 {name=p5 lab=VN}
+C {opin.sym} -400 -250 0 0 {name=p6 lab=VP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MP1 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=VP}
@@ -43,11 +46,19 @@ C {lab_pin.sym} 800 -190 0 0 {name=l18 lab=VSS}
 T {30 kOhm, 5 uA in the core;
 rppd like the buffer's nulling resistor} 740 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -400 0 0 {name=MN3 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -430 0 1 {name=l19 lab=IBIAS}
+C {lab_pin.sym} 1220 -430 0 1 {name=l19 lab=SINK}
 C {lab_pin.sym} 1180 -400 0 0 {name=l20 lab=VN}
 C {lab_pin.sym} 1220 -370 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 1220 -400 0 1 {name=l22 lab=VSS}
 T {IBIAS sink, 2x MN1 = 10 uA} 1140 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -620 0 0 {name=MCUT l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -650 0 1 {name=l39 lab=IBIAS}
+C {lab_pin.sym} 1180 -620 0 0 {name=l40 lab=RUN}
+C {lab_pin.sym} 1220 -590 0 1 {name=l41 lab=SINK}
+C {lab_pin.sym} 1220 -620 0 1 {name=l42 lab=VSS}
+T {cut of the buffer's reference current, off while the
+supervisor parks; cascode on MN3's drain, so the 10 uA does
+not depend on its on-resistance; RUN comes from the park rail} 1260 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -20 0 0 {name=MS1 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} -20 -20 0 0 {name=l24 lab=VN}

@@ -3,7 +3,7 @@ bias_ref start-up on a 10 us supply ramp
 vsup vsrc 0 pwl(0 0 10u {vdd} 60u {vdd})
 rsup vsrc vdd 0.5
 vcore vdd vddcore 0
-xbias vddcore 0 ibias bias_ref
+xbias vddcore 0 ibias vddcore vn vp bias_ref
 
 * LOAD
 * A copy of the buffer's IBIAS diode, fed through its own ammeter.

@@ -3,7 +3,7 @@ buffer_amp loop gain, supply rejection, noise and offset drift
 * SUPPLY, REFERENCE AND LADDER SOURCE
 vsup vsrc 0 dc {vdd} ac 0
 rsup vsrc vdd 0.5
-xbias vdd 0 ibias bias_ref
+xbias vdd 0 ibias vdd vn vp bias_ref
 xbuf inp inn out ibias vdd 0 buffer_amp
 vin vin 0 dc 0.6 ac 0
 xladder vin inp 0 rppd w=2e-6 l=200e-6 m=1 b=0

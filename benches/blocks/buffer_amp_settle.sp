@@ -4,7 +4,7 @@ buffer_amp settling after 64-code steps into 20 pF
 .param lsb=4.6875m
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
-xbias vdd 0 ibias bias_ref
+xbias vdd 0 ibias vdd vn vp bias_ref
 xbuf inp fb out ibias vdd 0 buffer_amp
 xladder vin inp 0 rppd w=2e-6 l=200e-6 m=1 b=0
 cl out 0 20p

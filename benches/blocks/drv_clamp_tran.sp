@@ -22,7 +22,7 @@ vrail vdrv_out vdrv 0
 * Every code input moves at once, with 2 ns edges through 1 kOhm.
 vcode code_s 0 pwl(0 0 19.998u 0 20u {dvdd} 29.998u {dvdd} 30u 0 69.998u 0 70u {dvdd})
 rcode code_s code 1k
-xmonitor dvdd vdrv 0 hold dvdd_monitor
+xmonitor dvdd vdrv 0 0 0 hold hold_track dvdd_monitor
 xshift0 code hold ref0 gnd0 dvdd vdrv 0 level_shifter
 xshift1 code hold ref1 gnd1 dvdd vdrv 0 level_shifter
 xshift2 code hold ref2 gnd2 dvdd vdrv 0 level_shifter

@@ -11,7 +11,7 @@ vdrva vdrva_s 0 pwl(0 0 1u 0 11u {rail})
 rdrva vdrva_s vdrva 1
 vdvdda dvdda_s 0 pwl(0 0 20u 0 30u {dvdd} 40u {dvdd} 70u 0 80u 0 110u 1.32)
 rdvdda dvdda_s dvdda 1
-xmona dvdda vdrva 0 holda dvdd_monitor
+xmona dvdda vdrva 0 0 0 holda holda_track dvdd_monitor
 
 * one real shifter with its IN at 1, the other eight as their input capacitance
 xlsa dvdda holda refa gnda dvdda vdrva 0 level_shifter
@@ -22,7 +22,7 @@ vdrvb vdrvb_s 0 pwl(0 0 20u 0 30u {rail})
 rdrvb vdrvb_s vdrvb 1
 vdvddb dvddb_s 0 pwl(0 0 1u 0 11u {dvdd})
 rdvddb dvddb_s dvddb 1
-xmonb dvddb vdrvb 0 holdb dvdd_monitor
+xmonb dvddb vdrvb 0 0 0 holdb holdb_track dvdd_monitor
 xlsb dvddb holdb refb gndb dvddb vdrvb 0 level_shifter
 choldb holdb 0 240f
 

@@ -1,0 +1,95 @@
+* coqladder supply supervisor: levels from slow ramps, delays, current, and BUF's headroom
+
+.include analog_circuit.spice
+
+* BUFFER HEADROOM
+* coqladder_analog at gain-2 code 255, DC-swept in VDD. Its supply is off during the
+* transient below, so that the supervisor runs alone there.
+vdd vdd 0 dc {vdd} pwl(0 0 1 0)
+
+* SUPERVISOR
+* With bias_ref and the buffer that its current feeds, from a supply of their own.
+* VDD rises to the corner's supply, falls slowly from 2.9 to 2.0 V over 90 us and
+* rises slowly back over 90 us (0.01 V/us), then VREF falls from 1.2 to 0.7 V at the
+* corner's supply.
+vsup vsup 0 pwl(0 0 20u {vdd} 40u {vdd} 50u 2.9 140u 2.0 150u 2.0 240u 2.9 250u {vdd})
+vsupref supref 0 pwl(0 1.2 260u 1.2 310u 0.7)
+vmeter vsup vsupervisor 0
+xsupervisor vsupervisor 0 supref svn svp sbuf svout vpark trip code_hold run ready ready_n supervisor
+xbias vsup 0 sibias run svn svp bias_ref
+xbuffer sin sbuf sbuf sibias vsup 0 buffer_amp
+vsin sin 0 1.1
+rsdivider sbuf 0 52k
+csout svout 0 20p
+
+* The supervisor's timing nodes ramp slowly into high-gain inverters. At ngspice's
+* default trtol of 7 the run stops there with a timestep too small (design notes).
+.options trtol=1
+
+.control
+* BUF'S LOWEST VDD
+* the lowest VDD, from the top down, at which VOUT stays within 0.5 LSB of its value at
+* 3.6 V; the gate drive follows VDRV, which is VDD in dropout
+alter vcode dc=511
+dc vdd 3.6 2.0 -0.005
+let lsb = 2*1.2/256
+let error = abs(v(vout) - v(vout)[0])
+let held = error le 0.5*lsb
+let index = 0
+let buffer_vdd = 3.6
+while index < length(held)
+  if held[index] = 0
+    break
+  end
+  let buffer_vdd = v(vdd)[index]
+  let index = index + 1
+end
+echo "buffer_vdd = $&buffer_vdd"
+set buffer_level = $&buffer_vdd
+
+* SUPERVISOR RAMPS
+* Logic levels are read at half the park rail, which follows VDD below its level.
+tran 10n 310u 0 50n
+let fault_logic = v(xsupervisor.fault) - 0.5*v(vpark)
+let floor_logic = v(xsupervisor.floor_good) - 0.5*v(vpark)
+let trip_logic = v(trip) - 0.5*v(vpark)
+let code_logic = v(code_hold) - 0.5*v(vpark)
+let ready_logic = v(ready) - 0.5*v(vpark)
+unlet isup vpark_level fall rise floor vref_trip t_rise t_trip t_code t_ready
+meas tran isup avg i(vmeter) from=35u to=40u
+meas tran vpark_level find v(vpark) at=39u
+meas tran t_fall when fault_logic=0 rise=1 from=40u
+meas tran fall find v(vsup) at=t_fall
+meas tran t_floor when floor_logic=0 fall=1 from=40u
+meas tran floor find v(vsup) at=t_floor
+meas tran t_rise when fault_logic=0 fall=1 from=150u
+meas tran rise find v(vsup) at=t_rise
+meas tran t_trip when trip_logic=0 fall=1 from=t_rise
+meas tran t_code when code_logic=0 fall=1 from=t_rise
+meas tran t_ready when ready_logic=0 rise=1 from=t_rise
+meas tran t_vref when fault_logic=0 rise=1 from=260u
+meas tran vref_trip find v(supref) at=t_vref
+let supervisor_ua = 1e6*isup
+let rising_v = rise
+let falling_v = fall
+let floor_v = floor
+let hysteresis_mv = 1e3*(rise - fall)
+let level_margin_v = fall - $buffer_level
+let track_delay_us = 1e6*(t_trip - t_rise)
+let code_delay_us = 1e6*(t_code - t_trip)
+let ready_delay_us = 1e6*(t_ready - t_code)
+let vref_trip_v = vref_trip
+let vpark_v = vpark_level
+echo "supervisor_ua = $&supervisor_ua"
+echo "vpark_v = $&vpark_v"
+echo "rising_v = $&rising_v"
+echo "falling_v = $&falling_v"
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "level_margin_v = $&level_margin_v"
+echo "floor_v = $&floor_v"
+echo "vref_trip_v = $&vref_trip_v"
+echo "track_delay_us = $&track_delay_us"
+echo "code_delay_us = $&code_delay_us"
+echo "ready_delay_us = $&ready_delay_us"
+.endc
+.end
