@@ -9,11 +9,11 @@ vdd vdd 0 dc {vdd} pwl(0 0 1 0)
 
 * SUPERVISOR
 * With bias_ref and the buffer that its current feeds, from a supply of their own.
-* VDD rises to the corner's supply, falls slowly from 2.9 to 2.0 V over 90 us and
-* rises slowly back over 90 us (0.01 V/us), then VREF falls from 1.2 to 0.7 V at the
-* corner's supply.
-vsup vsup 0 pwl(0 0 20u {vdd} 40u {vdd} 50u 2.9 140u 2.0 150u 2.0 240u 2.9 250u {vdd})
-vsupref supref 0 pwl(0 1.2 260u 1.2 310u 0.7)
+* VDD rises to the corner's supply, falls slowly from 2.9 to 2.0 V over 45 us and
+* rises slowly back over 45 us (0.02 V/us), then VREF falls from 1.2 to 0.7 V at the
+* corner's supply over 25 us.
+vsup vsup 0 pwl(0 0 20u {vdd} 30u {vdd} 35u 2.9 80u 2.0 85u 2.0 130u 2.9 135u {vdd})
+vsupref supref 0 pwl(0 1.2 145u 1.2 170u 0.7)
 vmeter vsup vsupervisor 0
 xsupervisor vsupervisor 0 supref svn svp sbuf svout vpark trip code_hold run ready ready_n supervisor
 xbias vsup 0 sibias run svn svp bias_ref
@@ -49,25 +49,25 @@ set buffer_level = $&buffer_vdd
 
 * SUPERVISOR RAMPS
 * Logic levels are read at half the park rail, which follows VDD below its level.
-tran 10n 310u 0 50n
+tran 10n 170u 0 50n
 let fault_logic = v(xsupervisor.fault) - 0.5*v(vpark)
 let floor_logic = v(xsupervisor.floor_good) - 0.5*v(vpark)
 let trip_logic = v(trip) - 0.5*v(vpark)
 let code_logic = v(code_hold) - 0.5*v(vpark)
 let ready_logic = v(ready) - 0.5*v(vpark)
 unlet isup vpark_level fall rise floor vref_trip t_rise t_trip t_code t_ready
-meas tran isup avg i(vmeter) from=35u to=40u
-meas tran vpark_level find v(vpark) at=39u
-meas tran t_fall when fault_logic=0 rise=1 from=40u
+meas tran isup avg i(vmeter) from=26u to=30u
+meas tran vpark_level find v(vpark) at=29u
+meas tran t_fall when fault_logic=0 rise=1 from=30u
 meas tran fall find v(vsup) at=t_fall
-meas tran t_floor when floor_logic=0 fall=1 from=40u
+meas tran t_floor when floor_logic=0 fall=1 from=30u
 meas tran floor find v(vsup) at=t_floor
-meas tran t_rise when fault_logic=0 fall=1 from=150u
+meas tran t_rise when fault_logic=0 fall=1 from=85u
 meas tran rise find v(vsup) at=t_rise
 meas tran t_trip when trip_logic=0 fall=1 from=t_rise
 meas tran t_code when code_logic=0 fall=1 from=t_rise
 meas tran t_ready when ready_logic=0 rise=1 from=t_rise
-meas tran t_vref when fault_logic=0 rise=1 from=260u
+meas tran t_vref when fault_logic=0 rise=1 from=145u
 meas tran vref_trip find v(supref) at=t_vref
 let supervisor_ua = 1e6*isup
 let rising_v = rise

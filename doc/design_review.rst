@@ -444,3 +444,110 @@ error reads 0.058 LSB and the averaged VREF current 0.042 mA
 (``signoff sim benches/crossings.toml function --corner ff_hot_lv`` and the
 same for startup, whose 3.6 V points come from the configuration's rows at
 VDD 3.6 V).
+
+Findings on the power states
+----------------------------
+
+The plan's power-state section and then the supervisor and power-down work
+orders were read against the landed design before any of it was drawn. Two of
+the first reading's premises were measured on the landed design (a DC sweep of
+VDD at gain-2 code 255 and a VDD dip to 2.0 V with code 240 loaded). The
+second reading hunted faults between the two work orders. P1, P4 and S5 belong
+to the power-down work order that follows the supervisor and are open until
+it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 35 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1. With the core stopped at VDD 3.6 V, bias_ref's start-up PMOS MS1
+       (gate on VN, near 0 V) sees 3.6 V of gate-source voltage and draws
+       about 1.5 uA, or restarts the core through MS3.
+     - serious
+     - The start-up branch is cut or fed from the park rail in power-down,
+       with its leakage counted in the 1 uA.
+     - next work order (power-down): the gate-stress row through power-down
+       at 3.6 V and powerdown_current
+   * - P2. A filtered supervisor acts after BUF has left its code on a fast
+       VDD fall.
+     - serious
+     - The unfiltered fault opens the switch at once through the track
+       shifter's own hold (TRIP). The park and READY act on the filtered
+       fault, the switch closes only after a bias-timed delay, and the falling
+       level stays at least 0.05 V above BUF's lowest VDD.
+     - brownout_open, brownout_overshoot and supervisor_level_margin at
+       every corner (CI run)
+   * - P3. Ratio comparators never check VDD itself: with a reference powered
+       from the same rail both ratios hold at any small VDD.
+     - serious
+     - A VDD floor that needs no VREF (one NMOS against a bias current on a
+       divider tap, 2.1 to 2.6 V) joins the fault, and a joint ramp of VDD
+       and VREF joins the supply orders. READY's promise is restated: a
+       sagging reference moves the ratiometric output down in proportion.
+     - supervisor_floor at every corner; the joint-ramp rows of the
+       startup_joint bench (CI run)
+   * - P4. EN has no state with DVDD absent: the shifter has none, and
+       dvdd_monitor runs from VDRV, which is off in power-down.
+     - serious
+     - A fail-safe receiver on the park rail and a weak pull-down on EN.
+     - next work order (power-down): powerdown_current with DVDD absent
+   * - P5. One merged start-up deck with every power event breaks the CI
+       budget.
+     - serious
+     - The levels and current come from a short deck of the supervisor
+       alone; the supply events run in their own whole-circuit deck; the
+       joint ramp has its own deck. Each deck was timed at tt before it
+       entered CI.
+     - CI's recorded CPU time (README, Simulation time)
+   * - S1. The supervisor's park was a second driver on a node that a
+       shifter drives (PARK_ON, held low by the park shifter while VDRV
+       lingers).
+     - serious
+     - No shifter-driven node has a second driver. While VDRV is up the
+       supervisor acts through the monitor's HOLD (code 0, gain 1, park).
+       A second park device on VOUT and a pull-down on BUF have their gates
+       on the park rail alone, and the buffer's reference current is cut
+       by an NMOS in bias_ref.
+     - vref_loss_parked at every corner; parked_output in power-down in the
+       next work order
+   * - S2. Holding VOUT at 4.7 mV until READY contradicts a sequence that
+       raises READY only after VOUT has reached its code.
+     - serious
+     - Parked until the output switch first closes; from then on never
+       above its final value by 0.5 LSB, and within 0.5 LSB at READY's rise.
+     - startup_supervised_parked, startup_overshoot, startup_ready_error and
+       the same rows of the VREF-last and joint-ramp decks (CI run)
+   * - S3. A READY synchronised in dac_ctrl never rises without a CLK edge
+       after the load.
+     - serious
+     - The supervisor's ready leaves coqladder_core at DVDD level and dac_ctrl
+       ANDs it combinationally with the synchronised reset.
+     - logic_bench (clock stopped both ways) and the reset test
+   * - S4. The fast hold could act only through the shared HOLD, which loads
+       code 0 and parks: a supply spike would collapse the reference.
+     - serious
+     - TRIP acts on the track shifter alone. The code hold and READY's reset
+       follow only the filtered fault.
+     - spike_held at every corner (CI run); the spike's error row is open,
+       see signoff/pending
+   * - S5. Power-down leakage was checked only at the least leaky corner.
+     - serious
+     - powerdown_current also runs at the fast process, 125 C, VDD 3.6 V.
+     - next work order (power-down)
+
+Minor findings, all taken into the plan: READY rose before VOUT had re-slewed
+(READY now waits a further bias-timed delay after the code is loaded); a
+pull-up on the buffer's first stage would fight its gate clamp (a separate
+pull-down holds BUF); a DC sweep cannot give a hysteretic level (the levels
+come from slow ramps of the supervisor alone); a park-rail gate cannot turn off
+a PMOS whose source is on VDD (blocks are cut by NMOS devices in their
+reference currents); the time from VDD crossing the falling level to the switch
+opening is a row (brownout_open); the brown-out deck prints VDRV and gate
+stress with the dip back at 3.6 V at ff_cold; the supervisor's CI share is the
+sum of its runs' CPU on one machine. The drive rail's soft start on recovery
+and in power-down is left to the power-down work order: the dip rows read VDRV
+at most 3.2 V without one.

@@ -29,6 +29,8 @@ RUNS = {
     "stability": ([f"loop_{point}.txt" for point in (16, 255, 272, 511)], ["--at", "cload=50p"]),
     "startup": (["startup.raw"], []),
     "startup_vref": (["startup_vref.raw"], []),
+    "startup_joint": (["startup_joint.raw"], []),
+    "supply_events": (["supply_events.raw"], []),
     "ramp": (["ramp.raw"], []),
     "model": ([f"noise_gain{gain}_code{code}.txt" for gain in (1, 2) for code in (128, 255)], ["--samples", "0"]),
 }
@@ -154,7 +156,7 @@ def plot_startup(folder):
     figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] + 1, SIZE[1]), sharey=True)
     for axis, (begin, end, title) in zip(axes, ((0, 40e-6, "VDD first"), (69e-6, 108e-6, "DVDD first"))):
         inside = (time >= begin) & (time <= end)
-        for name, label in (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vout)", "VOUT")):
+        for name, label in (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vout)", "VOUT"), ("v(ready)", "READY")):
             axis.plot(time[inside] * 1e6, vector(names, data, name)[inside], label=label, linewidth=1)
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("time (us)")
@@ -169,7 +171,8 @@ def plot_startup_vref(folder):
     names, data = transient(folder / "startup_vref.raw")
     time = data[:, 0]
     figure, axis = plt.subplots(figsize=SIZE)
-    for name, label in (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT")):
+    for name, label in (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT"),
+                        ("v(ready)", "READY")):
         axis.plot(time * 1e6, vector(names, data, name), label=label, linewidth=1)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
@@ -177,6 +180,37 @@ def plot_startup_vref(folder):
     axis.legend(fontsize=8, loc="center right")
     axis.grid(alpha=0.3)
     save(figure, "startup_vref_tt.png")
+
+
+def plot_startup_joint(folder):
+    names, data = transient(folder / "startup_joint.raw")
+    time = data[:, 0]
+    figure, axis = plt.subplots(figsize=SIZE)
+    for name, label in (("v(vdd)", "VDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT"), ("v(ready)", "READY")):
+        axis.plot(time * 1e6, vector(names, data, name), label=label, linewidth=1)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("VDD and VREF rising together, code 240 in gain 2, startup_joint bench, tt", fontsize=10)
+    axis.legend(fontsize=8, loc="center right")
+    axis.grid(alpha=0.3)
+    save(figure, "startup_joint_tt.png")
+
+
+def plot_supply_events(folder):
+    names, data = transient(folder / "supply_events.raw")
+    time = data[:, 0]
+    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] + 1, SIZE[1]), sharey=True)
+    for axis, (begin, end, title) in zip(axes, ((15e-6, 33e-6, "VDD dip to 2.0 V"), (32e-6, 55e-6, "VREF lost for 10 us"))):
+        inside = (time >= begin) & (time <= end)
+        for name, label in (("v(vdd)", "VDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT"), ("v(ready)", "READY")):
+            axis.plot(time[inside] * 1e6, vector(names, data, name)[inside], label=label, linewidth=1)
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time (us)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=8, loc="center right")
+    figure.suptitle("Brown-out and reference loss, code 240 in gain 2, supply_events bench, tt", fontsize=10)
+    save(figure, "supply_events_tt.png")
 
 
 def plot_ramp(folder):
@@ -235,7 +269,8 @@ def plot_yield():
 
 
 PLOTS = {"linearity": plot_linearity, "settling": plot_settling, "stability": plot_stability,
-         "startup": plot_startup, "startup_vref": plot_startup_vref, "ramp": plot_ramp,
+         "startup": plot_startup, "startup_vref": plot_startup_vref, "startup_joint": plot_startup_joint,
+         "supply_events": plot_supply_events, "ramp": plot_ramp,
          "model": plot_noise, "yield": plot_yield}
 
 

@@ -97,16 +97,17 @@ C {lab_pin.sym} 1520 200 0 0 {name=l52 lab=VSS}
 T {SUPERVISOR CODE HOLD} 1980 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 80 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 110 0 0 {name=l53 lab=NOR_1}
-C {lab_pin.sym} 1980 80 0 0 {name=l54 lab=DVDD_HOLD}
+C {lab_pin.sym} 1980 80 0 0 {name=l54 lab=CODE_HOLD}
 C {lab_pin.sym} 2020 50 0 0 {name=l55 lab=VDRV}
 C {lab_pin.sym} 2020 80 0 0 {name=l56 lab=VDRV}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=M14 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 230 0 0 {name=l57 lab=RUN}
-C {lab_pin.sym} 1980 200 0 0 {name=l58 lab=CODE_HOLD}
+C {lab_pin.sym} 1980 200 0 0 {name=l58 lab=DVDD_HOLD}
 C {lab_pin.sym} 2020 170 0 0 {name=l59 lab=NOR_1}
 C {lab_pin.sym} 2020 200 0 0 {name=l60 lab=VDRV}
-T {CODE_HOLD comes from the park rail, up to 0.6 V under VDRV:
-long, so M22 wins while it conducts a little} 2060 180 0 0 0.15 0.15 {}
+T {CODE_HOLD comes from the park rail, up to 0.6 V under VDRV, so
+M13 may conduct a little in series with M14, and M22 wins; at the
+top of the stack, so its edges do not kick RUN past VDRV} 2060 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 320 0 0 {name=M21 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 290 0 0 {name=l61 lab=RUN}
 C {lab_pin.sym} 1980 320 0 0 {name=l62 lab=DVDD_HOLD}
@@ -133,15 +134,15 @@ T {the supervisor's TRIP opens the output switch alone, without
 the code-0 load and park of HOLD} 1980 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 560 0 0 {name=M15 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 590 0 0 {name=l77 lab=NOR_2}
-C {lab_pin.sym} 1980 560 0 0 {name=l78 lab=HOLD}
+C {lab_pin.sym} 1980 560 0 0 {name=l78 lab=TRIP}
 C {lab_pin.sym} 2020 530 0 0 {name=l79 lab=VDRV}
 C {lab_pin.sym} 2020 560 0 0 {name=l80 lab=VDRV}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 680 0 0 {name=M16 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 680 0 0 {name=M16 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 710 0 0 {name=l81 lab=TRACK_RUN}
-C {lab_pin.sym} 1980 680 0 0 {name=l82 lab=TRIP}
+C {lab_pin.sym} 1980 680 0 0 {name=l82 lab=HOLD}
 C {lab_pin.sym} 2020 650 0 0 {name=l83 lab=NOR_2}
 C {lab_pin.sym} 2020 680 0 0 {name=l84 lab=VDRV}
-T {long for the same reason as M14} 2060 660 0 0 0.15 0.15 {}
+T {M15 at the top, as M13} 2060 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=M17 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 0 {name=l85 lab=TRACK_RUN}
 C {lab_pin.sym} 1980 800 0 0 {name=l86 lab=HOLD}
@@ -166,13 +167,13 @@ T {WIRE LOADS OF THE NEW GATES} 2980 -20 0 0 0.3 0.3 {}
 C {devices/capa.sym} 3000 80 0 0 {name=CW1 value=3f m=1}
 C {lab_pin.sym} 3000 50 0 0 {name=lw1a lab=DVDD_HOLD}
 C {lab_pin.sym} 3000 110 0 0 {name=lw1b lab=VSS}
-C {devices/capa.sym} 3000 200 0 0 {name=CW2 value=3f m=1}
+C {devices/capa.sym} 3000 200 0 0 {name=CW2 value=10f m=1}
 C {lab_pin.sym} 3000 170 0 0 {name=lw2a lab=NOR_1}
 C {lab_pin.sym} 3000 230 0 0 {name=lw2b lab=VSS}
 C {devices/capa.sym} 3000 320 0 0 {name=CW3 value=3f m=1}
 C {lab_pin.sym} 3000 290 0 0 {name=lw3a lab=RUN}
 C {lab_pin.sym} 3000 350 0 0 {name=lw3b lab=VSS}
-C {devices/capa.sym} 3000 440 0 0 {name=CW4 value=3f m=1}
+C {devices/capa.sym} 3000 440 0 0 {name=CW4 value=10f m=1}
 C {lab_pin.sym} 3000 410 0 0 {name=lw4a lab=NOR_2}
 C {lab_pin.sym} 3000 470 0 0 {name=lw4b lab=VSS}
 C {devices/capa.sym} 3000 560 0 0 {name=CW5 value=3f m=1}
@@ -181,4 +182,6 @@ C {lab_pin.sym} 3000 590 0 0 {name=lw5b lab=VSS}
 C {devices/capa.sym} 3000 680 0 0 {name=CW6 value=3f m=1}
 C {lab_pin.sym} 3000 650 0 0 {name=lw6a lab=HOLD_TRACK}
 C {lab_pin.sym} 3000 710 0 0 {name=lw6b lab=VSS}
-T {3 fF a node, for the simulator at fast edges} 3040 60 0 0 0.15 0.15 {}
+T {3 fF a node, for the simulator at fast edges; 10 fF on the
+stacks' inner nodes NOR_1 and NOR_2, which the top PMOS
+leaves floating, against the kick of its gate} 3040 60 0 0 0.15 0.15 {}

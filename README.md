@@ -8,6 +8,8 @@ An hv transmission gate (out_switch) passes BUF to VOUT. It sits outside the loo
 
 The switch gates swing between VSS and a drive rail VDRV, which drv_clamp regulates to 3.1 V from VDD. Every hv gate then stays below the 3.3 V that the process specification allows, and at 2.7 V the clamp is in dropout so that the switches keep their full drive. The clamp takes its set point from VREF, so the switches stay off until VREF is present.
 
+A supply supervisor runs from VDD alone and keeps VOUT at 0 V until supply and reference are right. It releases when VDD rises past 2.62 V (VDD against VREF on a divider of rppd units, 77 mV of hysteresis), when VDD is above a floor of 2.3 to 2.5 V that needs no reference, and when VREF is above 0.31 of VDD. A fault opens the output switch at once, and after about 0.3 us it parks: the register's code is held at 0 through the shifters, a park device on its own rail holds VOUT at VSS, BUF is pulled down and the buffer's current is cut, so VOUT stays at 0 V even without the drive rail. When the fault clears the supervisor waits a bias-timed delay, closes the switch on BUF and VOUT both at 0 V, loads the code and raises READY once VOUT has settled, 5 to 8 us after the supply is back. The supervisor's logic runs from a park rail of one diode under VDD, under 3.0 V at VDD 3.6 V.
+
 ## Block diagram
 
 ```
@@ -21,9 +23,13 @@ BUSY ◄─────┘                    │      │     │      │ term
                   dvdd_monitor ─┘ HOLD │     │      └──────────┘      └─────▲──────┘  │  │ gate, park │
                   drv_clamp ───────────┘VDRV └── TRACK_ON, TRACK_OFF, PARK_ON ───────────►└────────────┘
                   (3.1 V from VDD, VREF)                                    │         │
-                  bias_ref ── IBIAS ───────────────────────────────────►    │         │
+                  bias_ref ── IBIAS (cut by RUN) ──────────────────────►    │         │
                   (beta multiplier, start-up)            gain_divider ──────┘ ◄───────┘
-                                                         (tap select: RANGE_ON, BYPASS_ON)
+                      │ VN, VP                           (tap select: RANGE_ON, BYPASS_ON)
+                  supervisor (VDD alone: VDD_OK, VREF_OK, floor, delays, park rail VPARK)
+                      ├── TRIP, CODE_HOLD ──► dvdd_monitor (track hold; code hold and park)
+                      ├── RUN ──► bias_ref;  PARK ──► park devices on BUF and VOUT
+                      └── READY ──► ready_shifter ── SUP_READY ──► dac_ctrl ── READY ◄
 ```
 
 | Block | Source | Contents |
@@ -32,10 +38,12 @@ BUSY ◄─────┘                    │      │     │      │ term
 | gain_divider | xschem/gain_divider.sch | two halves of 8 units (two strings of 4 in parallel) from BUF to VSS, and two tap switches that pick BUF or the midpoint |
 | buffer_amp | xschem/buffer_amp.sch | folded-cascode first stage with a PMOS input pair, NMOS common-source output stage, Miller MIM capacitor with an rppd nulling resistor, gate clamp |
 | out_switch | xschem/out_switch.sch | hv transmission gate from BUF to VOUT with gate resistors and charge-cancelling dummies, and the park device from VOUT to VSS |
-| bias_ref | xschem/bias_ref.sch | beta multiplier with an rppd resistor and a start-up device that turns off once the core runs |
+| bias_ref | xschem/bias_ref.sch | beta multiplier with an rppd resistor and a start-up device that turns off once the core runs; an NMOS cut (RUN) in the buffer's reference current |
+| supervisor | xschem/supervisor.sch | VDD_OK and VREF_OK comparators on a 52-unit rppd divider, a VDD floor, the park rail, the park filter and three bias-timed delays (switch, code, READY), and the park devices on BUF and VOUT |
+| ready_shifter | xschem/ready_shifter.sch | the supervisor's ready from the park rail to DVDD: an hv NMOS follower and two inverters; low with VDD or DVDD absent |
 | drv_clamp | xschem/drv_clamp.sch | drive rail: PMOS pass device, error amplifier against VREF, rhigh divider and MOS decoupling |
 | level_shifter | xschem/level_shifter.sch | DVDD to VDRV cross-coupled shifter with a break-before-make driver and a HOLD override; eleven instances: eight legs, the range, the output switch and the park |
-| dvdd_monitor | xschem/dvdd_monitor.sch | holds every shifter at code 0 and gain 1 while DVDD is below about 0.8 V |
+| dvdd_monitor | xschem/dvdd_monitor.sch | holds every shifter at code 0 and gain 1 while DVDD is below about 0.8 V or the supervisor holds the code, and the track shifter alone on the supervisor's TRIP |
 | dac_ctrl | rtl/dac_ctrl.sv | CODE, RANGE and RATE register with the DVS ramp and BUSY, READY from the supervisor's SUP_READY, the output switch's hold (HOLD_CYCLES = 5) and the park, asynchronous reset with synchronous release; taken through the kit's OpenROAD flow in flow/ |
 | coqladder | spice/coqladder.spice | hand-written levels above the leaves: `coqladder_analog`, `coqladder_core` and `coqladder` |
 

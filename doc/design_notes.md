@@ -141,6 +141,29 @@ Both excursions happen only while VDD is below its 2.7 V minimum. A repair at th
 ### A measure at the last time point
 The first VREF-last deck measured the final value at exactly its 30 us stop time, where `meas ... at=` found nothing and every figure that used it failed. It now measures at 29.9 us, and the overshoot figure is clipped at zero where VOUT never rises above its final value, with the raw peak printed as a comment.
 
+## Supply supervisor
+
+### Timestep too small at the supervisor's transitions
+The first supervisor stopped ngspice with "timestep too small" in nearly every deck that held it, at a different event each time: the hysteresis snap, the first inverter on a timing capacitor, the logic resolving at a low park rail. The reported node (vn, vref, p0s) was never the cause, and a change anywhere in the netlist moved the failure to another time. Three causes were found and fixed. Nodes of the logic had almost no capacitance, so the fast edges behind a slow input had nothing to integrate; every internal node of the supervisor now carries a 3 fF wire and gate load, as the monitor's new gates do. Inverters of minimum length on slow inputs drew tens of uA of crowbar current from the park rail, whose output resistance at 0.1 uA is hundreds of kOhm, so the rail and every threshold moved with each edge; every slow node now goes through two skewed inverters whose long device (L = 8 um) limits that current under 1 uA. The supervisor bench's bias lines shared their names (vn, vp) with those of the coqladder_analog instance used for the headroom sweep, which ran unpowered during the transient. With these fixes the decks at trtol 7 ran through, but the supervisor bench (no XSPICE device, so ngspice's trtol stays at 7) and the supply-events bench still stopped at some corners. Both set trtol to 1, as ngspice does itself for the decks with the register, and the start-up deck went back from 20 ns to 10 ns steps.
+
+### Output overshoot when the switch first closed
+The first sequence released the park, let BUF settle at the loaded code with the switch open, and then closed the switch on VOUT at 0 V. BUF sagged as it charged the 20 pF and overshot by 0.9 to 3.7 LSB on recovery, in the DVDD-first order (start-up bench, tt and ss_cold). Fix: the supervisor keeps the monitor's HOLD (code 0, gain 1, park) through the track delay, closes the switch on BUF and VOUT both at 0 V, and loads the code about 1 us later (CODE_HOLD). The code then steps as any load does, and the overshoot reads at most 0.03 LSB at every corner.
+
+### Gate stress from the delay resets
+At ss_cold with VDD at 3.6 V the start-up bench read 3.335 V on the PMOS of the inverter behind the track delay. The reset NMOS discharged the delay capacitor in about 1 ns and the long inverter's output was kicked 0.33 V below VSS through its gate-drain capacitance. Fix: reset devices of 0.5/2 um (some 10 ns) and a strong device in the skewed inverter on the side that a reset drives. In the monitor, the supervisor's inputs first drove the series PMOS next to the output, and CODE_HOLD's edge kicked RUN 0.2 V above VDRV (3.315 V on the HOLD inverter's NMOS in the supply-events bench at tt). The series PMOS devices were swapped, so the park-rail inputs now sit at VDRV, at the top of each stack.
+
+### Floor level that moved with the bias
+The VDD floor compares a divider tap against one NMOS near its zero-TC density, loaded by a bias-derived current. A DC sweep with the park rail held at 2.4 V put it at 2.22 to 2.41 V with tap 20 of 52. In the supervisor bench the bias current falls with VDD (VN from 1.0 V at 3.3 V to 0.8 V at 2.0 V), and the first tap tried (17) put the floor at 2.63 V at tt. Tap 19 puts it at 2.30 to 2.50 V over the four corners (supervisor bench).
+
+### Comparator offset
+With M5A of 1/1 um the VDD_OK comparator pulled its output down well before its input pair balanced, so the rising level read 2.649 V at ff_cold against 2.600 V from the divider, 1 mV inside the 2.65 V limit. Fix: M5A and M5B sized to carry the pull-up current at the mirror's balance; the rising level now reads 2.623 to 2.627 V over the corners, the rest being the slow ramp's delay.
+
+### Switch opening too late on a brown-out
+The supply-events bench read 318 to 340 ns from VDD crossing the falling level to the output switch opening, against 200 ns. 120 ns of it was tap 1 lagging VDD through the units' own capacitance, and 220 ns the comparator's first stage at a 0.25 uA tail. Fix: speed-up capacitors across the divider in its ratio at tap 1, and a 1 uA tail in the VDD_OK comparator.
+
+### A spike that parked
+At ss_cold, VDD dropping from 2.7 V to 2.1 V for 40 ns parked VOUT: the fault lasts until the comparator's 50 nA pull-up has lifted its output again, several hundred ns, far longer than the 50 ns filter of the plan. Fix: a 0.1 uA pull-up and a park filter of about 0.3 us. A brown-out still parks within 1 us of the falling level.
+
 ## Error and noise model
 
 ### Buffer gain that a closed loop cannot give
