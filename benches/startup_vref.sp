@@ -29,9 +29,9 @@ cload vout 0 20p
 .options klu
 
 .control
-* Any XSPICE device makes ngspice cut trtol from 7 to 1. Back at 7 the figures hold
-* within their tolerance in less time (README, section Simulation time).
-set xtrtol=7
+* This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices.
+* Since the supervisor was added, xtrtol 7 stops the run at ss_cold with a timestep too
+* small at 20.7 us (trouble with node vref), as the output switch closes.
 * the gate-stress post reads every MOS from this listing and its nodes from startup_vref.raw
 listing e
 save nointernals
@@ -65,6 +65,23 @@ let peak_lsb = (vecmax(v(vout)) - final)/lsb
 let overshoot_lsb = peak_lsb*(peak_lsb gt 0)
 echo "* highest output $&peak_lsb LSB from its final value"
 echo "overshoot_lsb = $&overshoot_lsb"
+
+* SUPERVISED START
+* VOUT parked from the start until the output switch first closes, and within 0.5 LSB
+* of its final value when READY rises. ready_us runs from VREF at 90% to READY.
+unlet closed ready_at at_ready
+meas tran closed when v(xdac.xcore.track_on)=0.5 rise=1
+meas tran ready_at when v(ready)=0.5 rise=1
+meas tran at_ready find v(vout) at=$&ready_at
+let before = time le closed
+let parked_track_v = vecmax(v(vout)*before)
+let ready_error_lsb = abs(at_ready - final)/lsb
+let ready_us = 1e6*(ready_at - begin)
+let closed_us = 1e6*closed
+echo "* the output switch first closes at $&closed_us us"
+echo "parked_track_v = $&parked_track_v"
+echo "ready_error_lsb = $&ready_error_lsb"
+echo "ready_us = $&ready_us"
 
 * POWER-UP EXCURSION
 * largest VOUT above its final value until VREF reaches 90%, negative where VOUT stayed below it
