@@ -6,10 +6,9 @@
 .options klu
 
 .control
-* Any XSPICE device makes ngspice cut trtol from 7 to 1. At 7 the gate-stress peak at
-* ss_hot reads 3.1 mV low, between coarser time points, and at 2 it reads 0.5 mV low
-* in 10% less time than at 1 (design notes).
-set xtrtol=2
+* This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices.
+* At 2 it stopped with a timestep too small at ff_cold once the supervisor was in
+* (design notes).
 * the gate-stress post reads every MOS from this listing and its nodes from function.raw;
 * nointernals leaves out the seven internal nodes of each PSP device
 listing e

@@ -15,6 +15,7 @@ Accuracy comes from ratios of identical rppd unit strips and of binary-scaled sw
 - Supply current at most 360 uA at tt, reference current excluded
 - Switch gates held below the 3.3 V rating of the hv devices by a regulated 3.1 V drive rail
 - The switches stay off until VREF is present, and every shifter holds code 0 and gain 1 while DVDD is low
+- A supply supervisor from VDD alone: VOUT parked at 0 V until VDD, VREF and the drive rail are right, never above its code through a brown-out or a loss of the reference, and a READY output that needs no clock
 
 ## Block diagram
 
@@ -29,14 +30,18 @@ BUSY ◄─────┘                    │      │     │      │ term
                   dvdd_monitor ─┘ HOLD │     │      └──────────┘      └─────▲──────┘  │  │ gate, park │
                   drv_clamp ───────────┘VDRV └── TRACK_ON, TRACK_OFF, PARK_ON ───────────►└────────────┘
                   (3.1 V from VDD, VREF)                                    │         │
-                  bias_ref ── IBIAS ───────────────────────────────────►    │         │
+                  bias_ref ── IBIAS (cut by RUN) ──────────────────────►    │         │
                   (beta multiplier, start-up)            gain_divider ──────┘ ◄───────┘
-                                                         (tap select: RANGE_ON, BYPASS_ON)
+                      │ VN, VP                           (tap select: RANGE_ON, BYPASS_ON)
+                  supervisor (VDD alone: VDD_OK, VREF_OK, floor, delays, park rail VPARK)
+                      ├── TRIP, CODE_HOLD ──► dvdd_monitor (track hold; code hold and park)
+                      ├── RUN ──► bias_ref;  PARK ──► park devices on BUF and VOUT
+                      └── READY ──► ready_shifter ── SUP_READY ──► dac_ctrl ── READY ◄
 ```
 
 The register takes CODE, RANGE and RATE on a load and applies a code and range to the shifters, at once or one LSB at a time. Each of the eight legs of the ladder is two unit strips, switched to VREF or VSS by a pair of hv NMOS switches whose finger count halves from each leg to the next lower one. A folded-cascode, Miller-compensated buffer with a PMOS input pair copies the ladder output onto an internal node BUF, and two tap switches of the feedback divider from BUF set the gain. An hv transmission gate, out_switch, passes BUF to VOUT outside the loop. The register opens it around each ramp step and keeps it open in reset, when a park device holds VOUT at VSS.
 
-coqladder_analog, the analog macro below the register and the shifters, has the ports VDD, VSS, VREF, REF_ON0 to REF_ON7, GND_ON0 to GND_ON7, RANGE_ON, BYPASS_ON, TRACK_ON, TRACK_OFF, PARK_ON, VDRV and VOUT. TRACK_ON and TRACK_OFF are the output switch's gate pair at VDRV level (TRACK_ON high closes it), and PARK_ON turns the park device on. coqladder_core adds the shifters, with the register's outputs QTRACK (high: track) and QPARK_N (low: park) at DVDD level.
+coqladder_analog, the analog macro below the register and the shifters, has the ports VDD, VSS, VREF, REF_ON0 to REF_ON7, GND_ON0 to GND_ON7, RANGE_ON, BYPASS_ON, TRACK_ON, TRACK_OFF, PARK_ON, VDRV, VOUT, RUN, VN, VP and BUF. TRACK_ON and TRACK_OFF are the output switch's gate pair at VDRV level (TRACK_ON high closes it), PARK_ON turns the park device on, RUN high lets the buffer's reference current flow, and VN, VP and BUF connect the supervisor. coqladder_core adds the shifters, the monitor and the supervisor, with the register's outputs QTRACK (high: track) and QPARK_N (low: park) at DVDD level and the supervisor's ready (READY, DVDD level) as its last port.
 
 ## Ports
 
@@ -53,6 +58,7 @@ coqladder_analog, the analog macro below the register and the shifters, has the 
 | CLK | input | DVDD | register clock, 10 MHz at most |
 | RST_N | input | DVDD | asynchronous reset to code 0, gain 1 and RATE 0, released on the second CLK edge |
 | BUSY | output | DVDD | high while the applied code or range differs from the target, and until the output switch has closed after a ramp's last step |
+| READY | output | DVDD | high while supply and reference are valid, the register is out of reset and VOUT follows its code; the AND of the supervisor's ready and the synchronised reset, with no CLK edge needed |
 | VOUT | output | 0 to 2.4 V | buffered output, 5 to 50 pF |
 
 ## Absolute maximum ratings
@@ -180,32 +186,47 @@ Below gain-1 code 2 (9.4 mV) BUF rests on the buffer's floor and approaches it o
 
 ![DVS ramp](ramp_tt.png)
 
-## Power-up
+## Power-up and brown-out
 
-The converter starts in any order of VDD, DVDD and VREF. Three orders were simulated at every corner: VDD first, DVDD first (with a power cycle), and both supplies first with VREF ramped last over 10 us. VOUT is valid only once VDD, DVDD and VREF are all within their operating ranges and the start-up time has passed. While a supply is still below its range, VOUT can move away from its final value:
+A supply supervisor inside the macro holds VOUT at 0 V until VDD, VREF and the drive rail are right, never lets VOUT rise above its code, and says when VOUT is valid on READY. It runs from VDD alone and needs neither VREF nor DVDD to park the output.
 
-- With DVDD first and a gain-2 code loaded, VOUT rises above its final value while VDD passes about 2.45 V, because the buffer's PMOS input pair has no headroom for its input at that VDD. The register has released the park by then (below). The excursion figure of the startup bench reads 0.17 V at tt and 0.05 to 0.17 V over the corners (CI run named above).
-- With VDD first and code 0 held, BUF pulses to about 0.7 V for about 0.5 us while VDD passes 1.7 V, from the buffer's output stage or the bias start-up. The park holds VOUT at VSS through it (below). The excursion figure of the startup bench reads -2.25 V in this order at every corner, since it measures VOUT above its final value.
-- With VREF last, the switches stay off until VREF nears 0.9 V, and VOUT then follows VREF up without overshoot. While VDD rises with VREF absent, BUF pulses to 0.70 to 0.81 V over the corners, but VOUT stays within 1.6 mV of VSS (startup_vref runs of the CI run named above). The gate's PMOS, whose gate is then at VSS, has only that much gate drive, near its threshold, and barely conducts during the pulse. The park does not act here, since it needs the drive rail (below).
+| Condition | Level | Source |
+|---|---|---|
+| VDD_OK, rising (VDD against VREF, divider of 52 rppd units) | 2.62 to 2.63 V | supervisor bench, every corner |
+| VDD_OK, falling | 2.55 V | supervisor bench |
+| Falling level above BUF's lowest VDD at gain-2 code 255 | at least 0.15 V | supervisor bench with a DC sweep of the analog core |
+| VDD floor, without VREF | 2.30 to 2.50 V | supervisor bench |
+| VREF_OK (VREF against 0.31 of VDD) | 0.83 V at 2.7 V, 1.12 V at 3.6 V | supervisor bench |
+| Supervisor and park rail current | 3.3 uA at tt | supervisor bench |
 
-### Park
+### Sequence
 
-While RST_N holds the register in reset, until the second CLK edge after its release, and while DVDD is absent (the monitor's HOLD), the output switch is open and a park device ties VOUT to VSS through about 2 kOhm. In the VDD-first order VOUT stays within 0.64 to 0.76 mV of VSS over the corners until the park releases (row parked_output, at most 4.7 mV, CI run named above), where without the park it pulsed to 0.72 V.
+- A fault (any condition false) opens the output switch within about 0.25 us of VDD crossing the falling level. VOUT keeps its value on the load.
+- A fault that lasts more than about 0.3 us parks: the code is held at 0 through the shifters, a park device on the park rail holds VOUT at VSS, BUF is pulled down and the buffer's reference current is cut. READY falls. VOUT stays at 0 V with the drive rail absent.
+- When every condition holds again, the buffer restarts at code 0, the switch closes on BUF and VOUT both at 0 V after a bias-timed delay (about 1.7 us at tt), the code is loaded about 1 us later, and READY rises about 2.5 us after that, once VOUT has settled. From the supply's return to READY takes 5 to 8 us over the corners.
+- A short drop of VDD (0.6 V for 40 ns) does not park and does not drop READY. It may open the switch for the delay.
 
-The park needs the drive rail, which needs VREF and VDD. It does not hold VOUT in these cases:
+READY is the supervisor's ready at DVDD level ANDed with the register's synchronised reset, so it needs no CLK edge. It is low with VDD or DVDD absent. The converter is ratiometric: a reference that sags within its range moves VOUT down in proportion, and READY says nothing about the reference's accuracy. A buck converter's sequencer should enable the converter only once READY is high, and treat READY falling as a request to stop regulating.
 
-- VREF absent or below about 0.9 V: VDRV is near 0 V, so every shifter output is low, the park device is off and the gate's PMOS has its gate at VSS. BUF reaches VOUT once it rises well beyond a PMOS threshold above VSS. The pulse of the VREF-last order described above stays near that threshold and off VOUT.
-- DVDD first with a code loaded before VDD rises: the register has released the park and asks for track while BUF still follows its low supply, so the excursion of the DVDD-first order above reaches VOUT. The startup bench prints VOUT's largest value in that order until the park's release as a comment line.
+### Supply orders
 
-A supply supervisor acting from VDD, with a power-down mode, is planned to cover both cases.
+Every order of VDD, DVDD and VREF was simulated at every corner: VDD first, DVDD first with code 240 in gain 2 loaded before VDD rises, VREF last, and VDD with VREF rising together over 20 us as a reference powered from the same rail does. In each, VOUT stays within 1.1 mV of VSS until the output switch first closes, and from then on never rises more than 0.03 LSB above its final value (start-up, VREF-last and joint-ramp benches). At the fast, cold corner the joint ramp raises READY 0.1 us before VREF has finished rising, with VOUT 2.7 LSB under its final value; signoff/pending lists this.
 
-The system should hold the converter's load (for example the buck converter's enable) off until all three supplies are within range. RST_N should stay low until DVDD is valid and be released with at least two CLK edges before the first load.
+### Park in reset
+
+While RST_N holds the register in reset, until the second CLK edge after its release, and while DVDD is absent, the output switch is open and a park device ties VOUT to VSS through about 2 kOhm. RST_N should stay low until DVDD is valid and be released with at least two CLK edges before the first load.
 
 ![Start-up](startup_tt.png)
 
-With VREF last, VOUT stays at VSS while VDD rises and follows VREF once it nears 0.9 V:
-
 ![Start-up with VREF last](startup_vref_tt.png)
+
+![VDD and VREF rising together](startup_joint_tt.png)
+
+### Brown-out and reference loss
+
+With code 240 in gain 2 loaded, VDD dipping to 2.0 V for 5 us (1 us edges) parks VOUT and drops READY within 0.6 us. VOUT never rises more than 0.3 LSB above its code, and is back within 0.5 LSB at most 7 us after VDD is back. VREF falling to 0 V in 1 us parks VOUT within 2 us (under 5 uV above VSS while VREF is off), and VOUT is back within 0.5 LSB at most 6.2 us after VREF returns. VDRV stays within 3.12 V and every gate within 3.3 V through both (supply-events bench).
+
+![Brown-out and reference loss](supply_events_tt.png)
 
 ## Typical curves
 
