@@ -30,26 +30,17 @@ rload load_s load 100
 vhigh high_s 0 {dvdd}
 rhigh high_s high 100
 
-* STEP COMB
-* The two VDD ramps run at steps of at most 10 ns, forced by the corners of these
-* triangle sources, which drive nothing else; the rest of the run steps at up to 20 ns.
-vcomb1 comb1 0 pulse(0 1 1u 10n 10n 0 20n 500)
-rcomb1 comb1 0 1k
-vcomb2 comb2 0 pulse(0 1 88u 10n 10n 0 20n 500)
-rcomb2 comb2 0 1k
-
 xdac vdd dvdd 0 vref 0 0 0 0 high high high high high 0 0 0 0 load clk rst_n busy ready vout coqladder
 cload vout 0 20p
 
 .control
 * This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices,
-* and steps of at most 10 ns through the VDD ramps (above). With trtol 7, or with 20 ns
-* steps through a ramp once the supervisor was in, it stops with a timestep too small
-* during the VDD ramp (design notes).
+* and a step of at most 10 ns. With trtol 7, or with 20 ns steps once the supervisor
+* was in, it stops with a timestep too small during the VDD ramp (design notes).
 * the gate-stress post reads every MOS from this listing and its nodes from startup.raw
 listing e
 save nointernals
-tran 2n 108u 0 20n uic
+tran 2n 108u 0 10n uic
 write startup.raw
 let ideal = 240*1.2*2/256
 let tolerance = 0.5*1.2*2/256
