@@ -7,8 +7,8 @@
 
 .control
 * This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices.
-* At 7 it stopped with a timestep too small at ff_cold once the supervisor was in
-* (design notes).
+* At 7 it stopped with a timestep too small at ff_cold once the supervisor was in,
+* with a voltage tolerance of 1 uV and of 10 uV (design notes).
 save v(vout)
 tran 1n 47u 0 10n uic
 write settling.raw

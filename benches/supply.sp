@@ -6,9 +6,9 @@
 .options klu
 
 .control
-* Any XSPICE device makes ngspice cut trtol from 7 to 1. Back at 7 the figures hold
-* within their tolerance in less time (README, section Simulation time).
-set xtrtol=7
+* This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices.
+* At 7 it stopped with a timestep too small with the bias fault's patch applied once
+* the supervisor was in (design notes).
 save v(vout) i(vdd) i(vdvdd)
 tran 2n 31u 0 10n uic
 * code 0 gain 1 after reset, then 255 gain 1, 255 gain 2 and 0 gain 2

@@ -23,12 +23,13 @@ cload vout 0 20p
 
 .control
 * Any XSPICE device makes ngspice cut trtol to 1. This deck has none, and it keeps
-* the trtol of 1 with which the supervisor's slow timing nodes run (design notes).
+* the trtol of 1 with which the supervisor's slow timing nodes run, and steps of at most
+* 5 ns: at 10 ns it stopped with a timestep too small at ss_cold (design notes).
 option trtol=1
 * the gate-stress post reads every MOS from this listing and its nodes from the raw file
 listing e
 save nointernals
-tran 2n 55u 0 10n uic
+tran 2n 55u 0 5n uic
 write supply_events.raw
 
 let lsb = 1.2*2/256

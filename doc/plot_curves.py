@@ -150,67 +150,60 @@ def plot_stability(folder):
     save(figure, "stability_tt.png")
 
 
-def plot_startup(folder):
-    names, data = transient(folder / "startup.raw")
+def plot_windows(path, windows, traces, title, name):
+    """Two panels side by side, each a window of the same transient."""
+    names, data = transient(path)
     time = data[:, 0]
     figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] + 1, SIZE[1]), sharey=True)
-    for axis, (begin, end, title) in zip(axes, ((0, 40e-6, "VDD first"), (69e-6, 108e-6, "DVDD first"))):
+    for axis, (begin, end, heading) in zip(axes, windows):
         inside = (time >= begin) & (time <= end)
-        for name, label in (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vout)", "VOUT"), ("v(ready)", "READY")):
-            axis.plot(time[inside] * 1e6, vector(names, data, name)[inside], label=label, linewidth=1)
-        axis.set_title(title, fontsize=9)
+        for vector_name, label in traces:
+            axis.plot(time[inside] * 1e6, vector(names, data, vector_name)[inside], label=label, linewidth=1)
+        axis.set_title(heading, fontsize=9)
         axis.set_xlabel("time (us)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=8, loc="center right")
-    figure.suptitle("Start-up, code 240 in gain 2, startup bench, tt", fontsize=10)
-    save(figure, "startup_tt.png")
+    figure.suptitle(title, fontsize=10)
+    save(figure, name)
+
+
+def plot_startup(folder):
+    plot_windows(folder / "startup.raw", ((0, 40e-6, "VDD first"), (69e-6, 108e-6, "DVDD first")),
+                 (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vout)", "VOUT"), ("v(ready)", "READY")),
+                 "Start-up, code 240 in gain 2, startup bench, tt", "startup_tt.png")
+
+
+def plot_traces(path, traces, title, name):
+    names, data = transient(path)
+    time = data[:, 0]
+    figure, axis = plt.subplots(figsize=SIZE)
+    for vector_name, label in traces:
+        axis.plot(time * 1e6, vector(names, data, vector_name), label=label, linewidth=1)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=8, loc="center right")
+    axis.grid(alpha=0.3)
+    save(figure, name)
 
 
 def plot_startup_vref(folder):
-    names, data = transient(folder / "startup_vref.raw")
-    time = data[:, 0]
-    figure, axis = plt.subplots(figsize=SIZE)
-    for name, label in (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT"),
-                        ("v(ready)", "READY")):
-        axis.plot(time * 1e6, vector(names, data, name), label=label, linewidth=1)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title("Start-up with VREF last, code 240 in gain 2, startup_vref bench, tt", fontsize=10)
-    axis.legend(fontsize=8, loc="center right")
-    axis.grid(alpha=0.3)
-    save(figure, "startup_vref_tt.png")
+    plot_traces(folder / "startup_vref.raw",
+                (("v(vdd)", "VDD"), ("v(dvdd)", "DVDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT"), ("v(ready)", "READY")),
+                "Start-up with VREF last, code 240 in gain 2, startup_vref bench, tt", "startup_vref_tt.png")
 
 
 def plot_startup_joint(folder):
-    names, data = transient(folder / "startup_joint.raw")
-    time = data[:, 0]
-    figure, axis = plt.subplots(figsize=SIZE)
-    for name, label in (("v(vdd)", "VDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT"), ("v(ready)", "READY")):
-        axis.plot(time * 1e6, vector(names, data, name), label=label, linewidth=1)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title("VDD and VREF rising together, code 240 in gain 2, startup_joint bench, tt", fontsize=10)
-    axis.legend(fontsize=8, loc="center right")
-    axis.grid(alpha=0.3)
-    save(figure, "startup_joint_tt.png")
+    plot_traces(folder / "startup_joint.raw",
+                (("v(vdd)", "VDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT"), ("v(ready)", "READY")),
+                "VDD and VREF rising together, code 240 in gain 2, startup_joint bench, tt", "startup_joint_tt.png")
 
 
 def plot_supply_events(folder):
-    names, data = transient(folder / "supply_events.raw")
-    time = data[:, 0]
-    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] + 1, SIZE[1]), sharey=True)
-    for axis, (begin, end, title) in zip(axes, ((15e-6, 33e-6, "VDD dip to 2.0 V"), (32e-6, 55e-6, "VREF lost for 10 us"))):
-        inside = (time >= begin) & (time <= end)
-        for name, label in (("v(vdd)", "VDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT"), ("v(ready)", "READY")):
-            axis.plot(time[inside] * 1e6, vector(names, data, name)[inside], label=label, linewidth=1)
-        axis.set_title(title, fontsize=9)
-        axis.set_xlabel("time (us)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("V")
-    axes[0].legend(fontsize=8, loc="center right")
-    figure.suptitle("Brown-out and reference loss, code 240 in gain 2, supply_events bench, tt", fontsize=10)
-    save(figure, "supply_events_tt.png")
+    plot_windows(folder / "supply_events.raw", ((15e-6, 33e-6, "VDD dip to 2.0 V"), (32e-6, 55e-6, "VREF lost for 10 us")),
+                 (("v(vdd)", "VDD"), ("v(vref)", "VREF"), ("v(vout)", "VOUT"), ("v(ready)", "READY")),
+                 "Brown-out and reference loss, code 240 in gain 2, supply_events bench, tt", "supply_events_tt.png")
 
 
 def plot_ramp(folder):

@@ -116,6 +116,24 @@ The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commi
 | BUF at the switch's close, gain-2 code 128 to 127, ss_hot (`make carry`) | 0.25 LSB | 0.150 LSB |
 | Logic bench failures, reset-test unknowns | 0 | 0 and 0 |
 | dac_ctrl flow: setup and hold slack, violations | 0 ns, 0 | 47.3 ns, 0.134 ns, 0 |
+| Supervisor rising level (slow ramp of the supervisor alone) | 2.65 V | 2.622 V |
+| Supervisor falling level above BUF's lowest VDD at gain-2 code 255 | 0.05 V at least | 0.151 V |
+| Supervisor VDD floor, without VREF | 2.1 to 2.6 V | 2.273 to 2.477 V |
+| Supervisor and park rail current at tt | 5 uA | 3.91 uA |
+| Park rail at VDD 3.6 V | 3.3 V | 2.883 V (ff_cold) |
+| VOUT above VSS until the output switch first closes: VDD first, DVDD first, VREF last, VDD with VREF | 4.7 mV | 1.06 mV |
+| VOUT above its final value from the switch's first close, every supply order | 0.5 LSB | 0.012 LSB |
+| VOUT against its code at READY's rise: VDD first, DVDD first, VREF last | 0.5 LSB | 0.025 LSB |
+| VOUT against its final value at READY's rise, VDD with VREF rising together | 0.5 LSB | 1.37 LSB at ff_cold, missed (0.021 LSB at the other corners) |
+| Brown-out (VDD to 2.0 V for 5 us, code 240 in gain 2): VOUT above its code | 0.5 LSB | SUPPLY_EVENTS_OVERSHOOT |
+| Brown-out: back within 0.5 LSB after VDD is back | 10 us | SUPPLY_EVENTS_RECOVERY |
+| Brown-out: READY low after VDD crosses the falling level | 1 us | SUPPLY_EVENTS_READY |
+| Brown-out: VDD crossing the falling level to the output switch opening | 200 ns | SUPPLY_EVENTS_OPEN, missed |
+| VDD spike (0.6 V for 40 ns): no park, READY high | 1 | 1 |
+| VDD spike: VOUT against its code | 0.5 LSB | SUPPLY_EVENTS_SPIKE, missed |
+| VREF lost for 10 us: VOUT above VSS from 2 us after the fall | 4.7 mV | SUPPLY_EVENTS_PARKED |
+| VREF lost: back within 0.5 LSB after VREF is back | 10 us | SUPPLY_EVENTS_VREF_RECOVERY |
+| VDRV and largest gate-source voltage through the supply events | 3.2 V, 3.3 V | SUPPLY_EVENTS_STRESS |
 | Core alone, INL of the unloaded ladder | 0.5 LSB | 0.022 LSB |
 | Worst strap and link path of a leg | 0.02% of R | 0.0136% (3.1 ohm) |
 
