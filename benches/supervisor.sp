@@ -1,14 +1,12 @@
-* coqladder supply supervisor: levels from slow ramps, delays, current, and BUF's headroom
+* coqladder supply supervisor: levels from slow ramps, delays and current
 
-.include analog_circuit.spice
-
-* BUFFER HEADROOM
-* coqladder_analog at gain-2 code 255, DC-swept in VDD. Its supply is off during the
-* transient below, so that the supervisor runs alone there.
-vdd vdd 0 dc {vdd} pwl(0 0 1 0)
+* The supervisor alone, with bias_ref and the buffer that its current feeds. BUF's
+* headroom comes from benches/buffer_headroom.sp, which benches/merged_run.py runs
+* first and whose figure buffer_vdd it gives here as a parameter; an unpowered
+* coqladder_analog in this transient took nine tenths of its time (design notes).
+vheadroom headroom 0 {buffer_vdd}
 
 * SUPERVISOR
-* With bias_ref and the buffer that its current feeds, from a supply of their own.
 * VDD rises to the corner's supply, falls slowly from 2.9 to 2.0 V over 45 us and
 * rises slowly back over 45 us (0.02 V/us), then VREF falls from 1.2 to 0.7 V at the
 * corner's supply over 25 us.
@@ -27,26 +25,6 @@ csout svout 0 20p
 .options trtol=1
 
 .control
-* BUF'S LOWEST VDD
-* the lowest VDD, from the top down, at which VOUT stays within 0.5 LSB of its value at
-* 3.6 V; the gate drive follows VDRV, which is VDD in dropout
-alter vcode dc=511
-dc vdd 3.6 2.0 -0.005
-let lsb = 2*1.2/256
-let error = abs(v(vout) - v(vout)[0])
-let held = error le 0.5*lsb
-let index = 0
-let buffer_vdd = 3.6
-while index < length(held)
-  if held[index] = 0
-    break
-  end
-  let buffer_vdd = v(vdd)[index]
-  let index = index + 1
-end
-echo "buffer_vdd = $&buffer_vdd"
-set buffer_level = $&buffer_vdd
-
 * SUPERVISOR RAMPS
 * Logic levels are read at half the park rail, which follows VDD below its level.
 tran 10n 170u 0 50n
@@ -55,7 +33,7 @@ let floor_logic = v(xsupervisor.floor_good) - 0.5*v(vpark)
 let trip_logic = v(trip) - 0.5*v(vpark)
 let code_logic = v(code_hold) - 0.5*v(vpark)
 let ready_logic = v(ready) - 0.5*v(vpark)
-unlet isup vpark_level fall rise floor vref_trip t_rise t_trip t_code t_ready
+unlet headroom_v isup vpark_level fall rise floor vref_trip t_rise t_trip t_code t_ready
 meas tran isup avg i(vmeter) from=26u to=30u
 meas tran vpark_level find v(vpark) at=29u
 meas tran t_fall when fault_logic=0 rise=1 from=30u
@@ -74,7 +52,8 @@ let rising_v = rise
 let falling_v = fall
 let floor_v = floor
 let hysteresis_mv = 1e3*(rise - fall)
-let level_margin_v = fall - $buffer_level
+meas tran headroom_v find v(headroom) at=1u
+let level_margin_v = fall - headroom_v
 let track_delay_us = 1e6*(t_trip - t_rise)
 let code_delay_us = 1e6*(t_code - t_trip)
 let ready_delay_us = 1e6*(t_ready - t_code)
