@@ -137,12 +137,16 @@ def main(argv=None):
     except KeyError as error:
         print(f"merged_run: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
         return 2
+    # The register's d_cosim reaches $ROOT through a short link in the run folder, as in
+    # signoff's own deck runs; the link goes when the decks are done, so that no copy of
+    # the build follows it back into the project.
+    link = folder / "root"
     try:
         cells = folder / "cells_merged.spice"
         cells.write_text(merge_twins(Path(netlist).read_text()))
-        link = folder / "root"
-        if not link.is_symlink():
-            link.symlink_to(ROOT)
+        if link.is_symlink():
+            link.unlink()
+        link.symlink_to(ROOT)
         params = OrderedDict()
         for deck in map(Path, args):
             text = run(folder, deck, header, cells, params)
@@ -154,6 +158,9 @@ def main(argv=None):
     except (RunError, OSError) as error:
         print(f"merged_run: {error}", file=sys.stderr)
         return 1
+    finally:
+        if link.is_symlink():
+            link.unlink()
     if post:
         sys.stdout.flush()
         done = subprocess.run(post, shell=True, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)))

@@ -485,9 +485,8 @@ C {lab_pin.sym} 15420 -430 0 1 {name=l319 lab=VPARK}
 C {lab_pin.sym} 15380 -400 0 0 {name=l320 lab=PB}
 C {lab_pin.sym} 15420 -370 0 1 {name=l321 lab=T2S}
 C {lab_pin.sym} 15420 -400 0 1 {name=l322 lab=VPARK}
-T {50 nA into CT2: about 3.2 us at tt after the code is
-loaded, for VOUT to settle at its code and for VREF to
-finish rising when it rises with VDD} 15460 -420 0 0 0.15 0.15 {}
+T {50 nA into CT2: about 2 us at tt after the code is
+loaded, for VOUT to settle at its code} 15460 -420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 15400 -280 0 0 {name=MT2E l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 15420 -310 0 1 {name=l323 lab=T2S}
 C {lab_pin.sym} 15380 -280 0 0 {name=l324 lab=CODE_HOLD}
@@ -504,7 +503,7 @@ C {lab_pin.sym} 15380 -40 0 0 {name=l332 lab=PARK}
 C {lab_pin.sym} 15420 -10 0 1 {name=l333 lab=VSS}
 C {lab_pin.sym} 15420 -40 0 1 {name=l334 lab=VSS}
 T {reset by the park alone, so a spike keeps READY} 15460 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 15400 80 0 0 {name=CT2 model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 15400 80 0 0 {name=CT2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 15400 50 0 0 {name=l335 lab=CT2}
 C {lab_pin.sym} 15400 110 0 0 {name=l336 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 15400 200 0 0 {name=MT2A l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -171,8 +171,8 @@ Two causes were found by profiling single runs at tt with ngspice's own counters
 
 Options tried on the settling deck at ff_cold at xtrtol 7, which stops at 6.536 us with a timestep of 1.25e-20 s and no node named, while the track delay's inverter switches: itl4 = 100 stopped at the same time and rshunt = 1e12 at 7.75 us; abstol = 1e-10, gmin = 1e-11, xtrtol = 3 and method = trap each ran past 8 us, and a charge tolerance of 1e-12 C ran past with a sixth of the time points, too loose for the fF nodes of the logic. None was taken up, since each stop moves with any change to the netlist (above) and one run says nothing of the other corners.
 
-### READY before VREF had finished rising
-With VDD and VREF rising together over 20 us, READY rose at 19.9 us at ff_cold while VREF was still rising, with VOUT 1.37 LSB under its final value (startup_joint bench, CI run of commit 5fb7847; 0.021 LSB or less at the other corners). VDD_OK trips at 2.62 V, 73% of the way up a ramp to 3.6 V, which leaves 5.4 us of the ramp, and the track, code and ready delays took about 5.2 us. Fix: the ready delay's capacitor CT2 from 8 x 8 to 9.5 x 9.5 um, which lengthens the ready delay from 2.41 to 3.16 us at tt and 3.22 us at ff_cold (supervisor bench). READY then rose at 20.98 us at ff_cold with VOUT 0.010 LSB from its final value (`signoff sim` of startup_joint at ff_cold on the working tree). READY comes 0.75 us later in every order.
+### READY before VREF had finished rising (open)
+With VDD and VREF rising together over 20 us, READY rose at 19.9 us at ff_cold while VREF was still rising, with VOUT 1.37 LSB under its final value (startup_joint bench, CI run of commit 5fb7847; 0.021 LSB or less at the other corners). VDD_OK trips at 2.62 V, 73% of the way up a ramp to 3.6 V, which leaves 5.4 us of the ramp, and the track, code and ready delays took about 5.2 us. First attempt: the ready delay's capacitor CT2 from 8 x 8 to 9.5 x 9.5 um, which lengthened the ready delay from 2.41 to 3.16 us at tt and to 3.22 us at ff_cold (supervisor bench). READY then rose at 20.98 us at ff_cold with VOUT 0.010 LSB from its final value (`signoff sim` of startup_joint at ff_cold), and the clean-clone CI run of commit 826ddc6 read 0.010 LSB or less at every corner where the deck ran through. But READY came later everywhere, past the windows of three benches at ss_cold: in the supply-events bench READY rose at 14.06 us, after the VDD spike at 14 us, so spike_held read 0; the VREF-last run with VDD at 3.6 V ended at 30 us before READY rose; and the start-up bench's DVDD-first order raised READY at 107.7 us of its 108. CT2 is back at 8 x 8 um and the row stands on signoff/pending. Widening those windows costs CPU time that CI does not have (section CI over its budget above).
 
 ## Error and noise model
 
