@@ -489,7 +489,8 @@ it lands.
        and VREF joins the supply orders. READY's promise is restated: a
        sagging reference moves the ratiometric output down in proportion.
      - supervisor_floor at every corner; the joint-ramp rows of the
-       startup_joint bench (CI run)
+       startup_joint bench (CI run), of which READY's error at ff_cold is
+       open on signoff/pending
    * - P4. EN has no state with DVDD absent: the shifter has none, and
        dvdd_monitor runs from VDRV, which is off in power-down.
      - serious
@@ -499,10 +500,13 @@ it lands.
        budget.
      - serious
      - The levels and current come from a short deck of the supervisor
-       alone; the supply events run in their own whole-circuit deck; the
-       joint ramp has its own deck. Each deck was timed at tt before it
-       entered CI.
-     - CI's recorded CPU time (README, Simulation time)
+       alone, with BUF's headroom swept in a deck of its own; the supply
+       events run in their own whole-circuit deck; the joint ramp has its
+       own deck. Each deck was timed at tt before it entered CI. The
+       whole-circuit decks run with the ladder's parallel switch fingers
+       merged.
+     - open: CI's recorded CPU and wall time are over the budget (README,
+       Simulation time)
    * - S1. The supervisor's park was a second driver on a node that a
        shifter drives (PARK_ON, held low by the park shifter while VDRV
        lingers).

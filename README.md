@@ -75,7 +75,7 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 
 ## Results
 
-The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commit f87adcb with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which took 17 min 3 s (11:56 to 12:13 UTC) and 118.6 CPU-minutes (user 117.1, sys 1.5). They are those of its `signoff run signoff/coqladder.toml` and `signoff run signoff/r2r_core.toml`, which both end in SIGNOFF PASS and compared their lock. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`; doc/design_notes.md (section Output switch) records that run.
+The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commit 6b1f649 with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which exited 0 and took 36 min 56 s (19:24 to 20:01 UTC) and 243.8 CPU-minutes (user 241.6, sys 2.2). They are those of its `signoff run signoff/coqladder.toml`, which ends in SIGNOFF OPEN with the rows on signoff/pending open, and its `signoff run signoff/r2r_core.toml`, which ends in SIGNOFF PASS; both compared their lock. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`; doc/design_notes.md (section Output switch) records that run.
 
 | Row | Limit | Worst over the corners |
 |---|---|---|
@@ -87,63 +87,92 @@ The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commi
 | Slope ratio, gain 2 over gain 1 | 1.994 to 2.006 | 2.00001 (1.9994 to 2.0008 in mismatch) |
 | MSB switch on-resistance at ss_hot | 0.2% of R | 0.096% |
 | Full-scale drift, -40 to 125 C | 30 ppm/C | 0.13 ppm/C |
-| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 1.09 us |
+| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 1.10 us |
 | Phase margin, 5 and 50 pF, codes 16 and 255, both ranges, output switch closed and open | 55 deg | 65.0 deg (ff_cold, 50 pF, switch closed) |
-| Supply current at tt | 360 uA | 232.7 uA |
-| PSRR at 10 kHz (stretch) | 40 dB | 64.3 dB |
-| Output noise, 10 Hz to 1 MHz, on the model (stretch) | 100 uV | 120.6 uV at ss_hot in gain 2, missed (96.6 uV at tt) |
-| Model against transistors, peak INL at tt | 0.1 LSB | 0.00033 LSB |
-| Model residual against the equal-unit model, 10 samples at tt | 0.5 | 0.068 |
+| Supply current at tt | 360 uA | 236.7 uA |
+| PSRR at 10 kHz (stretch) | 40 dB | 63.9 dB |
+| Output noise, 10 Hz to 1 MHz, on the model (stretch) | 100 uV | 120.7 uV at ss_hot in gain 2, missed (96.7 uV at tt) |
+| Model against transistors, peak INL at tt | 0.1 LSB | 0.00036 LSB |
+| Model residual against the equal-unit model, 10 samples at tt | 0.5 | 0.095 |
 | Model yield, 1000 draws at each corner (`make yield`, doc/yield.md) | | 100% at every corner, worst INL 0.168 LSB, worst DNL 0.319 LSB; margins (limit - mean) / sigma of 8.8 (DNL) to 25.7 |
 | Noise check: rppd unit against 4kTR, hv switch against 4kT/Ron | 0.9 to 1.1, 0.5 to 2 | 0.99999 to 1.0, 1.0048 to 1.0124 |
 | Whole circuit through the register, tt | 1 LSB | 0.040 LSB |
-| Whole circuit through the register, every corner | 1 LSB | 0.058 LSB |
-| Whole circuit at ss, -40 C, VDD 3.6 V, DVDD 1.08 V | 1 LSB | 0.050 LSB |
-| Start-up, either supply order | 50 us | 6.32 us |
-| VOUT above VSS until the park releases, VDD first | 4.7 mV | 0.76 mV |
-| Start-up with VREF last | 50 us | 1.39 us |
-| VOUT above its final value, VREF last | 0.5 LSB | 0 LSB |
+| Whole circuit through the register, every corner | 1 LSB | 0.059 LSB |
+| Whole circuit at ss, -40 C, VDD 3.6 V, DVDD 1.08 V | 1 LSB | 0.051 LSB |
+| Start-up, either supply order | 50 us | 7.78 us |
+| VOUT above VSS until the park releases, VDD first | 4.7 mV | 0.75 mV |
+| Start-up with VREF last | 50 us | 6.41 us |
+| VOUT above its final value, VREF last | 0.5 LSB | 0.013 LSB |
 | Largest gate-source voltage, function and start-up runs | 3.3 V | 3.225 V (ff_cold) |
 | VDRV, highest over every run | 3.2 V | 3.123 V |
 | VDRV, lowest where VDD is 3.3 V or more | 3.0 V | 3.042 V |
 | VREF current averaged over 100 ns, start-up | 1 mA | 0.042 mA |
-| DVS ramp, tracking just before each step | 1 LSB | 0.123 LSB |
-| DVS ramp, settling after BUSY falls (at the switch's close) | 2 us | 0.060 us |
+| DVS ramp, tracking just before each step | 1 LSB | 0.124 LSB |
+| DVS ramp, settling after BUSY falls (at the switch's close) | 2 us | 0.065 us |
 | DVS ramp, monotonic | 1 | 1: VOUT moves at most 0.17 LSB against the ramp (3.8 to 4.6 LSB before the output switch) |
 | Output switch on-resistance, 0 to 2.4 V | 2 kOhm | 1454 ohm (ss_hot) |
 | Carry steps on 5 pF, against each step (`make carry`, tt and ss_hot) | 0.5 LSB | 0.345 LSB |
 | Pedestal on 5 pF, gain-1 codes 16 to 0 and gain-2 code 255 included (`make carry`) | 0.25 LSB | 0.098 LSB |
 | BUF at the switch's close, gain-2 code 128 to 127, ss_hot (`make carry`) | 0.25 LSB | 0.150 LSB |
 | Logic bench failures, reset-test unknowns | 0 | 0 and 0 |
-| dac_ctrl flow: setup and hold slack, violations | 0 ns, 0 | 47.3 ns, 0.134 ns, 0 |
+| dac_ctrl flow: setup and hold slack, violations | 0 ns, 0 | 47.4 ns, 0.125 ns, 0 |
 | Supervisor rising level (slow ramp of the supervisor alone) | 2.65 V | 2.622 V |
 | Supervisor falling level above BUF's lowest VDD at gain-2 code 255 | 0.05 V at least | 0.151 V |
 | Supervisor VDD floor, without VREF | 2.1 to 2.6 V | 2.273 to 2.477 V |
 | Supervisor and park rail current at tt | 5 uA | 3.91 uA |
 | Park rail at VDD 3.6 V | 3.3 V | 2.883 V (ff_cold) |
 | VOUT above VSS until the output switch first closes: VDD first, DVDD first, VREF last, VDD with VREF | 4.7 mV | 1.06 mV |
-| VOUT above its final value from the switch's first close, every supply order | 0.5 LSB | 0.012 LSB |
+| VOUT above its final value from the switch's first close, every supply order | 0.5 LSB | 0.013 LSB |
 | VOUT against its code at READY's rise: VDD first, DVDD first, VREF last | 0.5 LSB | 0.025 LSB |
-| VOUT against its final value at READY's rise, VDD with VREF rising together | 0.5 LSB | 1.37 LSB at ff_cold, missed (0.021 LSB at the other corners) |
-| Brown-out (VDD to 2.0 V for 5 us, code 240 in gain 2): VOUT above its code | 0.5 LSB | SUPPLY_EVENTS_OVERSHOOT |
-| Brown-out: back within 0.5 LSB after VDD is back | 10 us | SUPPLY_EVENTS_RECOVERY |
-| Brown-out: READY low after VDD crosses the falling level | 1 us | SUPPLY_EVENTS_READY |
-| Brown-out: VDD crossing the falling level to the output switch opening | 200 ns | SUPPLY_EVENTS_OPEN, missed |
+| VOUT against its final value at READY's rise, VDD with VREF rising together | 0.5 LSB | 1.37 LSB at ff_cold, missed (0.021 LSB or less at the other corners) |
+| Brown-out (VDD to 2.0 V for 5 us, code 240 in gain 2): VOUT above its code | 0.5 LSB | 0.286 LSB (ff_cold) |
+| Brown-out: back within 0.5 LSB after VDD is back | 10 us | 7.00 us (ss_cold) |
+| Brown-out: READY low after VDD crosses the falling level | 1 us | 0.57 us (ss_hot) |
+| Brown-out: VDD crossing the falling level to the output switch opening | 200 ns | 244 ns (ss_hot; 196 ns at ff_cold), missed |
 | VDD spike (0.6 V for 40 ns): no park, READY high | 1 | 1 |
-| VDD spike: VOUT against its code | 0.5 LSB | SUPPLY_EVENTS_SPIKE, missed |
-| VREF lost for 10 us: VOUT above VSS from 2 us after the fall | 4.7 mV | SUPPLY_EVENTS_PARKED |
-| VREF lost: back within 0.5 LSB after VREF is back | 10 us | SUPPLY_EVENTS_VREF_RECOVERY |
-| VDRV and largest gate-source voltage through the supply events | 3.2 V, 3.3 V | SUPPLY_EVENTS_STRESS |
+| VDD spike: VOUT against its code | 0.5 LSB | 12.9 LSB (ss_cold; 2.96 LSB at tt), missed |
+| VREF lost for 10 us: VOUT above VSS from 2 us after the fall | 4.7 mV | 4.7 uV (ss_hot) |
+| VREF lost: back within 0.5 LSB after VREF is back | 10 us | 6.14 us (ss_cold) |
+| VDRV and largest gate-source voltage through the supply events | 3.2 V, 3.3 V | 3.115 V and 3.223 V (tt) |
 | Core alone, INL of the unloaded ladder | 0.5 LSB | 0.022 LSB |
 | Worst strap and link path of a leg | 0.02% of R | 0.0136% (3.1 ohm) |
 
-The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same CI run, which ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 44 devices and 20 ports, the core bench at every corner, and its layout fault caught by LVS. The layout's make step also measures LU.b (8.0 um from a substrate tie, against 20 um) and the spacing beside its wide lines (0.020 um above the rule). The whole-circuit run ends in SIGNOFF PASS. Its four faults (a divider slip, a halved bias resistor that moves the model's noise and INL figures, a ramp that swaps at an odd code, and a hold of zero cycles) are each caught, as is the drawn core's layout fault: five in all. The noise stretch goal is missed at ss_hot in gain 2 and stays on signoff/pending as `model_noise`. The crossings outside CI are recorded in doc/design_review.rst.
+The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same CI run, which ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 44 devices and 20 ports, the core bench at every corner, and its layout fault caught by LVS. The layout's make step also measures LU.b (8.0 um from a substrate tie, against 20 um) and the spacing beside its wide lines (0.020 um above the rule). The whole-circuit run ends in SIGNOFF OPEN: three rows of the supervisor's work order are missed and stand on signoff/pending with their figures (the VDD spike's error, the switch's opening time on a brown-out, and READY on the joint ramp at ff_cold). Its five faults (a divider slip, a halved bias resistor that moves the model's noise and INL figures, a ramp that swaps at an odd code, a hold of zero cycles, and the supervisor's comparator on a tap one unit low) are each caught, as is the drawn core's layout fault: six in all. The noise stretch goal is missed at ss_hot in gain 2 and stays on signoff/pending as `model_noise`. The crossings outside CI are recorded in doc/design_review.rst.
 
 ### Simulation time
 
-CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. The supervisor and power-down work that comes next adds whole-circuit runs at every corner, so the benches were first made cheaper, with no change to the circuit and no row, corner, sample or fault left out, to at most 125 CPU-minutes and 18 minutes. The run above took 118.6 CPU-minutes and 17 min 3 s, against 160.2 CPU-minutes and 22 min 44 s for the clean-clone run of commit 1798c3a on this kind of machine. Two earlier clean-clone runs of the same benches here took 113.2 CPU-minutes and 17 min 6 s (commit 0b108f6, the rows in another order) and 107.9 CPU-minutes and 16 min 40 s (commit 53843b6, with the function deck at trtol 7), and a later one of commit 298df12, which changes only documents and how the linearity measure reads its files, took 114.7 CPU-minutes and 17 min 14 s with the same figures, so a run's CPU time varies by about 5% on this machine.
+CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. With the supervisor in, it does not: the run above took 243.8 CPU-minutes and 36 min 56 s, against 118.6 CPU-minutes and 17 min 3 s for the run of commit f87adcb before the supervisor, which ran on another machine of this kind. Both breaches are open; signoff/pending does not hold them, since they are no row.
 
-Every figure of both configurations' values.csv of the run above lies within the tolerance of the change against the run of 1798c3a (`python3 benches/compare_values.py`, 506 and 8 comparisons, none outside). doc/design_notes.md (sections Where each deck spent its time at commit 1798c3a, and Cuts of the second CI work order) gives each deck's profile, each cut with the figures it held, and the tries that failed.
+Part of the gap is the machine. The linearity bench has changed since f87adcb only by one device in bias_ref (the supervisor's cut in its reference current) and by how its measure reads its files: its 44 runs took 52.7 minutes of run time in the run above against 29.3 in that of f87adcb, and `signoff sim signoff/coqladder.toml linearity --corner tt --samples 10 -j 4` took 7.47 CPU-minutes here (448 s user) against 4.06 for the same runs of commit 0b108f6 in the earlier work order, with eight runs sharing the cores there and four here. This machine runs these decks some 1.7 to 1.8 times slower than that one.
+
+The rest is the supervisor. With it in, every whole-circuit deck stopped somewhere with "timestep too small" at ngspice's looser settings, at a different event in each run and corner (doc/design_notes.md, section Supply supervisor). The decks that had been cut to trtol 7 or 2 (settling, ramp, function, VREF last, supply) are back at trtol 1, the start-up deck at 10 ns steps and the supply-events deck at 5 ns; each setting was chosen after a stop at some corner. The supervisor adds about 160 devices to each whole-circuit run and three decks. The clean-clone run of commit 0021cfc, the first with the supervisor and before the cuts below, took 211 CPU-minutes and 38 min 53 s, and that of commit 826ddc6, with the cuts, 242.6 CPU-minutes and 37 min 41 s on the machine of the run above.
+
+Two cuts came with this work order, with the same figures (doc/design_notes.md, section CI over its budget with the supervisor in). The drawn ladder's extracted netlist holds its 16 switches as 511 fingers, in groups that share every net and size; benches/merged_run.py runs the whole-circuit, stability, PSRR and drift decks on the run's cells with such twins merged into one device of m = N (151 instead of 613 HV NMOS in the whole circuit), which is the same circuit. The settling bench at tt took 238 s instead of 344 s with the same six settling times to 1 ps, the stability bench 15 instead of 117 CPU-seconds with the same margins, and two start-up runs at tt 805 instead of 1308 CPU-seconds. The mismatch samples of the linearity and model benches keep every finger, since each has its own parameters. The supervisor bench kept an unpowered coqladder_analog in its 170 us transient for the headroom sweep before it; the sweep is now its own deck (benches/buffer_headroom.sp) and the bench took 26 s instead of 192 s at tt with the same levels.
+
+The table gives the CPU-minutes of each bench, from the first to the last file of each run folder, with eight runs sharing the cores, and the times at tt from `signoff sim` on this machine before the run above (several benches side by side, so with shared cores too). The new decks of the supervisor's work order (supply events, supervisor with its headroom deck, joint ramp) add 39.8 CPU-minutes in the run above, against the 12 that its work order allows.
+
+| Bench | Runs | CPU-minutes in all, run above | in all, run of 0021cfc | in all, run of f87adcb | at tt, `signoff sim` before CI |
+|---|---|---|---|---|---|
+| linearity | 44 | 52.7 | 31.2 | 29.3 | 7.47 for its 11 runs, four at a time |
+| startup | 5 | 37.4 | 40.8 | 19.9 | 13.4 for its two runs (21.8 with the fingers apart) |
+| supply_events (new) | 4 | 29.9 | 24.4 | | 10.9 minutes of run time, beside four other benches |
+| ramp | 4 | 28.4 | 29.9 | 16.4 | 6.5 |
+| function | 5 | 22.3 | 21.8 | 14.1 | 7.6 and 9.3 minutes of run time for its two runs, beside other benches |
+| model | 14 | 16.5 | 9.1 | 9.3 | |
+| settling | 4 | 16.3 | 14.7 | 9.8 | 4.0 (5.7 with the fingers apart) |
+| startup_vref | 5 | 10.6 | 12.6 | 4.8 | 5.5 and 7.5 minutes of run time for its two runs, beside other benches |
+| startup_joint (new) | 4 | 8.1 | 9.9 | | 5.5 minutes of run time, beside other benches |
+| flow | 1 | 3.2 | | 2.2 | |
+| supply | 1 | 2.7 | | 1.6 | 6.1 minutes of run time, beside other benches |
+| supervisor with its headroom deck (new) | 4 | 1.8 | 10.0 | | 0.44 (3.2 with the analog core in its transient) |
+| stability | 8 | 1.0 | | 4.8 | 0.26 for its two runs (1.95 with the fingers apart) |
+| drift, psrr, switches | 9 | 0.6 | | 1.6 | |
+| out_switch_ron, noise_check, logic | 9 | under 0.05 in all | | under 0.05 in all | |
+| the five faults' runs | | 13.5 (the supervisor fault's 2.6) | 17.9 | 3.7 | |
+
+The rest of this section is the earlier work order's, which brought CI from 160.2 to 118.6 CPU-minutes with the same figures. The CI run of commit f87adcb took 118.6 CPU-minutes and 17 min 3 s, against 160.2 CPU-minutes and 22 min 44 s for the clean-clone run of commit 1798c3a on this kind of machine. Two earlier clean-clone runs of the same benches here took 113.2 CPU-minutes and 17 min 6 s (commit 0b108f6, the rows in another order) and 107.9 CPU-minutes and 16 min 40 s (commit 53843b6, with the function deck at trtol 7), and a later one of commit 298df12, which changes only documents and how the linearity measure reads its files, took 114.7 CPU-minutes and 17 min 14 s with the same figures, so a run's CPU time varied by about 5% on that machine.
+
+Every figure of both configurations' values.csv of the run of f87adcb lay within the tolerance of the change against the run of 1798c3a (`python3 benches/compare_values.py`, 506 and 8 comparisons, none outside). doc/design_notes.md (sections Where each deck spent its time at commit 1798c3a, and Cuts of the second CI work order) gives each deck's profile, each cut with the figures it held, and the tries that failed.
 
 | Bench | Runs in all | CPU-minutes at tt, 1798c3a | at tt, 0b108f6 | in all, 1798c3a | in all, f87adcb |
 |---|---|---|---|---|---|
@@ -163,9 +192,9 @@ Every figure of both configurations' values.csv of the run above lies within the
 | out_switch_ron, noise_check, logic | 9 | under 0.01 each | under 0.01 each | under 0.2 each | under 0.05 in all |
 | the four faults' runs | | | | 9.1 | 3.7 |
 
-The columns in all are the sums of each run's time, from the first to the last file of its run folder under build/signoff, with eight runs sharing the cores: for 1798c3a from its CI run (the sums kept with its values.csv), for f87adcb from the run above. The later fault figure is the sum of the runs inside the faults' folders, without their builds. The baselines do not say how the earlier one was read, so the two fault figures may not compare. The columns at tt come from `signoff sim signoff/coqladder.toml BENCH --corner tt -j 4` on worktrees of 1798c3a and 0b108f6, whose benches are those of f87adcb, run side by side so that both shared the eight cores alike, and hold only the runs that CI makes at tt (for linearity and model the 10 mismatch samples as well). flow and logic run at no corner.
+The columns in all are the sums of each run's time, from the first to the last file of its run folder under build/signoff, with eight runs sharing the cores: for 1798c3a from its CI run (the sums kept with its values.csv), for f87adcb from its CI run. The later fault figure is the sum of the runs inside the faults' folders, without their builds. The baselines do not say how the earlier one was read, so the two fault figures may not compare. The columns at tt come from `signoff sim signoff/coqladder.toml BENCH --corner tt -j 4` on worktrees of 1798c3a and 0b108f6, whose benches are those of f87adcb, run side by side so that both shared the eight cores alike, and hold only the runs that CI makes at tt (for linearity and model the 10 mismatch samples as well). flow and logic run at no corner.
 
-Most of the cut came from three findings. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, so the whole-circuit decks stepped under a seven times tighter error bound than the analog decks: the settling, ramp, VREF-last and supply decks now set trtol back to 7 and the function deck to 2, which holds its gate-stress peak. Every cold operating point of the whole core fails its first Newton run and restarts dynamic gmin stepping from zero, at about 1000 iterations: the model bench now takes its element and buffer points from DC sweeps instead of 12 cold operating points, and the linearity, model and stability decks skip the first Newton run and step gmin by 2 instead of 10. The start-up deck steps at up to 20 ns instead of 10 ns through its idle stretches, and reads its start time by interpolation. signoff starts the runs in the order of the rows that need them, with the specification's rows first, so the project's rows now begin with those of its longest runs: the start-up run at ss_cold with VDD 3.6 V, the ramp, and the function run at the same point.
+Most of the cut came from three findings. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, so the whole-circuit decks stepped under a seven times tighter error bound than the analog decks: the settling, ramp, VREF-last and supply decks then set trtol back to 7 and the function deck to 2 (all are back at trtol 1 since the supervisor, above), which holds its gate-stress peak. Every cold operating point of the whole core fails its first Newton run and restarts dynamic gmin stepping from zero, at about 1000 iterations: the model bench now takes its element and buffer points from DC sweeps instead of 12 cold operating points, and the linearity, model and stability decks skip the first Newton run and step gmin by 2 instead of 10. The start-up deck steps at up to 20 ns instead of 10 ns through its idle stretches, and reads its start time by interpolation. signoff starts the runs in the order of the rows that need them, with the specification's rows first, so the project's rows now begin with those of its longest runs: the start-up run at ss_cold with VDD 3.6 V, the ramp, and the function run at the same point.
 
 ## Set-up and use
 

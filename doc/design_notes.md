@@ -144,7 +144,7 @@ The first VREF-last deck measured the final value at exactly its 30 us stop time
 ## Supply supervisor
 
 ### Timestep too small at the supervisor's transitions
-The first supervisor stopped ngspice with "timestep too small" in nearly every deck that held it, at a different event each time: the hysteresis snap, the first inverter on a timing capacitor, the logic resolving at a low park rail. The reported node (vn, vref, p0s) was never the cause, and a change anywhere in the netlist moved the failure to another time. Three causes were found and fixed. Nodes of the logic had almost no capacitance, so the fast edges behind a slow input had nothing to integrate; every internal node of the supervisor now carries a 3 fF wire and gate load, as the monitor's new gates do. Inverters of minimum length on slow inputs drew tens of uA of crowbar current from the park rail, whose output resistance at 0.1 uA is hundreds of kOhm, so the rail and every threshold moved with each edge; every slow node now goes through two skewed inverters whose long device (L = 8 um) limits that current under 1 uA. The supervisor bench's bias lines shared their names (vn, vp) with those of the coqladder_analog instance used for the headroom sweep, which ran unpowered during the transient. With these fixes the decks at trtol 7 ran through, but the supervisor bench (no XSPICE device, so ngspice's trtol stays at 7) and the supply-events bench still stopped at some corners. Both set trtol to 1, as ngspice does itself for the decks with the register. The VREF-last deck stopped at ss_cold at xtrtol 7 (20.68 us, as the output switch closes, twice) and is back at trtol 1, and the start-up deck went back from 20 ns to 10 ns steps after a stop at ff_cold during the VDD ramp. Steps of 10 ns forced through the VDD ramps alone (by the corners of a triangle source), with 20 ns elsewhere, stopped at tt at 4.85 us, so the whole run steps at 10 ns. The settling and ramp decks also stopped at ff_cold at xtrtol 7 (6.54 us, both, as the supervisor's code delay ends) and are back at trtol 1. A voltage tolerance of 10 uV instead of 1 uV let them run through there at trtol 7, but then the settling deck stopped at ff_cold at 7.75 us, the supply deck with the bias fault's patch at 6.69 us and the supply-events deck at ss_cold at 28 us, so that option was dropped. The supply-events deck at trtol 1 and 10 ns steps stopped at ss_cold at 9.0 us, as the supervisor released at power-up (CI run of 0021cfc); with steps of at most 5 ns it ran through there, where a charge tolerance of 1e-16 C instead of 1e-14 C had not finished in the time it took. The supply deck stopped at xtrtol 7 with the bias fault's patch applied (5.50 us, in the CI run of 0021cfc), so that the fault went uncaught, and it is back at trtol 1 too. This undoes four cuts of the second CI work order (section Cuts of the second CI work order below); the function deck stopped at ff_cold at xtrtol 2 (10.7 us) and is back at trtol 1 as well. Only the supply deck keeps xtrtol 7, since it runs at tt alone and ran through there.
+The first supervisor stopped ngspice with "timestep too small" in nearly every deck that held it, at a different event each time: the hysteresis snap, the first inverter on a timing capacitor, the logic resolving at a low park rail. The reported node (vn, vref, p0s) was never the cause, and a change anywhere in the netlist moved the failure to another time. Three causes were found and fixed. Nodes of the logic had almost no capacitance, so the fast edges behind a slow input had nothing to integrate; every internal node of the supervisor now carries a 3 fF wire and gate load, as the monitor's new gates do. Inverters of minimum length on slow inputs drew tens of uA of crowbar current from the park rail, whose output resistance at 0.1 uA is hundreds of kOhm, so the rail and every threshold moved with each edge; every slow node now goes through two skewed inverters whose long device (L = 8 um) limits that current under 1 uA. The supervisor bench's bias lines shared their names (vn, vp) with those of the coqladder_analog instance used for the headroom sweep, which ran unpowered during the transient. With these fixes the decks at trtol 7 ran through, but the supervisor bench (no XSPICE device, so ngspice's trtol stays at 7) and the supply-events bench still stopped at some corners. Both set trtol to 1, as ngspice does itself for the decks with the register. The VREF-last deck stopped at ss_cold at xtrtol 7 (20.68 us, as the output switch closes, twice) and is back at trtol 1, and the start-up deck went back from 20 ns to 10 ns steps after a stop at ff_cold during the VDD ramp. Steps of 10 ns forced through the VDD ramps alone (by the corners of a triangle source), with 20 ns elsewhere, stopped at tt at 4.85 us, so the whole run steps at 10 ns. The settling and ramp decks also stopped at ff_cold at xtrtol 7 (6.54 us, both, as the supervisor's code delay ends) and are back at trtol 1. A voltage tolerance of 10 uV instead of 1 uV let them run through there at trtol 7, but then the settling deck stopped at ff_cold at 7.75 us, the supply deck with the bias fault's patch at 6.69 us and the supply-events deck at ss_cold at 28 us, so that option was dropped. The supply-events deck at trtol 1 and 10 ns steps stopped at ss_cold at 9.0 us, as the supervisor released at power-up (CI run of 0021cfc); with steps of at most 5 ns it ran through there, where a charge tolerance of 1e-16 C instead of 1e-14 C had not finished in the time it took. The supply deck stopped at xtrtol 7 with the bias fault's patch applied (5.50 us, in the CI run of 0021cfc), so that the fault went uncaught, and it is back at trtol 1 too. This undoes four cuts of the second CI work order (section Cuts of the second CI work order below); the function deck stopped at ff_cold at xtrtol 2 (10.7 us) and is back at trtol 1 as well.
 
 ### Output overshoot when the switch first closed
 The first sequence released the park, let BUF settle at the loaded code with the switch open, and then closed the switch on VOUT at 0 V. BUF sagged as it charged the 20 pF and overshot by 0.9 to 3.7 LSB on recovery, in the DVDD-first order (start-up bench, tt and ss_cold). Fix: the supervisor keeps the monitor's HOLD (code 0, gain 1, park) through the track delay, closes the switch on BUF and VOUT both at 0 V, and loads the code about 1 us later (CODE_HOLD). The code then steps as any load does, and the overshoot reads at most 0.03 LSB at every corner.
@@ -170,6 +170,8 @@ The clean-clone CI run of commit 0021cfc took 38 min 53 s and 211 CPU-minutes (u
 Two causes were found by profiling single runs at tt with ngspice's own counters. The supervisor bench kept an unpowered coqladder_analog in its 170 us transient, for the headroom sweep before it: the transient took 145 s for 7448 time points, and 15 s for the same points without that instance. The headroom sweep is now a deck of its own (benches/buffer_headroom.sp), which benches/merged_run.py runs first and whose figure it gives to the supervisor deck as a parameter; the bench took 26 s instead of 192 s at tt by `signoff sim`, with the same levels, delays and margin. Second, the drawn ladder's extracted netlist holds its 16 switches as 511 fingers, which share their nets in groups of 1 to 128 with one size each, so that every whole-circuit run evaluated 613 HV NMOS devices where 151 are different. benches/merged_run.py merges the devices of a subcircuit that share every net, model and parameter into the first of them with m = N, which is the same circuit; a device with its own mismatch parameters stays apart, and the linearity and model benches, which run the samples, do not use it. On the settling deck at ff_cold, 8 us took 42 s instead of 71 s at 2740 and 2725 time points, with VOUT (parked over that stretch) the same to within 0.2 uV, the ladder output and BUF within 0.37 and 0.14 mV while they moved through the start-up, and the largest difference 12 mV on a logic node during an edge, the time points of the two runs falling apart. The settling bench at tt by `signoff sim` gave the same six settling times to 1 ps and the same final values to 0.1 uV, merged and not; tests/test_merged_run.py checks the merge on its own and the kit's drain current of three fingers against one device of m = 3. The settling, ramp, start-up, function, VREF-last, joint-ramp, supply-events and supply benches run through benches/merged_run.py.
 
 Options tried on the settling deck at ff_cold at xtrtol 7, which stops at 6.536 us with a timestep of 1.25e-20 s and no node named, while the track delay's inverter switches: itl4 = 100 stopped at the same time and rshunt = 1e12 at 7.75 us; abstol = 1e-10, gmin = 1e-11, xtrtol = 3 and method = trap each ran past 8 us, and a charge tolerance of 1e-12 C ran past with a sixth of the time points, too loose for the fF nodes of the logic. None was taken up, since each stop moves with any change to the netlist (above) and one run says nothing of the other corners.
+
+The clean-clone CI run of commit 826ddc6, with both cuts, took 37 min 41 s and 242.6 CPU-minutes (user 240.3, sys 2.3) on this session's machine and failed three rows: spike_held at ss_cold and the VREF-last run at ss_cold with VDD at 3.6 V, both from the longer ready delay of that commit (next section), and the joint-ramp run at ss_cold, which stopped with a timestep too small at 24.29 us ("trouble with node vref"). There the code delay was ending: its capacitor's inverter was switching, and CODE_HOLD fell from the park rail, which sits at 1.85 V with VDD at 2.7 V at ss_cold, into the monitor's NOR gate on VDRV at 2.7 V, whose PMOS then sees 0.85 V of gate-source voltage with CODE_HOLD high, near its threshold. That interface is slow and ratioed at the slow, cold corner, and it releases HOLD to every shifter at once; it was not changed in this work order. With the ready delay back, the joint-ramp and supply-events runs at ss_cold and the VREF-last run at ss_cold with VDD at 3.6 V ran through by `signoff sim`. In that CI run the linearity bench, which the supervisor changed only by one device in bias_ref, took 51.5 minutes of run time against 31.2 in the run of 0021cfc and 29.3 in that of f87adcb, and `signoff sim` of its 11 runs at tt with four at a time took 7.47 CPU-minutes against 4.06 in the earlier work order: this machine runs these decks some 1.7 to 1.8 times slower than the one on which the budget's earlier figures were taken.
 
 ### READY before VREF had finished rising (open)
 With VDD and VREF rising together over 20 us, READY rose at 19.9 us at ff_cold while VREF was still rising, with VOUT 1.37 LSB under its final value (startup_joint bench, CI run of commit 5fb7847; 0.021 LSB or less at the other corners). VDD_OK trips at 2.62 V, 73% of the way up a ramp to 3.6 V, which leaves 5.4 us of the ramp, and the track, code and ready delays took about 5.2 us. First attempt: the ready delay's capacitor CT2 from 8 x 8 to 9.5 x 9.5 um, which lengthened the ready delay from 2.41 to 3.16 us at tt and to 3.22 us at ff_cold (supervisor bench). READY then rose at 20.98 us at ff_cold with VOUT 0.010 LSB from its final value (`signoff sim` of startup_joint at ff_cold), and the clean-clone CI run of commit 826ddc6 read 0.010 LSB or less at every corner where the deck ran through. But READY came later everywhere, past the windows of three benches at ss_cold: in the supply-events bench READY rose at 14.06 us, after the VDD spike at 14 us, so spike_held read 0; the VREF-last run with VDD at 3.6 V ended at 30 us before READY rose; and the start-up bench's DVDD-first order raised READY at 107.7 us of its 108. CT2 is back at 8 x 8 um and the row stands on signoff/pending. Widening those windows costs CPU time that CI does not have (section CI over its budget above).
