@@ -555,3 +555,12 @@ stress with the dip back at 3.6 V at ff_cold; the supervisor's CI share is the
 sum of its runs' CPU on one machine. The drive rail's soft start on recovery
 and in power-down is left to the power-down work order: the dip rows read VDRV
 at most 3.2 V without one.
+
+A finding of the supervisor's work order after its CI runs, open: at ss_cold
+with VDD at 2.7 V the park rail sits at 1.85 V, so CODE_HOLD and TRIP reach the
+monitor's NOR gates on VDRV (2.7 V) with 0.85 V of gate-source voltage left on
+their PMOS devices when high, near threshold. The gates are ratioed there, and
+CODE_HOLD releases HOLD to every shifter at once through them; a joint-ramp run
+at that corner in the CI run of commit 826ddc6 stopped with a timestep too small at this edge (design notes,
+section CI over its budget with the supervisor in). A level shift of both
+signals to VDRV with regenerative edges is the fix considered; it is not built.
