@@ -4,8 +4,8 @@
 The drawn ladder's extracted netlist holds each switch as its fingers, 511 devices that
 share their nets in groups of up to 128 with the same size. Devices that share every
 net, model and parameter are one device of m = N: ngspice evaluates one instead of N
-and the circuit is the same. A device with its own mismatch (a sample run) has its
-own parameters and stays apart. The whole-circuit transients ran 1.6 times faster
+and the circuit is the same. In a mismatch sample, whose models draw each device's
+mismatch on its own, nothing is merged. The whole-circuit transients ran 1.6 times faster
 this way at the same time points (design notes, section CI over its budget).
 
     python3 benches/merged_run.py [--post COMMAND] DECK [DECK ...]
@@ -69,6 +69,12 @@ def merge_twins(netlist):
     if inside:
         raise RunError("the cells end inside a subcircuit")
     return "\n".join(merged) + "\n"
+
+
+def is_sample(header):
+    """A run whose kit libraries draw mismatch for every device (the *_mismatch sections)."""
+    return any(line.lower().startswith(".lib") and line.lower().split()[-1].endswith("_mismatch")
+               for line in header.splitlines() if line.split())
 
 
 # DECKS
@@ -143,7 +149,8 @@ def main(argv=None):
     link = folder / "root"
     try:
         cells = folder / "cells_merged.spice"
-        cells.write_text(merge_twins(Path(netlist).read_text()))
+        text = Path(netlist).read_text()
+        cells.write_text(text if is_sample(Path(header).read_text()) else merge_twins(text))
         if link.is_symlink():
             link.unlink()
         link.symlink_to(ROOT)

@@ -104,3 +104,12 @@ def test_errors_fail_and_figures_named_error_do_not():
            "doAnalyses: TRAN:  Timestep too small; time = 6.5e-06\nERROR: no such vector\n")
     assert failures(log) == ["Error: measure final find(AT) : out of interval",
                              "doAnalyses: TRAN:  Timestep too small; time = 6.5e-06", "ERROR: no such vector"]
+
+
+def test_a_mismatch_sample_is_known_by_its_kit_libraries():
+    from merged_run import is_sample
+    sample = ("* ff_cold sample 1\n.lib /kit/cornerMOShv.lib mos_ff_mismatch\n"
+              ".lib /kit/cornerDIO.lib dio_ff\n.option seed=1\n")
+    corner = ".lib /kit/cornerMOShv.lib mos_ff\n.lib /kit/cornerRES.lib res_bcs\n"
+    assert is_sample(sample)
+    assert not is_sample(corner)

@@ -167,7 +167,7 @@ At ss_cold, VDD dropping from 2.7 V to 2.1 V for 40 ns parked VOUT: the fault la
 ### CI over its budget with the supervisor in
 The clean-clone CI run of commit 0021cfc took 38 min 53 s and 211 CPU-minutes (user 209.3, sys 1.8), against 150 CPU-minutes and 22 minutes, and 118.6 CPU-minutes before the supervisor. By the run folders' times the start-up deck took 40.8 CPU-minutes (19.9 before), ramp 29.9 (16.4), function 21.8 (14.1), settling 14.7 (9.8), VREF last 12.6 (4.8), and the new supply-events, supervisor and joint-ramp decks 24.4, 10.0 and 9.9; the faults' runs 17.9, of which the supervisor fault's four supervisor runs took about 10. Most of the growth comes from trtol 1 and the shorter steps that the supervisor's transitions needed (above), the rest from the supervisor's 160 devices in every whole-circuit run and from the new decks. The clean-clone run of commit 5fb7847 ended with its machine before its time was read; its coqladder run had passed 71 of 74 rows when last read.
 
-Two causes were found by profiling single runs at tt with ngspice's own counters. The supervisor bench kept an unpowered coqladder_analog in its 170 us transient, for the headroom sweep before it: the transient took 145 s for 7448 time points, and 15 s for the same points without that instance. The headroom sweep is now a deck of its own (benches/buffer_headroom.sp), which benches/merged_run.py runs first and whose figure it gives to the supervisor deck as a parameter; the bench took 26 s instead of 192 s at tt by `signoff sim`, with the same levels, delays and margin. Second, the drawn ladder's extracted netlist holds its 16 switches as 511 fingers, which share their nets in groups of 1 to 128 with one size each, so that every whole-circuit run evaluated 613 HV NMOS devices where 151 are different. benches/merged_run.py merges the devices of a subcircuit that share every net, model and parameter into the first of them with m = N, which is the same circuit; a device with its own mismatch parameters stays apart, and the linearity and model benches, which run the samples, do not use it. On the settling deck at ff_cold, 8 us took 42 s instead of 71 s at 2740 and 2725 time points, with VOUT (parked over that stretch) the same to within 0.2 uV, the ladder output and BUF within 0.37 and 0.14 mV while they moved through the start-up, and the largest difference 12 mV on a logic node during an edge, the time points of the two runs falling apart. The settling bench at tt by `signoff sim` gave the same six settling times to 1 ps and the same final values to 0.1 uV, merged and not; tests/test_merged_run.py checks the merge on its own and the kit's drain current of three fingers against one device of m = 3. The settling, ramp, start-up, function, VREF-last, joint-ramp, supply-events and supply benches run through benches/merged_run.py.
+Two causes were found by profiling single runs at tt with ngspice's own counters. The supervisor bench kept an unpowered coqladder_analog in its 170 us transient, for the headroom sweep before it: the transient took 145 s for 7448 time points, and 15 s for the same points without that instance. The headroom sweep is now a deck of its own (benches/buffer_headroom.sp), which benches/merged_run.py runs first and whose figure it gives to the supervisor deck as a parameter; the bench took 26 s instead of 192 s at tt by `signoff sim`, with the same levels, delays and margin. Second, the drawn ladder's extracted netlist holds its 16 switches as 511 fingers, which share their nets in groups of 1 to 128 with one size each, so that every whole-circuit run evaluated 613 HV NMOS devices where 151 are different. benches/merged_run.py merges the devices of a subcircuit that share every net, model and parameter into the first of them with m = N, which is the same circuit. In a mismatch sample, whose kit libraries draw each device's mismatch on its own, it merges nothing, and the linearity and model benches, which run the samples, do not use it; no row of the benches that use it has samples. On the settling deck at ff_cold, 8 us took 42 s instead of 71 s at 2740 and 2725 time points, with VOUT (parked over that stretch) the same to within 0.2 uV, the ladder output and BUF within 0.37 and 0.14 mV while they moved through the start-up, and the largest difference 12 mV on a logic node during an edge, the time points of the two runs falling apart. The settling bench at tt by `signoff sim` gave the same six settling times to 1 ps and the same final values to 0.1 uV, merged and not; tests/test_merged_run.py checks the merge on its own and the kit's drain current of three fingers against one device of m = 3. The settling, ramp, start-up, function, VREF-last, joint-ramp, supply-events and supply benches run through benches/merged_run.py.
 
 Options tried on the settling deck at ff_cold at xtrtol 7, which stops at 6.536 us with a timestep of 1.25e-20 s and no node named, while the track delay's inverter switches: itl4 = 100 stopped at the same time and rshunt = 1e12 at 7.75 us; abstol = 1e-10, gmin = 1e-11, xtrtol = 3 and method = trap each ran past 8 us, and a charge tolerance of 1e-12 C ran past with a sixth of the time points, too loose for the fF nodes of the logic. None was taken up, since each stop moves with any change to the netlist (above) and one run says nothing of the other corners.
 
