@@ -5,8 +5,8 @@ The drawn ladder's extracted netlist holds each switch as its fingers, 511 devic
 share their nets in groups of up to 128 with the same size. Devices that share every
 net, model and parameter are one device of m = N: ngspice evaluates one instead of N
 and the circuit is the same. In a mismatch sample, whose models draw each device's
-mismatch on its own, nothing is merged. The whole-circuit transients ran 1.6 times faster
-this way at the same time points (design notes, section CI over its budget).
+mismatch on its own, nothing is merged. Whole-circuit transients ran 1.45 to 1.7 times
+faster this way (design notes, section CI over its budget with the supervisor in).
 
     python3 benches/merged_run.py [--post COMMAND] DECK [DECK ...]
 

@@ -75,7 +75,7 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 
 ## Results
 
-The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commit 6b1f649 with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which exited 0 and took 36 min 56 s (19:24 to 20:01 UTC) and 243.8 CPU-minutes (user 241.6, sys 2.2). They are those of its `signoff run signoff/coqladder.toml`, which ends in SIGNOFF OPEN with the rows on signoff/pending open, and its `signoff run signoff/r2r_core.toml`, which ends in SIGNOFF PASS; both compared their lock. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`; doc/design_notes.md (section Output switch) records that run.
+The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commit 6b1f649 with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which exited 0 and took 36 min 56 s (19:24 to 20:01 UTC) and 243.8 CPU-minutes (user 241.6, sys 2.2). They are those of its `signoff run signoff/coqladder.toml`, which ends in SIGNOFF OPEN with the rows on signoff/pending open, and its `signoff run signoff/r2r_core.toml`, which ends in SIGNOFF PASS; both compared their lock. A second clean-clone run, of commit de6cc2f, which changes only documents and how benches/merged_run.py treats mismatch samples (none of its benches runs one), exited 0 in 31 min 5 s (20:07 to 20:38 UTC) and 200.3 CPU-minutes (user 198.4, sys 1.9) with the same values.csv for both configurations. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`; doc/design_notes.md (section Output switch) records that run.
 
 | Row | Limit | Worst over the corners |
 |---|---|---|
@@ -141,7 +141,7 @@ The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same 
 
 ### Simulation time
 
-CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. With the supervisor in, it does not: the run above took 243.8 CPU-minutes and 36 min 56 s, against 118.6 CPU-minutes and 17 min 3 s for the run of commit f87adcb before the supervisor, which ran on another machine of this kind. Both breaches are open; signoff/pending does not hold them, since they are no row.
+CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. With the supervisor in, it does not: the run above took 243.8 CPU-minutes and 36 min 56 s, and the run of de6cc2f with the same benches 200.3 CPU-minutes and 31 min 5 s (a run's time varies by a fifth on this machine), against 118.6 CPU-minutes and 17 min 3 s for the run of commit f87adcb before the supervisor, which ran on another machine of this kind. Both breaches are open; signoff/pending does not hold them, since they are no row.
 
 Part of the gap is the machine. The linearity bench has changed since f87adcb only by one device in bias_ref (the supervisor's cut in its reference current) and by how its measure reads its files: its 44 runs took 52.7 minutes of run time in the run above against 29.3 in that of f87adcb, and `signoff sim signoff/coqladder.toml linearity --corner tt --samples 10 -j 4` took 7.47 CPU-minutes here (448 s user) against 4.06 for the same runs of commit 0b108f6 in the earlier work order, with eight runs sharing the cores there and four here. This machine runs these decks some 1.7 to 1.8 times slower than that one.
 
