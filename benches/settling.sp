@@ -3,12 +3,10 @@
 .include whole_circuit.spice
 .include stimulus/settling.spice
 
-.options klu xtrtol=3
+.options klu
 
 .control
-* ngspice sets trtol to 1 for the register's XSPICE devices; this deck runs at 3. The
-* settling deck took a sixth fewer time points there at tt, with the same settling
-* times (design notes).
+* This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices.
 * At 7 it stopped with a timestep too small at ff_cold once the supervisor was in,
 * with a voltage tolerance of 1 uV and of 10 uV (design notes).
 save v(vout)

@@ -33,12 +33,9 @@ rhigh high_s high 100
 xdac vdd dvdd 0 vref 0 0 0 0 high high high high high 0 0 0 0 load clk rst_n busy ready vout coqladder
 cload vout 0 20p
 
-.options xtrtol=3
-
 .control
-* ngspice sets trtol to 1 for the register's XSPICE devices; this deck runs at 3 (the
-* settling deck took a sixth fewer time points there at tt; design notes), with steps
-* of at most 10 ns. With trtol 7, or with 20 ns steps once the supervisor
+* This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices,
+* and a step of at most 10 ns. With trtol 7, or with 20 ns steps once the supervisor
 * was in, it stops with a timestep too small during the VDD ramp (design notes).
 * the gate-stress post reads every MOS from this listing and its nodes from startup.raw
 listing e

@@ -20,8 +20,8 @@ xcore vdd dvdd 0 vref 0 0 0 0 high high high high high high high vout ready coql
 cload vout 0 20p
 
 .options klu
-* trtol 3 as in the register decks, since the default of 7 read the gate-stress peak 2.8 mV low
-.options trtol=3
+* trtol 1 as in the register decks, since the default of 7 read the gate-stress peak 2.8 mV low
+.options trtol=1
 
 .control
 * the gate-stress post reads every MOS from this listing and its nodes from startup_joint.raw

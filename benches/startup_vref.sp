@@ -26,12 +26,10 @@ rhigh high_s high 100
 xdac vdd dvdd 0 vref 0 0 0 0 high high high high high 0 0 0 0 load clk rst_n busy ready vout coqladder
 cload vout 0 20p
 
-.options klu xtrtol=3
+.options klu
 
 .control
-* ngspice sets trtol to 1 for the register's XSPICE devices; this deck runs at 3. The
-* settling deck took a sixth fewer time points there at tt, with the same settling
-* times (design notes).
+* This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices.
 * Since the supervisor was added, xtrtol 7 stops the run at ss_cold with a timestep too
 * small at 20.7 us (trouble with node vref), as the output switch closes.
 * the gate-stress post reads every MOS from this listing and its nodes from startup_vref.raw

@@ -3,12 +3,10 @@
 .include whole_circuit.spice
 .include stimulus/supply.spice
 
-.options klu xtrtol=3
+.options klu
 
 .control
-* ngspice sets trtol to 1 for the register's XSPICE devices; this deck runs at 3. The
-* settling deck took a sixth fewer time points there at tt, with the same settling
-* times (design notes).
+* This deck keeps the trtol of 1 that ngspice sets for the register's XSPICE devices.
 * At 7 it stopped with a timestep too small with the bias fault's patch applied once
 * the supervisor was in (design notes).
 save v(vout) i(vdd) i(vdvdd)

@@ -22,10 +22,10 @@ xcore vdd dvdd 0 vref 0 0 0 0 high high high high high high high vout ready coql
 cload vout 0 20p
 
 .control
-* Any XSPICE device makes ngspice cut trtol to 1. This deck has none; it runs at the
-* trtol of 3 of the register decks, and steps of at most 5 ns: at 10 ns and trtol 1 it
-* stopped with a timestep too small at ss_cold (design notes).
-option trtol=3
+* Any XSPICE device makes ngspice cut trtol to 1. This deck has none, and it keeps
+* the trtol of 1 with which the supervisor's slow timing nodes run, and steps of at most
+* 5 ns: at 10 ns it stopped with a timestep too small at ss_cold (design notes).
+option trtol=1
 * the gate-stress post reads every MOS from this listing and its nodes from the raw file
 listing e
 save nointernals
