@@ -175,6 +175,8 @@ The clean-clone CI run of commit 826ddc6, with both cuts, took 37 min 41 s and 2
 
 The clean-clone CI run of commit 6b1f649, with the ready delay back and the supply-events and ramp rows moved ahead of the supply orders, exited 0 in 36 min 56 s and 243.8 CPU-minutes (user 241.6, sys 2.2): SIGNOFF OPEN for coqladder with the three rows on signoff/pending failed and the rest met, its five faults caught, and SIGNOFF PASS for r2r_core. A second clean-clone run, of commit de6cc2f, which changes only documents and how benches/merged_run.py treats mismatch samples, exited 0 in 31 min 5 s and 200.3 CPU-minutes with the same values.csv for both configurations, so a run's time varies by a fifth on this machine. CI stays over its budget of 150 CPU-minutes and 22 minutes on this machine; the README (section Simulation time) gives each bench's share.
 
+A third cut was tried and dropped. On the settling deck at tt with the merged cells, xtrtol 3 took 9639 time points, 28286 iterations and 142 s against 11686, 33988 and 185 s at trtol 1, with the six settling times within 0.5 ns. With the eight whole-circuit decks at trtol 3 (commit 53d0ddc), its clean-clone CI run stopped in five runs with a timestep too small: the function run at tt (10.27 us), the start-up runs at ff_cold (98.1 us) and ss_cold (6.05 us, trouble with node vref), and the VREF-last (19.82 us) and supply-events (24.01 us) runs at ss_cold, both at node vref. The run was stopped there and the decks are back at trtol 1.
+
 ### READY before VREF had finished rising (open)
 With VDD and VREF rising together over 20 us, READY rose at 19.9 us at ff_cold while VREF was still rising, with VOUT 1.37 LSB under its final value (startup_joint bench, CI run of commit 5fb7847; 0.021 LSB or less at the other corners). VDD_OK trips at 2.62 V, 73% of the way up a ramp to 3.6 V, which leaves 5.4 us of the ramp, and the track, code and ready delays took about 5.2 us. First attempt: the ready delay's capacitor CT2 from 8 x 8 to 9.5 x 9.5 um, which lengthened the ready delay from 2.41 to 3.16 us at tt and to 3.22 us at ff_cold (supervisor bench). READY then rose at 20.98 us at ff_cold with VOUT 0.010 LSB from its final value (`signoff sim` of startup_joint at ff_cold), and the clean-clone CI run of commit 826ddc6 read 0.010 LSB or less at every corner where the deck ran through. But READY came later everywhere, past the windows of three benches at ss_cold: in the supply-events bench READY rose at 14.06 us, after the VDD spike at 14 us, so spike_held read 0; the VREF-last run with VDD at 3.6 V ended at 30 us before READY rose; and the start-up bench's DVDD-first order raised READY at 107.7 us of its 108. CT2 is back at 8 x 8 um and the row stands on signoff/pending. Widening those windows costs CPU time that CI does not have (section CI over its budget above).
 
