@@ -147,7 +147,7 @@ Part of the gap is the machine. The linearity bench has changed since f87adcb on
 
 The rest is the supervisor. With it in, every whole-circuit deck stopped somewhere with "timestep too small" at ngspice's looser settings, at a different event in each run and corner (doc/design_notes.md, section Supply supervisor). The decks that had been cut to trtol 7 or 2 (settling, ramp, function, VREF last, supply) are back at trtol 1, the start-up deck at 10 ns steps and the supply-events deck at 5 ns; each setting was chosen after a stop at some corner. The supervisor adds about 160 devices to each whole-circuit run and three decks. The clean-clone run of commit 0021cfc, the first with the supervisor and before the cuts below, took 211 CPU-minutes and 38 min 53 s, and that of commit 826ddc6, with the cuts, 242.6 CPU-minutes and 37 min 41 s on the machine of the run above.
 
-Two cuts came with this work order, with the same figures (doc/design_notes.md, section CI over its budget with the supervisor in). The drawn ladder's extracted netlist holds its 16 switches as 511 fingers, in groups that share every net and size; benches/merged_run.py runs the whole-circuit, stability, PSRR and drift decks on the run's cells with such twins merged into one device of m = N (151 instead of 613 HV NMOS in the whole circuit), which is the same circuit. The settling bench at tt took 238 s instead of 344 s with the same six settling times to 1 ps, the stability bench 15 instead of 117 CPU-seconds with the same margins, and two start-up runs at tt 805 instead of 1308 CPU-seconds. In a mismatch sample, whose kit models draw each device's mismatch on its own, the script merges nothing; the linearity and model benches, which run the samples, do not use it. The supervisor bench kept an unpowered coqladder_analog in its 170 us transient for the headroom sweep before it; the sweep is now its own deck (benches/buffer_headroom.sp) and the bench took 26 s instead of 192 s at tt with the same levels.
+Two cuts came with this work order, with the same figures (doc/design_notes.md, section CI over its budget with the supervisor in). The drawn ladder's extracted netlist holds its 16 switches as 511 fingers, in groups that share every net and size; benches/merged_run.py runs the whole-circuit, stability, PSRR and drift decks on the run's cells with such twins merged into one device of m = N (151 instead of 613 HV NMOS in the whole circuit), which is the same circuit. The settling bench at tt took 238 s instead of 344 s with the same six settling times to 1 ps, the stability bench 15 instead of 117 CPU-seconds with the same margins, and two start-up runs at tt 805 instead of 1308 CPU-seconds. In a mismatch sample, whose kit models draw each device's mismatch on its own, the script merges nothing; the linearity and model benches, which run the samples, do not use it. The supervisor bench kept an unpowered coqladder_analog in its 170 us transient for the headroom sweep before it; the sweep is now its own deck (benches/buffer_headroom.sp) and the bench took 26 s instead of 192 s at tt with the same levels. A third cut, the whole-circuit decks at trtol 3, took a sixth fewer time points on the settling deck at tt, but five runs of its clean-clone CI run (commit 53d0ddc) stopped with a timestep too small, so the decks stay at trtol 1.
 
 The table gives the CPU-minutes of each bench, from the first to the last file of each run folder, with eight runs sharing the cores, and the times at tt from `signoff sim` on this machine before the run above (several benches side by side, so with shared cores too). The new decks of the supervisor's work order (supply events, supervisor with its headroom deck, joint ramp) add 39.8 CPU-minutes in the run above, against the 12 that its work order allows.
 
