@@ -143,7 +143,7 @@ The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same 
 
 CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. With the supervisor in, it does not: the run above took 243.8 CPU-minutes and 36 min 56 s, and the run of de6cc2f with the same benches 200.3 CPU-minutes and 31 min 5 s (a run's time varies by a fifth on this machine), against 118.6 CPU-minutes and 17 min 3 s for the run of commit f87adcb before the supervisor, which ran on another machine of this kind. Both breaches are open; signoff/pending does not hold them, since they are no row.
 
-Part of the gap is the machine. The linearity bench has changed since f87adcb only by one device in bias_ref (the supervisor's cut in its reference current) and by how its measure reads its files: its 44 runs took 52.7 minutes of run time in the run above against 29.3 in that of f87adcb, and `signoff sim signoff/coqladder.toml linearity --corner tt --samples 10 -j 4` took 7.47 CPU-minutes here (448 s user) against 4.06 for the same runs of commit 0b108f6 in the earlier work order, with eight runs sharing the cores there and four here. This machine runs these decks some 1.7 to 1.8 times slower than that one.
+Part of the gap is the machine. The linearity bench has changed since f87adcb only by one device in bias_ref (the supervisor's cut in its reference current) and by how its measure reads its files: its 44 runs took 52.7 minutes of run time in the run above against 29.3 in that of f87adcb, and `signoff sim signoff/coqladder.toml linearity --corner tt --samples 10 -j 4` took 7.47 CPU-minutes here (448 s user) against 4.06 for the same runs of commit 0b108f6 in the earlier work order, with eight runs sharing the cores there and four here. In the run of de6cc2f the linearity runs took 44.9 minutes. This machine runs these decks some 1.5 to 1.8 times slower than that one.
 
 The rest is the supervisor. With it in, every whole-circuit deck stopped somewhere with "timestep too small" at ngspice's looser settings, at a different event in each run and corner (doc/design_notes.md, section Supply supervisor). The decks that had been cut to trtol 7 or 2 (settling, ramp, function, VREF last, supply) are back at trtol 1, the start-up deck at 10 ns steps and the supply-events deck at 5 ns; each setting was chosen after a stop at some corner. The supervisor adds about 160 devices to each whole-circuit run and three decks. The clean-clone run of commit 0021cfc, the first with the supervisor and before the cuts below, took 211 CPU-minutes and 38 min 53 s, and that of commit 826ddc6, with the cuts, 242.6 CPU-minutes and 37 min 41 s on the machine of the run above.
 

@@ -171,7 +171,7 @@ Two causes were found by profiling single runs at tt with ngspice's own counters
 
 Options tried on the settling deck at ff_cold at xtrtol 7, which stops at 6.536 us with a timestep of 1.25e-20 s and no node named, while the track delay's inverter switches: itl4 = 100 stopped at the same time and rshunt = 1e12 at 7.75 us; abstol = 1e-10, gmin = 1e-11, xtrtol = 3 and method = trap each ran past 8 us, and a charge tolerance of 1e-12 C ran past with a sixth of the time points, too loose for the fF nodes of the logic. None was taken up, since each stop moves with any change to the netlist (above) and one run says nothing of the other corners.
 
-The clean-clone CI run of commit 826ddc6, with both cuts, took 37 min 41 s and 242.6 CPU-minutes (user 240.3, sys 2.3) on this session's machine and failed three rows: spike_held at ss_cold and the VREF-last run at ss_cold with VDD at 3.6 V, both from the longer ready delay of that commit (next section), and the joint-ramp run at ss_cold, which stopped with a timestep too small at 24.29 us ("trouble with node vref"). There the code delay was ending: its capacitor's inverter was switching, and CODE_HOLD fell from the park rail, which sits at 1.85 V with VDD at 2.7 V at ss_cold, into the monitor's NOR gate on VDRV at 2.7 V, whose PMOS then sees 0.85 V of gate-source voltage with CODE_HOLD high, near its threshold. That interface is slow and ratioed at the slow, cold corner, and it releases HOLD to every shifter at once; it was not changed in this work order. With the ready delay back, the joint-ramp and supply-events runs at ss_cold and the VREF-last run at ss_cold with VDD at 3.6 V ran through by `signoff sim`. In that CI run the linearity bench, which the supervisor changed only by one device in bias_ref, took 51.5 minutes of run time against 31.2 in the run of 0021cfc and 29.3 in that of f87adcb, and `signoff sim` of its 11 runs at tt with four at a time took 7.47 CPU-minutes against 4.06 in the earlier work order: this machine runs these decks some 1.7 to 1.8 times slower than the one on which the budget's earlier figures were taken.
+The clean-clone CI run of commit 826ddc6, with both cuts, took 37 min 41 s and 242.6 CPU-minutes (user 240.3, sys 2.3) on this session's machine and failed three rows: spike_held at ss_cold and the VREF-last run at ss_cold with VDD at 3.6 V, both from the longer ready delay of that commit (next section), and the joint-ramp run at ss_cold, which stopped with a timestep too small at 24.29 us ("trouble with node vref"). There the code delay was ending: its capacitor's inverter was switching, and CODE_HOLD fell from the park rail, which sits at 1.85 V with VDD at 2.7 V at ss_cold, into the monitor's NOR gate on VDRV at 2.7 V, whose PMOS then sees 0.85 V of gate-source voltage with CODE_HOLD high, near its threshold. That interface is slow and ratioed at the slow, cold corner, and it releases HOLD to every shifter at once; it was not changed in this work order. With the ready delay back, the joint-ramp and supply-events runs at ss_cold and the VREF-last run at ss_cold with VDD at 3.6 V ran through by `signoff sim`. In that CI run the linearity bench, which the supervisor changed only by one device in bias_ref, took 51.5 minutes of run time against 31.2 in the run of 0021cfc and 29.3 in that of f87adcb, and `signoff sim` of its 11 runs at tt with four at a time took 7.47 CPU-minutes against 4.06 in the earlier work order: this machine runs these decks some 1.5 to 1.8 times slower than the one on which the budget's earlier figures were taken (44.9 minutes of linearity run time in the run of de6cc2f below).
 
 The clean-clone CI run of commit 6b1f649, with the ready delay back and the supply-events and ramp rows moved ahead of the supply orders, exited 0 in 36 min 56 s and 243.8 CPU-minutes (user 241.6, sys 2.2): SIGNOFF OPEN for coqladder with the three rows on signoff/pending failed and the rest met, its five faults caught, and SIGNOFF PASS for r2r_core. A second clean-clone run, of commit de6cc2f, which changes only documents and how benches/merged_run.py treats mismatch samples, exited 0 in 31 min 5 s and 200.3 CPU-minutes with the same values.csv for both configurations, so a run's time varies by a fifth on this machine. CI stays over its budget of 150 CPU-minutes and 22 minutes on this machine; the README (section Simulation time) gives each bench's share.
 
