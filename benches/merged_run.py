@@ -26,7 +26,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-FAILURES = ("error", "timestep too small", "simulation(s) aborted", "no simulations run")
+ERROR = re.compile(r"error\b")  # "Error: ...", not a figure such as error_lsb
+FAILURES = ("timestep too small", "simulation(s) aborted", "no simulations run")
 USAGE = "usage: python3 benches/merged_run.py [--post COMMAND] DECK [DECK ...]"
 
 
@@ -107,7 +108,7 @@ def failures(text):
         lowered = line.strip().lower()
         if FIGURE.match(line):  # a figure such as error_lsb = 0.04
             continue
-        if re.match(r"error\b", lowered) or any(word in lowered for word in FAILURES[1:]):
+        if ERROR.match(lowered) or any(phrase in lowered for phrase in FAILURES):
             found.append(line.strip())
     return found
 
@@ -149,8 +150,8 @@ def main(argv=None):
     link = folder / "root"
     try:
         cells = folder / "cells_merged.spice"
-        text = Path(netlist).read_text()
-        cells.write_text(text if is_sample(Path(header).read_text()) else merge_twins(text))
+        extracted = Path(netlist).read_text()
+        cells.write_text(extracted if is_sample(Path(header).read_text()) else merge_twins(extracted))
         if link.is_symlink():
             link.unlink()
         link.symlink_to(ROOT)
