@@ -71,7 +71,7 @@ C {sg13g2_pr/rppd.sym} 2800 -400 0 0 {name=RU[51:0] w=0.5e-6 l=80e-6 model=rppd 
 C {lab_pin.sym} 2800 -430 0 0 {name=l31 lab=VDD,DV51,DV50,DV49,DV48,DV47,DV46,DV45,DV44,DV43,DV42,DV41,DV40,DV39,DV38,DV37,DV36,DV35,DV34,DV33,DV32,DV31,DV30,DV29,DV28,DV27,DV26,DV25,DV24,DV23,DV22,DV21,DV20,DV19,DV18,DV17,DV16,DV15,DV14,DV13,DV12,DV11,DV10,DV9,DV8,DV7,DV6,DV5,DV4,DV3,DV2,DV1}
 C {lab_pin.sym} 2800 -370 0 0 {name=l32 lab=DV51,DV50,DV49,DV48,DV47,DV46,DV45,DV44,DV43,DV42,DV41,DV40,DV39,DV38,DV37,DV36,DV35,DV34,DV33,DV32,DV31,DV30,DV29,DV28,DV27,DV26,DV25,DV24,DV23,DV22,DV21,DV20,DV19,DV18,DV17,DV16,DV15,DV14,DV13,DV12,DV11,DV10,DV9,DV8,DV7,DV6,DV5,DV4,DV3,DV2,DV1,VSS}
 T {52 rppd units of 0.5u x 80u, 2.1 MOhm, 1.6 uA at 3.3 V;
-tap 1 at unit 24 (VDD_OK), tap 2 at 16 (VREF_OK), tap 3 at 19 (floor)} 2860 -420 0 0 0.15 0.15 {}
+tap 1 at unit 24 (VDD_OK), tap 2 at 16 (VREF_OK), tap 3 at 22 (floor)} 2860 -420 0 0 0.15 0.15 {}
 T {VDD_OK COMPARATOR} 4180 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -400 0 0 {name=MTA l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 -430 0 1 {name=l33 lab=VDD}
@@ -157,19 +157,108 @@ C {lab_pin.sym} 5580 320 0 0 {name=l86 lab=PB}
 C {lab_pin.sym} 5620 350 0 1 {name=l87 lab=VREF_OK}
 C {lab_pin.sym} 5620 320 0 1 {name=l88 lab=VPARK}
 T {VDD FLOOR} 6980 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7000 -400 0 0 {name=MFL l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7020 -430 0 1 {name=l89 lab=FLOOR_N}
-C {lab_pin.sym} 6980 -400 0 0 {name=l90 lab=DV19}
-C {lab_pin.sym} 7020 -370 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 7020 -400 0 1 {name=l92 lab=VSS}
-T {VDD over about 2.35 V without VREF: tap 3 against one Vth;
-L = 20 um puts it near its zero-TC density at 0.1 uA} 7060 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7000 -280 0 0 {name=MFP l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7020 -310 0 1 {name=l93 lab=VPARK}
-C {lab_pin.sym} 6980 -280 0 0 {name=l94 lab=PB}
-C {lab_pin.sym} 7020 -250 0 1 {name=l95 lab=FLOOR_N}
-C {lab_pin.sym} 7020 -280 0 1 {name=l96 lab=VPARK}
-T {0.1 uA} 7060 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2v.sym} 7000 -400 0 0 {name=QF1[3:0] model=npn13G2v spiceprefix=X Nx=1 El=2.5}
+C {lab_pin.sym} 7020 -430 0 1 {name=l601 lab=FC1}
+C {lab_pin.sym} 6980 -400 0 0 {name=l602 lab=DV22}
+C {lab_pin.sym} 7020 -370 0 1 {name=l603 lab=FE}
+C {lab_pin.sym} 7020 -400 0 1 {name=l604 lab=VSS}
+T {Brokaw cell on tap 3 (unit 22): the currents of QF1 and QF2
+balance where tap 3 is about 1.05 V, 2.44 to 2.51 V of VDD at every
+corner; ratios of units alone, so the resistor corner drops out.
+Four units a side, since the kit draws each device's area on its own} 7060 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2v.sym} 7000 -280 0 0 {name=QF2[31:0] model=npn13G2v spiceprefix=X Nx=1 El=2.5}
+C {lab_pin.sym} 7020 -310 0 1 {name=l605 lab=FC2}
+C {lab_pin.sym} 6980 -280 0 0 {name=l606 lab=DV22}
+C {lab_pin.sym} 7020 -250 0 1 {name=l607 lab=FE2}
+C {lab_pin.sym} 7020 -280 0 1 {name=l608 lab=VSS}
+T {eight times QF1: 54 mV across RF3 at balance;
+the v type stands the 2 V collector-emitter of VDD 3.6 V} 7060 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2v.sym} 7000 -160 0 0 {name=QF3[27:0] model=npn13G2v spiceprefix=X Nx=1 El=2.5}
+C {lab_pin.sym} 7020 -190 0 1 {name=l609 lab=FC1}
+C {lab_pin.sym} 6980 -160 0 0 {name=l610 lab=DV22}
+C {lab_pin.sym} 7020 -130 0 1 {name=l611 lab=DV22}
+C {lab_pin.sym} 7020 -160 0 1 {name=l612 lab=VSS}
+T {dummies: QF1's collector carries the same junctions as QF2's,
+else a 0.36 V/us VDD ramp reads as 50 nA more in QF2} 7060 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 7000 -40 0 0 {name=RF3[3:0] w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7000 -70 0 0 {name=l613 lab=FE2,FT3,FT2,FT1}
+C {lab_pin.sym} 7000 -10 0 0 {name=l614 lab=FT3,FT2,FT1,FE}
+T {four rhigh units of 0.5 x 40 um, 0.5 MOhm:
+about 0.1 uA a side at tt} 7060 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 7000 80 0 0 {name=RF4[17:0] w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7000 50 0 0 {name=l615 lab=FE,FU17,FU16,FU15,FU14,FU13,FU12,FU11,FU10,FU9,FU8,FU7,FU6,FU5,FU4,FU3,FU2,FU1}
+C {lab_pin.sym} 7000 110 0 0 {name=l616 lab=FU17,FU16,FU15,FU14,FU13,FU12,FU11,FU10,FU9,FU8,FU7,FU6,FU5,FU4,FU3,FU2,FU1,VSS}
+T {eighteen units: the PTAT drop that cancels the base-emitter
+drift, chosen from DC sweeps of the cell alone at the four corners} 7060 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 200 0 0 {name=MFA l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 170 0 1 {name=l617 lab=VDD}
+C {lab_pin.sym} 6980 200 0 0 {name=l618 lab=FC1}
+C {lab_pin.sym} 7020 230 0 1 {name=l619 lab=FC1}
+C {lab_pin.sym} 7020 200 0 1 {name=l620 lab=VDD}
+T {collector loads on VDD keep the collectors above the bases;
+the nodes stay low-impedance, so the cell never saturates} 7060 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 320 0 0 {name=MFB l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 290 0 1 {name=l621 lab=VDD}
+C {lab_pin.sym} 6980 320 0 0 {name=l622 lab=FC2}
+C {lab_pin.sym} 7020 350 0 1 {name=l623 lab=FC2}
+C {lab_pin.sym} 7020 320 0 1 {name=l624 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 440 0 0 {name=MFA2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 410 0 1 {name=l625 lab=VDD}
+C {lab_pin.sym} 6980 440 0 0 {name=l626 lab=FC1}
+C {lab_pin.sym} 7020 470 0 1 {name=l627 lab=FM}
+C {lab_pin.sym} 7020 440 0 1 {name=l628 lab=VDD}
+T {copy of QF1's current} 7060 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 560 0 0 {name=MFM l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 530 0 1 {name=l629 lab=FM}
+C {lab_pin.sym} 6980 560 0 0 {name=l630 lab=FM}
+C {lab_pin.sym} 7020 590 0 1 {name=l631 lab=VSS}
+C {lab_pin.sym} 7020 560 0 1 {name=l632 lab=VSS}
+T {turned to a sink; 32 um2, since this pair's offset
+weighs most in the level} 7060 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 680 0 0 {name=MFM2 l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 650 0 1 {name=l633 lab=FX}
+C {lab_pin.sym} 6980 680 0 0 {name=l634 lab=FM}
+C {lab_pin.sym} 7020 710 0 1 {name=l635 lab=VSS}
+C {lab_pin.sym} 7020 680 0 1 {name=l636 lab=VSS}
+T {QF1's copy pulls FX down: VDD above the floor} 7060 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 800 0 0 {name=MFB2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 770 0 1 {name=l637 lab=VDD}
+C {lab_pin.sym} 6980 800 0 0 {name=l638 lab=FC2}
+C {lab_pin.sym} 7020 830 0 1 {name=l639 lab=FX}
+C {lab_pin.sym} 7020 800 0 1 {name=l640 lab=VDD}
+T {QF2's copy pulls FX up: VDD below the floor} 7060 780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 920 0 0 {name=MFK l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 890 0 1 {name=l641 lab=FX}
+C {lab_pin.sym} 6980 920 0 0 {name=l642 lab=FX}
+C {lab_pin.sym} 7020 950 0 1 {name=l643 lab=VSS}
+C {lab_pin.sym} 7020 920 0 1 {name=l644 lab=VSS}
+T {clamps FX one Vth up, so it swings 0.2 V and M5F's gate
+stays within rating; M5F copies it 50 times, so a few nA
+of excess beat the 0.1 uA pull-up} 7060 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 1040 0 0 {name=M5F l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 1010 0 1 {name=l645 lab=FLOOR_OK}
+C {lab_pin.sym} 6980 1040 0 0 {name=l646 lab=FX}
+C {lab_pin.sym} 7020 1070 0 1 {name=l647 lab=VSS}
+C {lab_pin.sym} 7020 1040 0 1 {name=l648 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 1160 0 0 {name=MFP l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 1130 0 1 {name=l649 lab=VPARK}
+C {lab_pin.sym} 6980 1160 0 0 {name=l650 lab=PB}
+C {lab_pin.sym} 7020 1190 0 1 {name=l651 lab=FLOOR_OK}
+C {lab_pin.sym} 7020 1160 0 1 {name=l652 lab=VPARK}
+T {0.1 uA pull-up, on the park rail} 7060 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 1280 0 0 {name=MFH1 l=32u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 1250 0 1 {name=l653 lab=VDD}
+C {lab_pin.sym} 6980 1280 0 0 {name=l654 lab=FC1}
+C {lab_pin.sym} 7020 1310 0 1 {name=l655 lab=FH}
+C {lab_pin.sym} 7020 1280 0 1 {name=l656 lab=VDD}
+T {hysteresis: 1/16 of QF1's current into RF3 while FLOOR_OK
+is high lowers the balance by some 50 mV of VDD. The gate on
+the slow node keeps the step out of the cell's emitters} 7060 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 1400 0 0 {name=MFH2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 1370 0 1 {name=l657 lab=FH}
+C {lab_pin.sym} 6980 1400 0 0 {name=l658 lab=FLOOR_OK}
+C {lab_pin.sym} 7020 1430 0 1 {name=l659 lab=FE2}
+C {lab_pin.sym} 7020 1400 0 1 {name=l660 lab=VSS}
 T {SLOW NODES} 8380 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8400 -400 0 0 {name=MSA1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 8420 -430 0 1 {name=l97 lab=VPARK}
@@ -214,36 +303,26 @@ C {lab_pin.sym} 8420 410 0 1 {name=l125 lab=VREF_GOOD}
 C {lab_pin.sym} 8380 440 0 0 {name=l126 lab=VREF_BAD}
 C {lab_pin.sym} 8420 470 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 8420 440 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8400 560 0 0 {name=MSC1 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8400 560 0 0 {name=MSC1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 8420 530 0 1 {name=l129 lab=VPARK}
-C {lab_pin.sym} 8380 560 0 0 {name=l130 lab=FLOOR_N}
-C {lab_pin.sym} 8420 590 0 1 {name=l131 lab=FLOOR_OK}
+C {lab_pin.sym} 8380 560 0 0 {name=l130 lab=FLOOR_OK}
+C {lab_pin.sym} 8420 590 0 1 {name=l131 lab=FLOOR_BAD}
 C {lab_pin.sym} 8420 560 0 1 {name=l132 lab=VPARK}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8400 680 0 0 {name=MSC2 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 8420 650 0 1 {name=l133 lab=FLOOR_OK}
-C {lab_pin.sym} 8380 680 0 0 {name=l134 lab=FLOOR_N}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8400 680 0 0 {name=MSC2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8420 650 0 1 {name=l133 lab=FLOOR_BAD}
+C {lab_pin.sym} 8380 680 0 0 {name=l134 lab=FLOOR_OK}
 C {lab_pin.sym} 8420 710 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 8420 680 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8400 800 0 0 {name=MSC3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8400 800 0 0 {name=MSC3 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 8420 770 0 1 {name=l137 lab=VPARK}
-C {lab_pin.sym} 8380 800 0 0 {name=l138 lab=FLOOR_OK}
-C {lab_pin.sym} 8420 830 0 1 {name=l139 lab=FLOOR_BAD}
+C {lab_pin.sym} 8380 800 0 0 {name=l138 lab=FLOOR_BAD}
+C {lab_pin.sym} 8420 830 0 1 {name=l139 lab=FLOOR_GOOD}
 C {lab_pin.sym} 8420 800 0 1 {name=l140 lab=VPARK}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8400 920 0 0 {name=MSC4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 8420 890 0 1 {name=l141 lab=FLOOR_BAD}
-C {lab_pin.sym} 8380 920 0 0 {name=l142 lab=FLOOR_OK}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8400 920 0 0 {name=MSC4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8420 890 0 1 {name=l141 lab=FLOOR_GOOD}
+C {lab_pin.sym} 8380 920 0 0 {name=l142 lab=FLOOR_BAD}
 C {lab_pin.sym} 8420 950 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 8420 920 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8400 1040 0 0 {name=MSC5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 8420 1010 0 1 {name=l145 lab=VPARK}
-C {lab_pin.sym} 8380 1040 0 0 {name=l146 lab=FLOOR_BAD}
-C {lab_pin.sym} 8420 1070 0 1 {name=l147 lab=FLOOR_GOOD}
-C {lab_pin.sym} 8420 1040 0 1 {name=l148 lab=VPARK}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8400 1160 0 0 {name=MSC6 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 8420 1130 0 1 {name=l149 lab=FLOOR_GOOD}
-C {lab_pin.sym} 8380 1160 0 0 {name=l150 lab=FLOOR_BAD}
-C {lab_pin.sym} 8420 1190 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 8420 1160 0 1 {name=l152 lab=VSS}
 T {FAULT} 9780 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 9800 -400 0 0 {name=MG1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 9820 -430 0 1 {name=l153 lab=VPARK}
@@ -596,7 +675,7 @@ C {devices/capa.sym} 18200 320 0 0 {name=CL5 value=5f m=1}
 C {lab_pin.sym} 18200 290 0 0 {name=l397 lab=VREF_BAD}
 C {lab_pin.sym} 18200 350 0 0 {name=l398 lab=VSS}
 C {devices/capa.sym} 18200 440 0 0 {name=CL6 value=5f m=1}
-C {lab_pin.sym} 18200 410 0 0 {name=l399 lab=FLOOR_OK}
+C {lab_pin.sym} 18200 410 0 0 {name=l399 lab=FLOOR_BAD}
 C {lab_pin.sym} 18200 470 0 0 {name=l400 lab=VSS}
 C {devices/capa.sym} 18200 560 0 0 {name=CL7 value=5f m=1}
 C {lab_pin.sym} 18200 530 0 0 {name=l401 lab=CODE_LOW}
@@ -611,7 +690,7 @@ C {devices/capa.sym} 19600 -280 0 0 {name=CW2 value=3f m=1}
 C {lab_pin.sym} 19600 -310 0 0 {name=l405 lab=VREF_GOOD}
 C {lab_pin.sym} 19600 -250 0 0 {name=l406 lab=VSS}
 C {devices/capa.sym} 19600 -160 0 0 {name=CW3 value=3f m=1}
-C {lab_pin.sym} 19600 -190 0 0 {name=l407 lab=FLOOR_BAD}
+C {lab_pin.sym} 19600 -190 0 0 {name=l407 lab=FLOOR_OK}
 C {lab_pin.sym} 19600 -130 0 0 {name=l408 lab=VSS}
 C {devices/capa.sym} 19600 -40 0 0 {name=CW4 value=3f m=1}
 C {lab_pin.sym} 19600 -70 0 0 {name=l409 lab=FLOOR_GOOD}
@@ -719,5 +798,5 @@ C {devices/capa.sym} 19600 4040 0 0 {name=CW38 value=3f m=1}
 C {lab_pin.sym} 19600 4010 0 0 {name=l477 lab=VREF_OK}
 C {lab_pin.sym} 19600 4070 0 0 {name=l478 lab=VSS}
 C {devices/capa.sym} 19600 4160 0 0 {name=CW39 value=3f m=1}
-C {lab_pin.sym} 19600 4130 0 0 {name=l479 lab=FLOOR_N}
+C {lab_pin.sym} 19600 4130 0 0 {name=l479 lab=FX}
 C {lab_pin.sym} 19600 4190 0 0 {name=l480 lab=VSS}
