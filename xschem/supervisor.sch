@@ -157,108 +157,113 @@ C {lab_pin.sym} 5580 320 0 0 {name=l86 lab=PB}
 C {lab_pin.sym} 5620 350 0 1 {name=l87 lab=VREF_OK}
 C {lab_pin.sym} 5620 320 0 1 {name=l88 lab=VPARK}
 T {VDD FLOOR} 6980 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2v.sym} 7000 -400 0 0 {name=QF1[3:0] model=npn13G2v spiceprefix=X Nx=1 El=2.5}
-C {lab_pin.sym} 7020 -430 0 1 {name=l601 lab=FC1}
-C {lab_pin.sym} 6980 -400 0 0 {name=l602 lab=DV22}
-C {lab_pin.sym} 7020 -370 0 1 {name=l603 lab=FE}
-C {lab_pin.sym} 7020 -400 0 1 {name=l604 lab=VSS}
+C {sg13g2_pr/npn13G2v_5t.sym} 7000 -400 0 0 {name=QF1[3:0] model=npn13G2v_5t spiceprefix=X Nx=1 El=2.5}
+C {lab_pin.sym} 7020 -450 0 1 {name=l601 lab=FC1}
+C {lab_pin.sym} 6960 -400 0 0 {name=l602 lab=DV22}
+C {lab_pin.sym} 7020 -350 0 1 {name=l603 lab=FE}
+C {lab_pin.sym} 7050 -350 0 1 {name=l604 lab=VSS}
+C {lab_pin.sym} 7070 -400 0 1 {name=l605 lab=VSS}
 T {Brokaw cell on tap 3 (unit 22): the currents of QF1 and QF2
 balance where tap 3 is about 1.05 V, 2.44 to 2.51 V of VDD at every
 corner; ratios of units alone, so the resistor corner drops out.
 Four units a side, since the kit draws each device's area on its own} 7060 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2v.sym} 7000 -280 0 0 {name=QF2[31:0] model=npn13G2v spiceprefix=X Nx=1 El=2.5}
-C {lab_pin.sym} 7020 -310 0 1 {name=l605 lab=FC2}
-C {lab_pin.sym} 6980 -280 0 0 {name=l606 lab=DV22}
-C {lab_pin.sym} 7020 -250 0 1 {name=l607 lab=FE2}
-C {lab_pin.sym} 7020 -280 0 1 {name=l608 lab=VSS}
+C {sg13g2_pr/npn13G2v_5t.sym} 7000 -280 0 0 {name=QF2[31:0] model=npn13G2v_5t spiceprefix=X Nx=1 El=2.5}
+C {lab_pin.sym} 7020 -330 0 1 {name=l606 lab=FC2}
+C {lab_pin.sym} 6960 -280 0 0 {name=l607 lab=DV22}
+C {lab_pin.sym} 7020 -230 0 1 {name=l608 lab=FE2}
+C {lab_pin.sym} 7050 -230 0 1 {name=l609 lab=VSS}
+C {lab_pin.sym} 7070 -280 0 1 {name=l610 lab=VSS}
 T {eight times QF1: 54 mV across RF3 at balance;
 the v type stands the 2 V collector-emitter of VDD 3.6 V} 7060 -300 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2v.sym} 7000 -160 0 0 {name=QF3[27:0] model=npn13G2v spiceprefix=X Nx=1 El=2.5}
-C {lab_pin.sym} 7020 -190 0 1 {name=l609 lab=FC1}
-C {lab_pin.sym} 6980 -160 0 0 {name=l610 lab=DV22}
-C {lab_pin.sym} 7020 -130 0 1 {name=l611 lab=DV22}
-C {lab_pin.sym} 7020 -160 0 1 {name=l612 lab=VSS}
+C {sg13g2_pr/npn13G2v_5t.sym} 7000 -160 0 0 {name=QF3[27:0] model=npn13G2v_5t spiceprefix=X Nx=1 El=2.5}
+C {lab_pin.sym} 7020 -210 0 1 {name=l611 lab=FC1}
+C {lab_pin.sym} 6960 -160 0 0 {name=l612 lab=DV22}
+C {lab_pin.sym} 7020 -110 0 1 {name=l613 lab=DV22}
+C {lab_pin.sym} 7050 -110 0 1 {name=l614 lab=VSS}
+C {lab_pin.sym} 7070 -160 0 1 {name=l615 lab=VSS}
 T {dummies: QF1's collector carries the same junctions as QF2's,
-else a 0.36 V/us VDD ramp reads as 50 nA more in QF2} 7060 -180 0 0 0.15 0.15 {}
+else a 0.36 V/us VDD ramp reads as 50 nA more in QF2.
+Thermal nodes on VSS: each device dissipates under 1 uW, and the
+model's own 1 GOhm thermal node stalled ngspice at zero current} 7060 -180 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 7000 -40 0 0 {name=RF3[3:0] w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7000 -70 0 0 {name=l613 lab=FE2,FT3,FT2,FT1}
-C {lab_pin.sym} 7000 -10 0 0 {name=l614 lab=FT3,FT2,FT1,FE}
+C {lab_pin.sym} 7000 -70 0 0 {name=l616 lab=FE2,FT3,FT2,FT1}
+C {lab_pin.sym} 7000 -10 0 0 {name=l617 lab=FT3,FT2,FT1,FE}
 T {four rhigh units of 0.5 x 40 um, 0.5 MOhm:
 about 0.1 uA a side at tt} 7060 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 7000 80 0 0 {name=RF4[17:0] w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7000 50 0 0 {name=l615 lab=FE,FU17,FU16,FU15,FU14,FU13,FU12,FU11,FU10,FU9,FU8,FU7,FU6,FU5,FU4,FU3,FU2,FU1}
-C {lab_pin.sym} 7000 110 0 0 {name=l616 lab=FU17,FU16,FU15,FU14,FU13,FU12,FU11,FU10,FU9,FU8,FU7,FU6,FU5,FU4,FU3,FU2,FU1,VSS}
+C {lab_pin.sym} 7000 50 0 0 {name=l618 lab=FE,FU17,FU16,FU15,FU14,FU13,FU12,FU11,FU10,FU9,FU8,FU7,FU6,FU5,FU4,FU3,FU2,FU1}
+C {lab_pin.sym} 7000 110 0 0 {name=l619 lab=FU17,FU16,FU15,FU14,FU13,FU12,FU11,FU10,FU9,FU8,FU7,FU6,FU5,FU4,FU3,FU2,FU1,VSS}
 T {eighteen units: the PTAT drop that cancels the base-emitter
 drift, chosen from DC sweeps of the cell alone at the four corners} 7060 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7000 200 0 0 {name=MFA l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7020 170 0 1 {name=l617 lab=VDD}
-C {lab_pin.sym} 6980 200 0 0 {name=l618 lab=FC1}
-C {lab_pin.sym} 7020 230 0 1 {name=l619 lab=FC1}
-C {lab_pin.sym} 7020 200 0 1 {name=l620 lab=VDD}
+C {lab_pin.sym} 7020 170 0 1 {name=l620 lab=VDD}
+C {lab_pin.sym} 6980 200 0 0 {name=l621 lab=FC1}
+C {lab_pin.sym} 7020 230 0 1 {name=l622 lab=FC1}
+C {lab_pin.sym} 7020 200 0 1 {name=l623 lab=VDD}
 T {collector loads on VDD keep the collectors above the bases;
 the nodes stay low-impedance, so the cell never saturates} 7060 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7000 320 0 0 {name=MFB l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7020 290 0 1 {name=l621 lab=VDD}
-C {lab_pin.sym} 6980 320 0 0 {name=l622 lab=FC2}
-C {lab_pin.sym} 7020 350 0 1 {name=l623 lab=FC2}
-C {lab_pin.sym} 7020 320 0 1 {name=l624 lab=VDD}
+C {lab_pin.sym} 7020 290 0 1 {name=l624 lab=VDD}
+C {lab_pin.sym} 6980 320 0 0 {name=l625 lab=FC2}
+C {lab_pin.sym} 7020 350 0 1 {name=l626 lab=FC2}
+C {lab_pin.sym} 7020 320 0 1 {name=l627 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7000 440 0 0 {name=MFA2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7020 410 0 1 {name=l625 lab=VDD}
-C {lab_pin.sym} 6980 440 0 0 {name=l626 lab=FC1}
-C {lab_pin.sym} 7020 470 0 1 {name=l627 lab=FM}
-C {lab_pin.sym} 7020 440 0 1 {name=l628 lab=VDD}
+C {lab_pin.sym} 7020 410 0 1 {name=l628 lab=VDD}
+C {lab_pin.sym} 6980 440 0 0 {name=l629 lab=FC1}
+C {lab_pin.sym} 7020 470 0 1 {name=l630 lab=FM}
+C {lab_pin.sym} 7020 440 0 1 {name=l631 lab=VDD}
 T {copy of QF1's current} 7060 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7000 560 0 0 {name=MFM l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7020 530 0 1 {name=l629 lab=FM}
-C {lab_pin.sym} 6980 560 0 0 {name=l630 lab=FM}
-C {lab_pin.sym} 7020 590 0 1 {name=l631 lab=VSS}
-C {lab_pin.sym} 7020 560 0 1 {name=l632 lab=VSS}
+C {lab_pin.sym} 7020 530 0 1 {name=l632 lab=FM}
+C {lab_pin.sym} 6980 560 0 0 {name=l633 lab=FM}
+C {lab_pin.sym} 7020 590 0 1 {name=l634 lab=VSS}
+C {lab_pin.sym} 7020 560 0 1 {name=l635 lab=VSS}
 T {turned to a sink; 32 um2, since this pair's offset
 weighs most in the level} 7060 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7000 680 0 0 {name=MFM2 l=16u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7020 650 0 1 {name=l633 lab=FX}
-C {lab_pin.sym} 6980 680 0 0 {name=l634 lab=FM}
-C {lab_pin.sym} 7020 710 0 1 {name=l635 lab=VSS}
-C {lab_pin.sym} 7020 680 0 1 {name=l636 lab=VSS}
+C {lab_pin.sym} 7020 650 0 1 {name=l636 lab=FX}
+C {lab_pin.sym} 6980 680 0 0 {name=l637 lab=FM}
+C {lab_pin.sym} 7020 710 0 1 {name=l638 lab=VSS}
+C {lab_pin.sym} 7020 680 0 1 {name=l639 lab=VSS}
 T {QF1's copy pulls FX down: VDD above the floor} 7060 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7000 800 0 0 {name=MFB2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7020 770 0 1 {name=l637 lab=VDD}
-C {lab_pin.sym} 6980 800 0 0 {name=l638 lab=FC2}
-C {lab_pin.sym} 7020 830 0 1 {name=l639 lab=FX}
-C {lab_pin.sym} 7020 800 0 1 {name=l640 lab=VDD}
+C {lab_pin.sym} 7020 770 0 1 {name=l640 lab=VDD}
+C {lab_pin.sym} 6980 800 0 0 {name=l641 lab=FC2}
+C {lab_pin.sym} 7020 830 0 1 {name=l642 lab=FX}
+C {lab_pin.sym} 7020 800 0 1 {name=l643 lab=VDD}
 T {QF2's copy pulls FX up: VDD below the floor} 7060 780 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7000 920 0 0 {name=MFK l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7020 890 0 1 {name=l641 lab=FX}
-C {lab_pin.sym} 6980 920 0 0 {name=l642 lab=FX}
-C {lab_pin.sym} 7020 950 0 1 {name=l643 lab=VSS}
-C {lab_pin.sym} 7020 920 0 1 {name=l644 lab=VSS}
+C {lab_pin.sym} 7020 890 0 1 {name=l644 lab=FX}
+C {lab_pin.sym} 6980 920 0 0 {name=l645 lab=FX}
+C {lab_pin.sym} 7020 950 0 1 {name=l646 lab=VSS}
+C {lab_pin.sym} 7020 920 0 1 {name=l647 lab=VSS}
 T {clamps FX one Vth up, so it swings 0.2 V and M5F's gate
 stays within rating; M5F copies it 50 times, so a few nA
 of excess beat the 0.1 uA pull-up} 7060 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7000 1040 0 0 {name=M5F l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7020 1010 0 1 {name=l645 lab=FLOOR_OK}
-C {lab_pin.sym} 6980 1040 0 0 {name=l646 lab=FX}
-C {lab_pin.sym} 7020 1070 0 1 {name=l647 lab=VSS}
-C {lab_pin.sym} 7020 1040 0 1 {name=l648 lab=VSS}
+C {lab_pin.sym} 7020 1010 0 1 {name=l648 lab=FLOOR_OK}
+C {lab_pin.sym} 6980 1040 0 0 {name=l649 lab=FX}
+C {lab_pin.sym} 7020 1070 0 1 {name=l650 lab=VSS}
+C {lab_pin.sym} 7020 1040 0 1 {name=l651 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7000 1160 0 0 {name=MFP l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7020 1130 0 1 {name=l649 lab=VPARK}
-C {lab_pin.sym} 6980 1160 0 0 {name=l650 lab=PB}
-C {lab_pin.sym} 7020 1190 0 1 {name=l651 lab=FLOOR_OK}
-C {lab_pin.sym} 7020 1160 0 1 {name=l652 lab=VPARK}
+C {lab_pin.sym} 7020 1130 0 1 {name=l652 lab=VPARK}
+C {lab_pin.sym} 6980 1160 0 0 {name=l653 lab=PB}
+C {lab_pin.sym} 7020 1190 0 1 {name=l654 lab=FLOOR_OK}
+C {lab_pin.sym} 7020 1160 0 1 {name=l655 lab=VPARK}
 T {0.1 uA pull-up, on the park rail} 7060 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7000 1280 0 0 {name=MFH1 l=32u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7020 1250 0 1 {name=l653 lab=VDD}
-C {lab_pin.sym} 6980 1280 0 0 {name=l654 lab=FC1}
-C {lab_pin.sym} 7020 1310 0 1 {name=l655 lab=FH}
-C {lab_pin.sym} 7020 1280 0 1 {name=l656 lab=VDD}
+C {lab_pin.sym} 7020 1250 0 1 {name=l656 lab=VDD}
+C {lab_pin.sym} 6980 1280 0 0 {name=l657 lab=FC1}
+C {lab_pin.sym} 7020 1310 0 1 {name=l658 lab=FH}
+C {lab_pin.sym} 7020 1280 0 1 {name=l659 lab=VDD}
 T {hysteresis: 1/16 of QF1's current into RF3 while FLOOR_OK
 is high lowers the balance by some 50 mV of VDD. The gate on
 the slow node keeps the step out of the cell's emitters} 7060 1260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7000 1400 0 0 {name=MFH2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7020 1370 0 1 {name=l657 lab=FH}
-C {lab_pin.sym} 6980 1400 0 0 {name=l658 lab=FLOOR_OK}
-C {lab_pin.sym} 7020 1430 0 1 {name=l659 lab=FE2}
-C {lab_pin.sym} 7020 1400 0 1 {name=l660 lab=VSS}
+C {lab_pin.sym} 7020 1370 0 1 {name=l660 lab=FH}
+C {lab_pin.sym} 6980 1400 0 0 {name=l661 lab=FLOOR_OK}
+C {lab_pin.sym} 7020 1430 0 1 {name=l662 lab=FE2}
+C {lab_pin.sym} 7020 1400 0 1 {name=l663 lab=VSS}
 T {SLOW NODES} 8380 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8400 -400 0 0 {name=MSA1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 8420 -430 0 1 {name=l97 lab=VPARK}
