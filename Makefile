@@ -56,6 +56,7 @@ carry: all
 signoff: all
 	signoff run signoff/r2r_core.toml
 	signoff run signoff/coqladder.toml
+	signoff run signoff/coqladder_crossings.toml
 
 clean:
 	rm -rf $(BUILD)

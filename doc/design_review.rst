@@ -348,11 +348,14 @@ Crossings outside CI
 --------------------
 
 The corners of the configuration pair slow devices with low supply and fast
-devices with high supply. The crossings below were run once each, outside CI,
-from benches/crossings.toml, which includes the project's configuration and
-adds four corners. Each figure comes from
+devices with high supply. The crossings below were run outside CI from
+benches/crossings.toml, which includes the project's configuration and adds
+corners. Each figure comes from
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0``,
-with r2r_core extracted and the other blocks from their schematics.
+with r2r_core extracted and the other blocks from their schematics. The
+linearity, switches and stability figures are from runs before the supply
+supervisor existed. The supervisor, function and start-up figures are from
+runs of commit 68bdc1f, with the supervisor in.
 
 The crossings are ss_cold_hv (ss devices, -40 C, VDD 3.6 V, DVDD 1.08 V,
 wcs passives), ff_hot_lv (ff devices, 125 C, VDD 2.7 V, DVDD 1.32 V, bcs
@@ -404,46 +407,68 @@ and capacitors).
      - 68.5
      - 71.6
      - 87.5
+   * - supervisor, VDD floor on a slow fall and rise (V)
+     - 2.312 and 2.440
+     - 2.363 and 2.460
+     - 2.341 and 2.432
+     - 2.324 and 2.463
+   * - supervisor, READY at the corner's supply (1 when high)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - supervisor, rising level (V)
+     - 2.618
+     - 2.616
+     - 2.615
+     - 2.619
    * - function, largest error over the sequence (LSB)
-     - 0.050
+     - 0.051
      - 0.053
      - 0.061
-     - 0.061
+     - 0.062
    * - function, largest \|VGS\| of any device (V)
-     - 3.193
-     - 2.845
-     - 2.790
-     - 3.220
+     - 3.188
+     - 2.846
+     - 2.798
+     - 3.222
    * - function, VDRV lowest and highest after power-up (V)
-     - 3.046 to 3.108
+     - 3.043 to 3.108
      - 2.651 to 2.698
      - 2.652 to 2.697
-     - 3.038 to 3.109
+     - 3.035 to 3.109
    * - startup, start time, VDD first and DVDD first (us)
-     - 6.23 and 0
-     - 5.11 and 0.27
-     - 5.13 and 0.35
-     - 6.20 and 0
+     - 6.26 and 5.88
+     - 5.11 and 3.89
+     - 5.14 and 3.65
+     - 6.24 and 6.66
    * - startup, VREF current averaged over 100 ns (mA)
      - 0.035
      - 0.034
      - 0.031
      - 0.039
    * - startup, largest \|VGS\| of any device (V)
-     - 3.163
-     - 2.842
-     - 2.782
-     - 3.217
+     - 3.181
+     - 2.846
+     - 2.798
+     - 3.220
 
-Every figure meets its row, so no crossing needed a repair. The function and
-start-up runs also covered ff_hot_lv and ss_hot_bcs with VDD lifted to 3.6 V
-(fast devices, 125 C, 3.6 V), which no crossing above names. There the largest
-gate-source voltage is 3.269 V in both benches, the least margin to the 3.3 V
-rating seen anywhere, and VDRV stays within 3.076 to 3.146 V. The function
-error reads 0.058 LSB and the averaged VREF current 0.042 mA
-(``signoff sim benches/crossings.toml function --corner ff_hot_lv`` and the
-same for startup, whose 3.6 V points come from the configuration's rows at
-VDD 3.6 V).
+One crossing needed a repair. At ss_hot_bcs the supervisor's first floor turned
+true only at 2.789 V, so READY stayed low at 2.7 V and VOUT parked (finding S6
+below); the case is now a pair of rows in signoff/coqladder_crossings.toml,
+which CI runs. Every other figure meets its row. The function and start-up runs
+also covered ff_hot_lv and ss_hot_bcs with VDD lifted to 3.6 V (fast devices,
+125 C, 3.6 V), which no crossing above names. There the largest gate-source
+voltage is 3.269 V in the function bench and 3.271 V in the start-up bench,
+the least margin to the 3.3 V rating seen anywhere, and VDRV stays within
+3.052 to 3.146 V. The function error reads 0.058 LSB and the averaged VREF
+current 0.042 mA (``signoff sim benches/crossings.toml function --corner
+ff_hot_lv`` and the same for startup, whose 3.6 V points come from the
+configuration's rows at VDD 3.6 V). In the 10 fixed mismatch seeds at ss
+devices, 125 C and 2.7 V the floor turns true on the slow rise at 2.335 to
+2.495 V with typical passives (crossing ss_hot_typ) and 2.353 to 2.502 V with
+bcs passives, with READY high at 2.7 V in every seed
+(``signoff sim benches/crossings.toml supervisor --corner ss_hot_bcs --samples 10``).
 
 Findings on the power states
 ----------------------------
@@ -484,13 +509,12 @@ it lands.
    * - P3. Ratio comparators never check VDD itself: with a reference powered
        from the same rail both ratios hold at any small VDD.
      - serious
-     - A VDD floor that needs no VREF (one NMOS against a bias current on a
-       divider tap, 2.1 to 2.6 V) joins the fault, and a joint ramp of VDD
-       and VREF joins the supply orders. READY's promise is restated: a
-       sagging reference moves the ratiometric output down in proportion.
+     - A VDD floor that needs no VREF (a Brokaw bandgap cell on a divider
+       tap, 2.1 to 2.6 V) joins the fault, and a joint ramp of VDD and VREF
+       joins the supply orders. READY's promise is restated: a sagging
+       reference moves the ratiometric output down in proportion.
      - supervisor_floor at every corner; the joint-ramp rows of the
-       startup_joint bench (CI run), of which READY's error at ff_cold is
-       open on signoff/pending
+       startup_joint bench (CI run)
    * - P4. EN has no state with DVDD absent: the shifter has none, and
        dvdd_monitor runs from VDRV, which is off in power-down.
      - serious
@@ -542,6 +566,12 @@ it lands.
      - serious
      - powerdown_current also runs at the fast process, 125 C, VDD 3.6 V.
      - next work order (power-down)
+   * - S6. The floor's NMOS against the bias current rose to 2.79 V at ss,
+       125 C, 2.7 V with bcs resistors: READY stayed low.
+     - serious
+     - A Brokaw bandgap floor, set by unit ratios alone.
+     - floor_rise_low_passives and ready_low_passives
+       (signoff/coqladder_crossings.toml, CI run)
 
 Minor findings, all taken into the plan: READY rose before VOUT had re-slewed
 (READY now waits a further bias-timed delay after the code is loaded); a

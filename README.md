@@ -8,7 +8,7 @@ An hv transmission gate (out_switch) passes BUF to VOUT. It sits outside the loo
 
 The switch gates swing between VSS and a drive rail VDRV, which drv_clamp regulates to 3.1 V from VDD. Every hv gate then stays below the 3.3 V that the process specification allows, and at 2.7 V the clamp is in dropout so that the switches keep their full drive. The clamp takes its set point from VREF, so the switches stay off until VREF is present.
 
-A supply supervisor runs from VDD alone and keeps VOUT at 0 V until supply and reference are right. It releases when VDD rises past 2.62 V (VDD against VREF on a divider of rppd units, 77 mV of hysteresis), when VDD is above a floor of 2.3 to 2.5 V that needs no reference, and when VREF is above 0.31 of VDD. A fault opens the output switch at once, and after about 0.3 us it parks: the register's code is held at 0 through the shifters, a park device on its own rail holds VOUT at VSS, BUF is pulled down and the buffer's current is cut, so VOUT stays at 0 V even without the drive rail. When the fault clears the supervisor waits a bias-timed delay, closes the switch on BUF and VOUT both at 0 V, loads the code and raises READY once VOUT has settled, 5 to 8 us after the supply is back. The supervisor's logic runs from a park rail of one diode under VDD, under 3.0 V at VDD 3.6 V.
+A supply supervisor runs from VDD alone and keeps VOUT at 0 V until supply and reference are right. It releases when VDD rises past 2.62 V (VDD against VREF on a divider of rppd units, 68 mV of hysteresis), when VDD is above a floor of about 2.3 to 2.45 V that needs no reference, and when VREF is above 0.31 of VDD. The floor is a Brokaw bandgap cell of SiGe HBTs on the same divider, so its level rests on ratios of resistor units and holds at every resistor corner. A fault opens the output switch at once, and after about 0.3 us it parks: the register's code is held at 0 through the shifters, a park device on its own rail holds VOUT at VSS, BUF is pulled down and the buffer's current is cut, so VOUT stays at 0 V even without the drive rail. When the fault clears the supervisor waits a bias-timed delay, closes the switch on BUF and VOUT both at 0 V, loads the code and raises READY once VOUT has settled, 5 to 8 us after the supply is back. The supervisor's logic runs from a park rail of one diode under VDD, under 3.0 V at VDD 3.6 V.
 
 ## Block diagram
 
@@ -39,7 +39,7 @@ BUSY ◄─────┘                    │      │     │      │ term
 | buffer_amp | xschem/buffer_amp.sch | folded-cascode first stage with a PMOS input pair, NMOS common-source output stage, Miller MIM capacitor with an rppd nulling resistor, gate clamp |
 | out_switch | xschem/out_switch.sch | hv transmission gate from BUF to VOUT with gate resistors and charge-cancelling dummies, and the park device from VOUT to VSS |
 | bias_ref | xschem/bias_ref.sch | beta multiplier with an rppd resistor and a start-up device that turns off once the core runs; an NMOS cut (RUN) in the buffer's reference current |
-| supervisor | xschem/supervisor.sch | VDD_OK and VREF_OK comparators on a 52-unit rppd divider, a VDD floor, the park rail, the park filter and three bias-timed delays (switch, code, READY), and the park devices on BUF and VOUT |
+| supervisor | xschem/supervisor.sch | VDD_OK and VREF_OK comparators on a 52-unit rppd divider, a VDD floor (Brokaw bandgap cell of npn13G2v HBTs), the park rail, the park filter and three bias-timed delays (switch, code, READY), and the park devices on BUF and VOUT |
 | ready_shifter | xschem/ready_shifter.sch | the supervisor's ready from the park rail to DVDD: an hv NMOS follower and two inverters; low with VDD or DVDD absent |
 | drv_clamp | xschem/drv_clamp.sch | drive rail: PMOS pass device, error amplifier against VREF, rhigh divider and MOS decoupling |
 | level_shifter | xschem/level_shifter.sch | DVDD to VDRV cross-coupled shifter with a break-before-make driver and a HOLD override; eleven instances: eight legs, the range, the output switch and the park |
@@ -216,4 +216,4 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs the whole sign-off of the drawn core (signoff/r2r_core.toml) and of the whole circuit (signoff/coqladder.toml), and `.ci/run` does everything that CI does. `make yield` runs the model bench in 10 mismatch samples at each corner and writes the 1000-draw model yield to doc/yield.md. `make plots` makes the datasheet's curves from runs at tt under build/plots, and `make plots RUN=build/signoff/coqladder` draws them from the tt runs of a finished `signoff run` instead. `make carry` runs the carry rows of the output switch on 5 pF at tt and ss_hot (benches/design.toml), which are outside CI for their time; doc/design_notes.md records its run. `signoff sim benches/design.toml switch_edges --corner tt` shows the switch's open and close with the code held.
+`make signoff` runs the whole sign-off of the drawn core (signoff/r2r_core.toml), of the whole circuit (signoff/coqladder.toml) and of the rows kept at crossings of the specification's ranges (signoff/coqladder_crossings.toml), and `.ci/run` does everything that CI does. `make yield` runs the model bench in 10 mismatch samples at each corner and writes the 1000-draw model yield to doc/yield.md. `make plots` makes the datasheet's curves from runs at tt under build/plots, and `make plots RUN=build/signoff/coqladder` draws them from the tt runs of a finished `signoff run` instead. `make carry` runs the carry rows of the output switch on 5 pF at tt and ss_hot (benches/design.toml), which are outside CI for their time; doc/design_notes.md records its run. `signoff sim benches/design.toml switch_edges --corner tt` shows the switch's open and close with the code held.

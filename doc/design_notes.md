@@ -153,7 +153,20 @@ The first sequence released the park, let BUF settle at the loaded code with the
 At ss_cold with VDD at 3.6 V the start-up bench read 3.335 V on the PMOS of the inverter behind the track delay. The reset NMOS discharged the delay capacitor in about 1 ns and the long inverter's output was kicked 0.33 V below VSS through its gate-drain capacitance. Fix: reset devices of 0.5/2 um (some 10 ns) and a strong device in the skewed inverter on the side that a reset drives. In the monitor, the supervisor's inputs first drove the series PMOS next to the output, and CODE_HOLD's edge kicked RUN 0.2 V above VDRV (3.315 V on the HOLD inverter's NMOS in the supply-events bench at tt). The series PMOS devices were swapped, so the park-rail inputs now sit at VDRV, at the top of each stack.
 
 ### Floor level that moved with the bias
-The VDD floor compares a divider tap against one NMOS near its zero-TC density, loaded by a bias-derived current. A DC sweep with the park rail held at 2.4 V put it at 2.22 to 2.41 V with tap 20 of 52. In the supervisor bench the bias current falls with VDD (VN from 1.0 V at 3.3 V to 0.8 V at 2.0 V), and the first tap tried (17) put the floor at 2.63 V at tt. Tap 19 puts it at 2.30 to 2.50 V over the four corners (supervisor bench).
+The first VDD floor compared a divider tap against one NMOS near its zero-TC density, loaded by a bias-derived current. A DC sweep with the park rail held at 2.4 V put it at 2.22 to 2.41 V with tap 20 of 52. In the supervisor bench the bias current falls with VDD (VN from 1.0 V at 3.3 V to 0.8 V at 2.0 V), and the first tap tried (17) put the floor at 2.63 V at tt. Tap 19 put it at 2.30 to 2.50 V over the four corners (supervisor bench). A bandgap cell has since replaced that floor (next section).
+
+### Floor above the supply's low end with low-corner resistors
+At ss devices, 125 C, VDD 2.7 V with bcs passives (crossing ss_hot_bcs) the floor of the section above turned true only at 2.789 V on the supervisor bench's slow rise, so READY stayed low and VOUT parked at 2.7 V (`signoff sim benches/crossings.toml supervisor --corner ss_hot_bcs`, commit c9d1bf4). Its NMOS (MFL) compared tap 19 against VN of the beta multiplier, whose overdrive goes as 1/(mu R): the low resistor corner and slow, hot devices both raise it, and the trip followed 2.74 x VN. The sign-off's slow corners pair ss with wcs resistors, which hid it, and the crossings had been run before the supervisor existed. The case is now two rows at that crossing in signoff/coqladder_crossings.toml (floor on a slow rise below 2.7 V, READY high at 2.7 V).
+
+Fix: a Brokaw bandgap cell replaces MFL. Tap 22 drives the bases of QF1 (4 units of npn13G2v) and QF2 (32 units), whose currents balance where the tap sits at a bandgap voltage set by the ratio of RF4 to RF3 (18 and 4 rhigh units), so neither the resistors' corner nor the bias current enters the level. The cell alone balances at 2.44 to 2.51 V of VDD at the four corners, ss_hot_bcs and ff_hot_lv (DC sweeps of the cell on the divider). Diode loads keep both collectors low-impedance and above the bases; copies of the two collector currents meet at FX, a one-Vth clamp on FX feeds M5F at 50 times its current, and 1/16 of QF1's current injected into RF3 while FLOOR_OK is high gives some 50 mV of hysteresis. The supervisor bench reads the floor at 2.311 to 2.345 V on a slow fall and 2.417 to 2.457 V on a slow rise at the four corners, and 2.432 V on a rise at ss_hot_bcs, where READY is now high at 2.7 V. In the 10 fixed mismatch seeds at ss, 125 C, 2.7 V the rise reads 2.335 to 2.495 V with typical resistors and 2.353 to 2.502 V with bcs ones, 0.2 V under 2.7 V, against 2.603 to 2.664 V for MFL with typical resistors. The supervisor draws 4.53 uA at tt instead of 3.91 uA. These figures come from `signoff sim` of the supervisor bench on commit 68bdc1f.
+
+Attempts on the way, each on the supervisor bench and decks of the supervisor alone:
+- One HBT against eight with mirrors of 2 x 8 um (PMOS) and 1 x 8 um (NMOS) met the rows, but over the fixed seeds at ss, 125 C the floor spread over 2.07 to 2.36 V (sigma 97 mV). The kit draws each HBT's area with a sigma of 10% whatever its size, and the small NMOS copy pair weighed as much again; hence four against 32 units and an NMOS pair of 32 um2.
+- A Brokaw comparator with the classic mirror load on QF2's collector and NMOS cascodes stopped with a timestep too small at ss_cold, reported at QF2, whose collector that load lets saturate; the collectors now stay diode-loaded.
+- Hysteresis switched by FLOOR_GOOD stopped the bench at tt with a timestep too small as the injection stepped into QF2's emitters. The switch now takes the slow node FLOOR_OK.
+- With units of 0.5 x 80 um the cell's currents of some 50 nA could not move FX through the comparator's swing on a 20 mV/us ramp: the floor read 2.11 V on the fall at ss_cold. Units of 0.5 x 40 um double the current.
+- The start-up bench at ff_cold_wcs never raised READY in the DVDD-first order: on the 0.36 V/us VDD ramp the floor turned true only at 3.56 V. QF2's 28 extra collector junctions drew about 50 nA more from its diode than QF1's from its own; 28 dummy units (QF3) on QF1's collector balance them. A two-diode clamp on FX (1.2 V) left a 0.6 V swing; one diode and a 50 times larger M5F leave about 0.2 V. On that ramp the floor now turns true at 2.78 V at ff_cold_wcs and 2.74 V at ss_cold (deck of the supervisor alone).
+- The joint ramp at ss_cold stopped with a timestep too small at the merged dummies, whose model holds a thermal node on 1 GOhm that floats at zero current. Every floor HBT is now the five-terminal model with its thermal node on VSS; each dissipates under 1 uW.
 
 ### Comparator offset
 With M5A of 1/1 um the VDD_OK comparator pulled its output down well before its input pair balanced, so the rising level read 2.649 V at ff_cold against 2.600 V from the divider, 1 mV inside the 2.65 V limit. Fix: M5A and M5B sized to carry the pull-up current at the mirror's balance; the rising level now reads 2.623 to 2.627 V over the corners, the rest being the slow ramp's delay.
