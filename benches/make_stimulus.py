@@ -16,8 +16,11 @@ RELEASE_CLOCKS = (10e-6, 10.5e-6)  # the reset synchroniser needs two edges befo
 SEQUENCES = {
     "function": dict(start=12e-6, window=5e-6, loads=[
         (255, 0), (16, 0), (85, 0), (170, 0), (255, 1), (127, 1), (128, 1), (64, 0)]),
-    "settling": dict(start=12e-6, window=5e-6, loads=[
-        (64, 0), (128, 0), (64, 0), (0, 1), (64, 1), (128, 1), (64, 1)]),
+    # After the 64-code steps of the settling row, four steps down to the bottom codes,
+    # each measured over 5 us; the loads between them get 3 us.
+    "settling": dict(start=12e-6, window=[5e-6] * 8 + [3e-6, 5e-6, 3e-6, 5e-6, 3e-6, 5e-6], loads=[
+        (64, 0), (128, 0), (64, 0), (0, 1), (64, 1), (128, 1), (64, 1),
+        (0, 1), (66, 0), (2, 0), (65, 0), (1, 0), (64, 0), (0, 0)]),
     "supply": dict(start=16e-6, window=5e-6, loads=[(255, 0), (255, 1), (0, 1)]),
     # Each ramp gets 2.9 us after its last step: the switch closes 0.5 us after it, which
     # ends BUSY, and a settling time past 2 us must still show. Steps come every 8 x rate

@@ -10,16 +10,22 @@
 * At 7 it stopped with a timestep too small at ff_cold once the supervisor was in,
 * with a voltage tolerance of 1 uV and of 10 uV (design notes).
 save v(vout)
-tran 1n 47u 0 10n uic
+tran 1n 76u 0 10n uic
 write settling.raw
-* steps 0 to 64, 64 to 128 and 128 to 64 in each range; the fourth window changes the range
-let gains = vector(7)
-compose gains values 1 1 1 2 2 2 2
+* steps 0 to 64, 64 to 128 and 128 to 64 in each range (the fourth window changes the
+* range), then 64 to 0 in gain 2, and 66 to 2, 65 to 1 and 64 to 0 in gain 1
+let edges = vector(14)
+compose edges values 12.05e-6 17.05e-6 22.05e-6 27.05e-6 32.05e-6 37.05e-6 42.05e-6 47.05e-6 52.05e-6 55.05e-6 60.05e-6 63.05e-6 68.05e-6 71.05e-6
+let gains = vector(14)
+compose gains values 1 1 1 2 2 2 2 2 1 1 1 1 1 1
+* 1 for the settling row's steps, 2 for the steps down to the bottom codes
+let kinds = vector(14)
+compose kinds values 1 1 1 0 1 1 1 2 0 2 0 2 0 2
 let ordinal = vector(length(time))
 let index = 0
-while index < 7
-  if index <> 3
-    let edge = 12.05e-6 + 5e-6*index
+while index < 14
+  if kinds[index] > 0
+    let edge = edges[index]
     let finish = edge + 4.9e-6
     let gain = gains[index]
     let tolerance = 0.5*1.2*gain/256
@@ -36,7 +42,11 @@ while index < 7
       let fraction = excess[last]/(excess[last] - excess[last + 1])
       let settle = 1e6*(time[last] + fraction*(time[last + 1] - time[last]) - edge)
     end
-    echo "settle_us = $&settle"
+    if kinds[index] = 1
+      echo "settle_us = $&settle"
+    else
+      echo "settle_low_us = $&settle"
+    end
   end
   let index = index + 1
 end
