@@ -12,7 +12,7 @@ xcore vdd dvdd 0 vref q0 q1 q2 q3 q4 q5 q6 q7 qrange qtrack qpark_n vout ready c
 cload vout 0 5p
 
 .control
-save v(vout) v(xcore.xanalog.buf) v(vref) v(dvdd) v(qrange) v(qtrack) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(vout) v(xcore.buf) v(vref) v(dvdd) v(qrange) v(qtrack) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 tran 1n 26.6u 0 5n uic
 write carry.raw
 .endc

@@ -123,9 +123,8 @@ def write_gate_drive():
 HOLD_CYCLES = 5
 STEP_EDGES = 8
 CARRY_FIRST_STEP = 3e-6   # supplies are up at 1.1 us and the buffer settled by 3 us
-# The low codes are walked down: below gain-1 code 2 BUF rests on the buffer's floor
-# (about 9.5 mV at tt, still falling) and creeps down along it after power-up, so an
-# up ramp from code 0 would read that creep as a move against the ramp (design notes).
+# The low codes are walked down, from code 16 to 0 (design notes, section Low codes
+# walked down).
 CARRY_JUMP_SETTLE = 2e-6  # a RATE 0 load lands within 2 us (settling row)
 CARRY_SEGMENTS = [         # (range bit, codes): the first code, then one step to each next
     (0, list(range(16, -1, -1))),  # gain-1 codes 16 to 0: only the NMOS of the gate holds charge

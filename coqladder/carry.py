@@ -14,7 +14,7 @@ import numpy as np
 from coqladder.ramp import BITS, CODES, GUARD, RampError, edges, held_step, hold_window, settled_runs
 from coqladder.ramp import read_signals as ramp_signals
 
-BUF = "v(xcore.xanalog.buf)"
+BUF = "v(xcore.buf)"
 VECTORS = ["v(vout)", BUF, "v(vref)", "v(dvdd)", "v(qrange)", "v(qtrack)"] + [f"v(q{bit})" for bit in range(BITS)]
 HOLD_PAIR = ((128, 2), (127, 2))  # the step from which the hold is derived: the gain-2 carry down
 

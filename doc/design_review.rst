@@ -95,6 +95,11 @@ Findings on the plan
      - minor
      - Both budgets restated at the worst corner and for each range.
      - settling row (both ranges, every corner) and the psrr stretch row
+   * - R10. Steps down to codes 0 to 2 took 2.1 to 2.9 us: MNO in deep
+       triode against MPO's 150 uA.
+     - serious
+     - A replica of MNO cuts MPO's current once MNO sinks near VSS.
+     - settling_bottom_codes at every corner (CI run)
 
 Cases from the second reading
 -----------------------------

@@ -8,6 +8,41 @@ T {BIAS FROM IBIAS} -20 -920 0 0 0.3 0.3 {}
 T {FOLDED CASCODE FIRST STAGE} -20 -400 0 0 0.3 0.3 {}
 T {OUTPUT STAGE AND COMPENSATION} -20 140 0 0 0.3 0.3 {}
 T {WIRE LOAD ESTIMATES} -20 400 0 0 0.3 0.3 {}
+T {PULL-UP CONTROL NEAR VSS} 1580 140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 240 0 0 {name=MPD l=1u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 210 0 1 {name=l901 lab=VDD}
+C {lab_pin.sym} 1580 240 0 0 {name=l902 lab=PG}
+C {lab_pin.sym} 1620 270 0 1 {name=l903 lab=PG}
+C {lab_pin.sym} 1620 240 0 1 {name=l904 lab=VDD}
+T {MPO's own diode, 10 uA} 1540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 240 0 0 {name=MNP l=4u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 210 0 1 {name=l905 lab=PG}
+C {lab_pin.sym} 1980 240 0 0 {name=l906 lab=VBN}
+C {lab_pin.sym} 2020 270 0 1 {name=l907 lab=VSS}
+C {lab_pin.sym} 2020 240 0 1 {name=l908 lab=VSS}
+T {10 uA out of MPD, 2x MNB} 1940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 240 0 0 {name=MXA l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 210 0 1 {name=l909 lab=XA}
+C {lab_pin.sym} 2380 240 0 0 {name=l910 lab=X}
+C {lab_pin.sym} 2420 270 0 1 {name=l911 lab=VSS}
+C {lab_pin.sym} 2420 240 0 1 {name=l912 lab=VSS}
+T {MNO at twice its density: it outruns MXL
+once X rises some 20 mV above its level
+at 150 uA, as MNO starts to sink near VSS} 2340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 240 0 0 {name=MXL l=1u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 210 0 1 {name=l913 lab=VDD}
+C {lab_pin.sym} 2780 240 0 0 {name=l914 lab=IBIAS}
+C {lab_pin.sym} 2820 270 0 1 {name=l915 lab=XA}
+C {lab_pin.sym} 2820 240 0 1 {name=l916 lab=VDD}
+T {10 uA load, as MPB} 2740 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 240 0 0 {name=MXS l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 210 0 1 {name=l917 lab=VDD}
+C {lab_pin.sym} 3180 240 0 0 {name=l918 lab=XA}
+C {lab_pin.sym} 3220 270 0 1 {name=l919 lab=PG}
+C {lab_pin.sym} 3220 240 0 1 {name=l920 lab=VDD}
+T {takes over MNP's current, so MPO's pull-up
+falls off: near VSS MNO then holds BUF with
+little gate drive instead of in deep triode} 3140 300 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -800 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -770 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -740 0 0 {name=p3 lab=OUT}
@@ -42,10 +77,10 @@ C {lab_pin.sym} 1220 -800 0 1 {name=l16 lab=VDD}
 T {5 uA into the NMOS cascode bias} 1140 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -800 0 0 {name=MPO l=1u w=900u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1580 -800 0 0 {name=l18 lab=IBIAS}
+C {lab_pin.sym} 1580 -800 0 0 {name=l18 lab=PG}
 C {lab_pin.sym} 1620 -770 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 1620 -800 0 1 {name=l20 lab=VDD}
-T {output load 150 uA (15x MPB), vdsat 0.13 V
+T {output load 150 uA (15x MPD), vdsat 0.13 V
 for 2.39 V out at 2.7 V} 1540 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -540 0 0 {name=MNB l=4u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=l21 lab=VBN}

@@ -36,7 +36,7 @@ BUSY ◄─────┘                    │      │     │      │ term
 |---|---|---|
 | r2r_core | xschem/r2r_core.sch, drawn in layout/r2r_core.tcl | 8 legs of two units, 7 series units, 8 binary-scaled switch pairs of unit fingers (one pair a leg), a terminating 2R leg through an always-on copy of the LSB ground switch (XMTERM), two dummy strips |
 | gain_divider | xschem/gain_divider.sch | two halves of 8 units (two strings of 4 in parallel) from BUF to VSS, and two tap switches that pick BUF or the midpoint |
-| buffer_amp | xschem/buffer_amp.sch | folded-cascode first stage with a PMOS input pair, NMOS common-source output stage, Miller MIM capacitor with an rppd nulling resistor, gate clamp |
+| buffer_amp | xschem/buffer_amp.sch | folded-cascode first stage with a PMOS input pair, NMOS common-source output stage, Miller MIM capacitor with an rppd nulling resistor, gate clamp, and a replica of the output NMOS that cuts the pull-up's current when the output sinks near VSS |
 | out_switch | xschem/out_switch.sch | hv transmission gate from BUF to VOUT with gate resistors and charge-cancelling dummies, and the park device from VOUT to VSS |
 | bias_ref | xschem/bias_ref.sch | beta multiplier with an rppd resistor and a start-up device that turns off once the core runs; an NMOS cut (RUN) in the buffer's reference current |
 | supervisor | xschem/supervisor.sch | VDD_OK and VREF_OK comparators on a 52-unit rppd divider, a VDD floor (Brokaw bandgap cell of npn13G2v HBTs), the park rail, the park filter and three bias-timed delays (switch, code, READY), and the park devices on BUF and VOUT |

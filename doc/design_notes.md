@@ -16,6 +16,13 @@ Without a clamp the first-stage output (the output NMOS gate) rose to 3.07 V at 
 
 Fix: a small PMOS clamp from the gate node to VSS, its gate on the sink bias, holds the node at 1.3 to 1.6 V at code 0 and is off in normal operation. The step from code 0 now settles in 0.62 us and 1.01 us at tt and 1.35 us at ss_cold.
 
+### Slow approach to the bottom codes
+Steps from gain-1 code 64 to 0, 65 to 1 and 66 to 2, and from gain-2 code 64 to 0, took 2.36 to 2.63 us at tt against 2 us (settling bench with those steps added, commit 204b138), and 2.1 to 2.9 us over the corners in the runs that found it. Near VSS the output NMOS MNO is in deep triode against MPO's constant 150 uA. Its gate X had to climb from 0.72 to 1.23 V while BUF crept from 14 mV to 5.5 mV at tt, driven by a few mV of input error into the 7.4 pF Miller capacitor. On the buffer block bench (`benches/blocks/buffer_amp_settle.sp` with those steps, 1.4 kOhm and 20 pF for the switch and load) each mV of BUF near code 0 cost some 50 mV of X, an approach with a time constant of about 4 us.
+
+Fix: MPO's gate gets its own diode MPD, and a replica MXA of MNO at twice its density, loaded by 10 uA, drives a PMOS MXS that takes MPD's current over once X rises some 20 mV above its level at 150 uA. When MNO starts to sink near VSS, MPO's current falls away and MNO holds BUF with little gate drive, so X barely moves. In normal operation XA sits near VDD and MXS is off, so the loop is unchanged: the least phase margin reads 65.6 deg against 65.0 deg (ff_cold, 50 pF, switch closed), and the loop gain at code 16 rises from 84.6 to 93.4 dB at ff_cold (stability bench at the four corners). The bottom-code steps settle in 0.32 to 1.09 us and the 64-code steps in 0.25 to 0.90 us at the four corners (settling bench), code 0 now reads within 10 uV of 0 V instead of 4 mV, and the supply current at tt rises from 236.7 to 261.1 uA (supply bench). These figures come from `signoff sim` on commit 204b138 with the new buffer.
+
+A first attempt steered a 10 uA tail between MPD and VDD with an NMOS pair, X against a replica voltage. The pair moves the current over some 0.2 V of X, which X still had to travel through the Miller capacitor: on the block bench the slowest step (gain 2, 64 to 0) improved only from 2.92 to 2.40 us at ss_hot, with the pair 60/1 um and the replica at 1.4 times MNO's density. The common-source replica gives the same steering within some 20 mV.
+
 ### Output cascode at the edge at ss_hot
 With the output at 2.4 V at ss_hot, the output-side NMOS cascode had only 48 mV between VDS and VDSAT, because the bias current is about 40% higher when hot and the folding nodes rose to 0.42 V.
 
@@ -103,7 +110,7 @@ Fix: an rhigh resistor in series with each gate, so that each edge takes tens of
 Drawn as rhigh (1360 ohm/sq, w = 0.5 um), the resistors carry about 35 fF of their own per MOhm, which slowed the gates further. More of each device's channel charge then left through BUF while the channel still joined it to VOUT, and the half-size dummies took back more than reached VOUT: the pedestal read 0.32 LSB and the largest move against a step 0.51 LSB at tt (carry bench). The dummies were cut: MND from 3 to 2 um left +0.17 LSB of pedestal at gain-1 codes 16 to 0 and 1.5 um +0.07 LSB, MPD from 12 to 6 um left +0.10 LSB at gain-2 code 255 and 8 um -0.03 LSB. MND at 1 um and MPD at 8 um are the drawn sizes (record below). The largest move left is at gain-2 code 255, where VOUT rises about 0.3 LSB at tt as MP opens.
 
 ### Low codes walked down
-With the low codes first walked up from code 0 after power-up, the step from code 0 to 1 read 0.46 to 0.53 LSB against the ramp on every set of sizes. Below gain-1 code 2 BUF rests on the buffer's floor (codes 0 to 2 all read about 9.5 mV at tt 2.6 us after the supplies were up, and were still falling) and creeps down along it for microseconds after power-up, so the first steps read that creep as a move against the ramp. The gain-1 codes below 16 lie outside the INL range of the specification. The carry bench now walks them down from 16 to 0, where the creep runs with the ramp, and the floor is stated in the datasheet.
+With the low codes first walked up from code 0 after power-up, the step from code 0 to 1 read 0.46 to 0.53 LSB against the ramp on every set of sizes. Below gain-1 code 2 BUF then rested on the buffer's floor (codes 0 to 2 all read about 9.5 mV at tt 2.6 us after the supplies were up, and were still falling) and crept down along it for microseconds after power-up, so the first steps read that creep as a move against the ramp. The gain-1 codes below 16 lie outside the INL range of the specification. The carry bench walks them down from 16 to 0, where such a creep runs with the ramp. The buffer's pull-up control (section Slow approach to the bottom codes) has since removed the floor.
 
 ### Carry rows outside CI
 Each switching of a level shifter costs the whole-circuit transient about 330 time points within 10 ns, and the hold adds two such events to every ramp step. The ramp deck at tt went from 18047 points and 304 s (landed design) to 32525 points and 720 s, with no other change to the run than the switch, its two shifters and the register's new outputs, and 1.8 us of longer windows; a maximum step of 5 or 10 ns, trtol of 15 or 30 and itl4 of 40 or 100 gave the same figures to the last digit and no shorter run. With the carry bench's two runs (407 s at tt) CI would pass 150 CPU-minutes, so the carry rows carry_small_load, hold_settled and carry_pedestal stand in benches/design.toml and run by `make carry`, as the work order allows.
