@@ -13,7 +13,7 @@ cload vout 0 5p
 
 .control
 save v(vout) v(xcore.buf) v(vref) v(dvdd) v(qrange) v(qtrack) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-tran 1n 26.6u 0 5n uic
+tran 1n 33.6u 0 5n uic
 write carry.raw
 .endc
 .end

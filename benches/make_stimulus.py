@@ -122,7 +122,7 @@ def write_gate_drive():
 # 8 edges. Between segments a RATE 0 load moves the pair with the switch closed.
 HOLD_CYCLES = 5
 STEP_EDGES = 8
-CARRY_FIRST_STEP = 3e-6   # supplies are up at 1.1 us and the buffer settled by 3 us
+CARRY_FIRST_STEP = 10e-6  # supplies are up at 1.1 us; the supervisor releases the park 5 to 8 us later
 # The low codes are walked down, from code 16 to 0 (design notes, section Low codes
 # walked down).
 CARRY_JUMP_SETTLE = 2e-6  # a RATE 0 load lands within 2 us (settling row)

@@ -70,6 +70,19 @@ def number(value):
     return f"{value + 0.0:.4g}"  # no negative zero
 
 
+def worst(spec, values):
+    """The value of a row that lies nearest its limit: the greatest under an upper
+    limit, the least over a lower one, the nearer to either end of a window, and the
+    one farthest from zero for a printed row."""
+    if "min" in spec and "max" in spec:
+        return min(values, key=lambda value: min(value - spec["min"], spec["max"] - value))
+    if "max" in spec:
+        return max(values)
+    if "min" in spec:
+        return min(values)
+    return max(values, key=abs)
+
+
 def table(rows, values):
     lines = ["| Characteristic | Limit | Min | tt | Max | Verdict | Netlist | Runs |",
              "|---|---|---|---|---|---|---|---|"]
@@ -82,7 +95,7 @@ def table(rows, values):
         chosen = nominal or samples
         numbers = [record[1] for record in chosen]
         typical = [record[1] for record in chosen if record[0].split()[0] == "tt"]
-        typical_text = number(max(typical, key=abs)) if typical else ""
+        typical_text = number(worst(spec, typical)) if typical else ""
         corners = sorted({record[0].split()[0] for record in chosen})
         drawn = len({record[0] for record in samples})
         runs = ", ".join(corners) + (f", {drawn} mismatch samples" if samples and nominal else "")

@@ -181,6 +181,8 @@ With M5A of 1/1 um the VDD_OK comparator pulled its output down well before its 
 ### Switch opening too late on a brown-out
 The supply-events bench read 318 to 340 ns from VDD crossing the falling level to the output switch opening, against 200 ns. 120 ns of it was tap 1 lagging VDD through the units' own capacitance, and 220 ns the comparator's first stage at a 0.25 uA tail. Fix: speed-up capacitors across the divider in its ratio at tap 1, and a 1 uA tail in the VDD_OK comparator.
 
+With a 2 uA tail the bench still read 224 ns at tt and 244 ns at ss_hot (first 340 ns, then 305 and 275 ns at ss_hot over three attempts), and the row stood on signoff/pending. Since the floor became a bandgap cell (section Floor above the supply's low end with low-corner resistors) it reads 133.7 to 182.5 ns at the four corners (`signoff sim` of the supply-events bench on commit 1b431f8). In a deck of the supervisor alone with VDD falling from 2.7 to 2.0 V in 1 us, VDD_OK falls 55 to 60 ns sooner after the crossing than before (tt and ss_hot), with the park rail 60 to 90 mV higher now that the floor draws no standing current from it. The cause was not isolated further.
+
 ### A spike that parked
 At ss_cold, VDD dropping from 2.7 V to 2.1 V for 40 ns parked VOUT: the fault lasts until the comparator's 50 nA pull-up has lifted its output again, several hundred ns, far longer than the 50 ns filter of the plan. Fix: a 0.1 uA pull-up and a park filter of about 0.3 us. A brown-out still parks within 1 us of the falling level.
 
@@ -197,8 +199,11 @@ The clean-clone CI run of commit 6b1f649, with the ready delay back and the supp
 
 A third cut was tried and dropped. On the settling deck at tt with the merged cells, xtrtol 3 took 9639 time points, 28286 iterations and 142 s against 11686, 33988 and 185 s at trtol 1, with the six settling times within 0.5 ns. With the eight whole-circuit decks at trtol 3 (commit 53d0ddc), its clean-clone CI run stopped in five runs with a timestep too small: the function run at tt (10.27 us), the start-up runs at ff_cold (98.1 us) and ss_cold (6.05 us, trouble with node vref), and the VREF-last (19.82 us) and supply-events (24.01 us) runs at ss_cold, both at node vref. The run was stopped there and the decks are back at trtol 1.
 
-### READY before VREF had finished rising (open)
+### READY before VREF had finished rising
 With VDD and VREF rising together over 20 us, READY rose at 19.9 us at ff_cold while VREF was still rising, with VOUT 1.37 LSB under its final value (startup_joint bench, CI run of commit 5fb7847; 0.021 LSB or less at the other corners). VDD_OK trips at 2.62 V, 73% of the way up a ramp to 3.6 V, which leaves 5.4 us of the ramp, and the track, code and ready delays took about 5.2 us. First attempt: the ready delay's capacitor CT2 from 8 x 8 to 9.5 x 9.5 um, which lengthened the ready delay from 2.41 to 3.16 us at tt and to 3.22 us at ff_cold (supervisor bench). READY then rose at 20.98 us at ff_cold with VOUT 0.010 LSB from its final value (`signoff sim` of startup_joint at ff_cold), and the clean-clone CI run of commit 826ddc6 read 0.010 LSB or less at every corner where the deck ran through. But READY came later everywhere, past the windows of three benches at ss_cold: in the supply-events bench READY rose at 14.06 us, after the VDD spike at 14 us, so spike_held read 0; the VREF-last run with VDD at 3.6 V ended at 30 us before READY rose; and the start-up bench's DVDD-first order raised READY at 107.7 us of its 108. CT2 is back at 8 x 8 um and the row stands on signoff/pending. Widening those windows costs CPU time that CI does not have (section CI over its budget above).
+
+
+The bandgap floor closed the row. On the joint ramp the floor is the last condition to turn true, and READY now rises with VOUT 0.450 LSB from its final value at ff_cold and 0.0012 to 0.0035 LSB elsewhere (`signoff sim` of the startup_joint bench on commit 1b431f8), inside the 0.5 LSB limit but with little margin at ff_cold.
 
 ## Error and noise model
 
