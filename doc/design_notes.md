@@ -115,15 +115,17 @@ With the low codes first walked up from code 0 after power-up, the step from cod
 ### Carry rows outside CI
 Each switching of a level shifter costs the whole-circuit transient about 330 time points within 10 ns, and the hold adds two such events to every ramp step. The ramp deck at tt went from 18047 points and 304 s (landed design) to 32525 points and 720 s, with no other change to the run than the switch, its two shifters and the register's new outputs, and 1.8 us of longer windows; a maximum step of 5 or 10 ns, trtol of 15 or 30 and itl4 of 40 or 100 gave the same figures to the last digit and no shorter run. With the carry bench's two runs (407 s at tt) CI would pass 150 CPU-minutes, so the carry rows carry_small_load, hold_settled and carry_pedestal stand in benches/design.toml and run by `make carry`, as the work order allows.
 
-Record of `make carry` (`signoff sim benches/design.toml carry --corner tt,ss_hot`) on 2026-12-26, run on the working tree that became commit a32c692, whose coqladder_core, out_switch and carry bench are those of that commit:
+Once the supervisor held VOUT parked until some 6.5 us after power-up, the bench's first steps (from 3 us) read the park's release as 12.3 LSB against the ramp at tt, and its probe of BUF had gone with BUF's move to a port of coqladder_analog. The steps now start at 10 us, 33.6 us in all, and the probe reads v(xcore.buf).
+
+Record of `make carry` (`signoff sim benches/design.toml carry --corner tt,ss_hot`) on 2026-12-27, run on the working tree that became commit 511fd4c, with the buffer's pull-up control in (13 minutes a corner, two runs side by side with other benches):
 
 | Row | Limit | tt | ss_hot | Verdict |
 |---|---|---|---|---|
 | carry_small_load, largest move against a step | at most 0.5 LSB | 0.345 (gain-2 code 255 to 254) | 0.204 (gain-2 code 254 to 255) | met |
-| carry_pedestal, largest pedestal | at most 0.25 LSB | 0.067 | 0.098 | met |
-| hold_settled, BUF at the close, gain-2 code 128 to 127 | at most 0.25 LSB | 0.067 | 0.150 | met |
+| carry_pedestal, largest pedestal | at most 0.25 LSB | 0.068 | 0.098 | met |
+| hold_settled, BUF at the close, gain-2 code 128 to 127 | at most 0.25 LSB | 0.068 | 0.149 | met |
 
-The glitch impulse, VOUT's area outside the band between its old and new values, reads at most 0.416 nV s at tt and 0.347 nV s at ss_hot. At the ends of the ranges the pedestal reads -0.031 to -0.044 LSB at gain-1 codes 16 to 0 and -0.058 to -0.064 LSB at gain-2 code 255 at tt (-0.041 to -0.048 and -0.024 to -0.026 LSB at ss_hot).
+The glitch impulse, VOUT's area outside the band between its old and new values, reads at most 0.413 nV s at tt and 0.346 nV s at ss_hot. At the ends of the ranges the pedestal reads -0.036 to +0.024 LSB at gain-1 codes 16 to 0 and -0.062 to -0.068 LSB at gain-2 code 255 at tt (-0.044 to +0.003 and -0.025 to -0.027 LSB at ss_hot). The record of 2026-12-26 (commit a32c692, before the supervisor) read the same three rows to within 0.001 LSB.
 
 ### A CI run over its budget
 A whole `signoff run signoff/coqladder.toml` of the working tree before the cuts below took 179 CPU-minutes and 27 min 14 s on 8 cores (2026-12-26, 05:15 to 05:43 UTC), against 150 CPU-minutes and 22 minutes for all of CI. Every row passed. The ramp deck then held its earlier sequence of 19 steps (code 125 to 131 at RATE 1, back to 126 at RATE 2, then gain-2 code 70 through the swap), and VOUT moved against the ramp by at most 0.169 LSB (ff_cold) and 0.059 to 0.169 LSB over the corners, where the landed design read 3.8 to 4.6 LSB. Its four runs took 666 to 766 s each, and started 10.6 minutes into the sign-off. Three changes brought CI back:
