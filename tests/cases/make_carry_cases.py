@@ -15,7 +15,7 @@ PERIOD = 100e-9       # 10 MHz clock
 HOLD_CYCLES = 5
 STEP_EDGES = 8
 TAU = 60e-9           # BUF's time constant; a one-LSB step is 0.0003 LSB off after 500 ns
-VECTORS = ["v(vout)", "v(xcore.xanalog.buf)", "v(vref)", "v(dvdd)", "v(qrange)", "v(qtrack)"] + \
+VECTORS = ["v(vout)", "v(xcore.buf)", "v(vref)", "v(dvdd)", "v(qrange)", "v(qtrack)"] + \
           [f"v(q{bit})" for bit in range(8)]
 
 
@@ -73,7 +73,7 @@ def build(segments, pedestal=0.0, glitches=(), tau=TAU, open_before=PERIOD, hold
         inside = (time >= moment) & (time < moment + width)
         vout[inside] += size * lsb[inside]
 
-    signals = {"time": time, "v(vout)": vout, "v(xcore.xanalog.buf)": buf,
+    signals = {"time": time, "v(vout)": vout, "v(xcore.buf)": buf,
                "v(vref)": np.full(time.size, VREF), "v(dvdd)": np.full(time.size, DVDD),
                "v(qrange)": DVDD * (gain - 1), "v(qtrack)": DVDD * track}
     for bit in range(8):
