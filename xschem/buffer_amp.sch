@@ -21,28 +21,44 @@ C {lab_pin.sym} 1980 240 0 0 {name=l906 lab=VBN}
 C {lab_pin.sym} 2020 270 0 1 {name=l907 lab=VSS}
 C {lab_pin.sym} 2020 240 0 1 {name=l908 lab=VSS}
 T {10 uA out of MPD, 2x MNB} 1940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 240 0 0 {name=MXA l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 240 0 0 {name=MXA l=1u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 210 0 1 {name=l909 lab=XA}
 C {lab_pin.sym} 2380 240 0 0 {name=l910 lab=X}
-C {lab_pin.sym} 2420 270 0 1 {name=l911 lab=VSS}
+C {lab_pin.sym} 2420 270 0 1 {name=l911 lab=XS}
 C {lab_pin.sym} 2420 240 0 1 {name=l912 lab=VSS}
-T {MNO at twice its density: it outruns MXL
-once X rises some 20 mV above its level
-at 150 uA, as MNO starts to sink near VSS} 2340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 240 0 0 {name=MXL l=1u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 210 0 1 {name=l913 lab=VDD}
-C {lab_pin.sym} 2780 240 0 0 {name=l914 lab=IBIAS}
-C {lab_pin.sym} 2820 270 0 1 {name=l915 lab=XA}
-C {lab_pin.sym} 2820 240 0 1 {name=l916 lab=VDD}
-T {10 uA load, as MPB} 2740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 240 0 0 {name=MXS l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MNO at 1.4 times its density: 7 uA at
+MNO's 150 uA, past MXL's 10 uA once X
+rises as MNO starts to sink near VSS} 2340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 240 0 0 {name=MXT l=4u w=90u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 210 0 1 {name=l913 lab=XS}
+C {lab_pin.sym} 2780 240 0 0 {name=l914 lab=VBN}
+C {lab_pin.sym} 2820 270 0 1 {name=l915 lab=VSS}
+C {lab_pin.sym} 2820 240 0 1 {name=l916 lab=VSS}
+T {limits MXA to 30 uA when X sits
+high at code 0} 2740 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 240 0 0 {name=MXL l=1u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 210 0 1 {name=l917 lab=VDD}
-C {lab_pin.sym} 3180 240 0 0 {name=l918 lab=XA}
-C {lab_pin.sym} 3220 270 0 1 {name=l919 lab=PG}
+C {lab_pin.sym} 3180 240 0 0 {name=l918 lab=IBIAS}
+C {lab_pin.sym} 3220 270 0 1 {name=l919 lab=XA}
 C {lab_pin.sym} 3220 240 0 1 {name=l920 lab=VDD}
-T {takes over MNP's current, so MPO's pull-up
-falls off: near VSS MNO then holds BUF with
-little gate drive instead of in deep triode} 3140 300 0 0 0.2 0.2 {}
+T {10 uA load, as MPB} 3140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 240 0 0 {name=MXC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 210 0 1 {name=l921 lab=VDD}
+C {lab_pin.sym} 3580 240 0 0 {name=l922 lab=XA}
+C {lab_pin.sym} 3620 270 0 1 {name=l923 lab=XA}
+C {lab_pin.sym} 3620 240 0 1 {name=l924 lab=VDD}
+T {takes MXA's excess over MXL, so XA
+stays within 1.4 V of VDD and MXS's
+gate within rating at VDD 3.6 V} 3540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 240 0 0 {name=MXS l=1u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 210 0 1 {name=l925 lab=VDD}
+C {lab_pin.sym} 3980 240 0 0 {name=l926 lab=XA}
+C {lab_pin.sym} 4020 270 0 1 {name=l927 lab=PG}
+C {lab_pin.sym} 4020 240 0 1 {name=l928 lab=VDD}
+T {32 times that excess into PG: a few uA
+outrun MNP and cut MPO's pull-up, so near
+VSS MNO holds BUF with little gate drive
+instead of in deep triode} 3940 300 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -800 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -770 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -740 0 0 {name=p3 lab=OUT}
