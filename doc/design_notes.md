@@ -19,7 +19,7 @@ Fix: a small PMOS clamp from the gate node to VSS, its gate on the sink bias, ho
 ### Slow approach to the bottom codes
 Steps from gain-1 code 64 to 0, 65 to 1 and 66 to 2, and from gain-2 code 64 to 0, took 2.36 to 2.63 us at tt against 2 us (settling bench with those steps added, commit 204b138), and 2.1 to 2.9 us over the corners in the runs that found it. Near VSS the output NMOS MNO is in deep triode against MPO's constant 150 uA. Its gate X had to climb from 0.72 to 1.23 V while BUF crept from 14 mV to 5.5 mV at tt, driven by a few mV of input error into the 7.4 pF Miller capacitor. On the buffer block bench (`benches/blocks/buffer_amp_settle.sp` with those steps, 1.4 kOhm and 20 pF for the switch and load) each mV of BUF near code 0 cost some 50 mV of X, an approach with a time constant of about 4 us.
 
-Fix: MPO's gate gets its own diode MPD, fed by 10 uA, and a replica MXA of MNO at 1.4 times its density works against a 10 uA load MXL. Once X rises past its level at 150 uA, as MNO starts to sink near VSS, MXA's excess over MXL flows through a diode MXC, and MXS mirrors it 32 times into PG, where it outruns MPD's 10 uA and cuts MPO's current. MNO then holds BUF with little gate drive and X barely moves. In normal operation MXA carries about 7 uA, XA sits at VDD and MXS is off, so the loop is unchanged: the least phase margin reads 65.2 deg against 65.0 deg before (ff_cold, 50 pF, switch closed) and the loop gain at code 16 at ff_cold 84.0 dB against 84.6 dB (stability bench at the four corners). The bottom-code steps settle in 0.32 to 1.16 us and the 64-code steps in 0.23 to 0.90 us at the four corners (settling bench), code 0 reads within 10 uV of 0 V instead of 4 mV, and the supply current at tt rises from 236.7 to 261.1 uA (supply bench). These figures come from `signoff sim` of the working tree that became the commit after 511fd4c. MXS's gate-source voltage stays within 1.32 V (start-up bench at ss_cold).
+Fix: MPO's gate gets its own diode MPD, fed by 10 uA, and a replica MXA of MNO at 1.4 times its density works against a 10 uA load MXL. Once X rises past its level at 150 uA, as MNO starts to sink near VSS, MXA's excess over MXL flows through a diode MXC, and MXS mirrors it 32 times into PG, where it outruns MPD's 10 uA and cuts MPO's current. MNO then holds BUF with little gate drive and X barely moves. In normal operation MXA carries about 7 uA, XA sits at VDD and MXS is off, so the loop is unchanged: the least phase margin reads 65.2 deg against 65.0 deg before (ff_cold, 50 pF, switch closed) and the loop gain at code 16 at ff_cold 84.0 dB against 84.6 dB (stability bench at the four corners). The bottom-code steps settle in 0.32 to 1.16 us and the 64-code steps in 0.23 to 0.90 us at the four corners (settling bench), code 0 reads within 10 uV of 0 V instead of 4 mV, and the supply current at tt rises from 236.7 to 261.1 uA (supply bench). These figures come from `signoff sim` of commit 466e1e5. MXS's gate-source voltage stays within 1.32 V (start-up bench at ss_cold).
 
 The first form of the control drove MXS's gate straight from MXA's drain, which fell to near VSS whenever X sat high. The clean-clone CI run of commit a876285 then read 3.555 V of gate-source voltage on MXS in the start-up bench and 3.507 V in the function bench at ff_cold, and 3.538 V in the start-up run at ss_cold with VDD at 3.6 V, against 3.3 V. A PMOS clamp with its gate on VBN (as MCL clamps X) held XA above 1.5 V, but then MXS had too little drive at VDD 2.7 V, and on the block bench the bottom-code steps took up to 3.1 us at ss_hot and 2.6 us at ss_cold. Now MXT limits MXA to 30 uA, a diode MXC takes MXA's excess over MXL's 10 uA, so XA stays within a diode of VDD, and MXS mirrors that excess 32 times into PG; MXA sits at 1.4 times MNO's density to keep the steering as sharp as before.
 
