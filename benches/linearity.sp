@@ -10,9 +10,11 @@ xunit unit 0 0 rppd w=2e-6 l=200e-6 b=0
 
 * The few points that fail plain Newton from the code below fall back to gmin stepping,
 * which starts again from zero. noopiter skips the operating-point try of up to 100
-* iterations before it, which almost never converges where the sweep's 50 did not, and
-* gmin steps of 2 instead of 10 reach the same point in fewer iterations.
-.options noopiter gminfactor=2
+* iterations before it, and gmin steps of 2 instead of 10 reach the same point in fewer
+* iterations. With the buffer's pull-up control the step from code 127 to 128 at ss_cold
+* in mismatch sample 6 failed gmin and source stepping from zero and fell back to a
+* transient; 100 Newton iterations from code 127 reach it (itl2, 50 by default).
+.options noopiter gminfactor=2 itl2=100
 
 .control
 set numdgt=10

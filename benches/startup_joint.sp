@@ -22,12 +22,14 @@ cload vout 0 20p
 .options klu
 * trtol 1 as in the register decks, since the default of 7 read the gate-stress peak 2.8 mV low
 .options trtol=1
+* Steps of at most 5 ns: at 10 ns the run at ss_cold stopped with a timestep too small
+* at 22.76 us, as the code hold ended (design notes).
 
 .control
 * the gate-stress post reads every MOS from this listing and its nodes from startup_joint.raw
 listing e
 save nointernals
-tran 2n 40u 0 10n uic
+tran 2n 40u 0 5n uic
 write startup_joint.raw
 let lsb = 2*1.2/256
 let ideal = 240*lsb

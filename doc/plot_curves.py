@@ -114,19 +114,20 @@ def plot_linearity(folder):
 def plot_settling(folder):
     names, data = transient(folder / "settling.raw")
     time, vout = data[:, 0], vector(names, data, "v(vout)")
-    edge = 17.05e-6  # clock edge of the 64 to 128 load in gain 1
-    inside = (time >= edge - 0.2e-6) & (time <= edge + 2.5e-6)
-    final = np.interp(edge + 4.9e-6, time, vout)
     band = 0.5 * 1.2 / 256
-    figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot((time[inside] - edge) * 1e6, vout[inside], linewidth=1)
-    for level in (final - band, final + band):
-        axis.axhline(level, color="grey", linewidth=0.6, linestyle="--")
-    axis.set_xlabel("time from the clock edge (us)")
-    axis.set_ylabel("VOUT (V)")
-    axis.set_title("Code 64 to 128 in gain 1 into 20 pF, settling bench, tt\n"
-                   "dashed: 0.5 LSB about the final value", fontsize=10)
-    axis.grid(alpha=0.3)
+    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1]))
+    # clock edges of the 64 to 128 and the 64 to 0 loads in gain 1
+    for axis, edge, title in ((axes[0], 17.05e-6, "code 64 to 128"), (axes[1], 71.05e-6, "code 64 to 0")):
+        inside = (time >= edge - 0.2e-6) & (time <= edge + 2.5e-6)
+        final = np.interp(edge + 4.9e-6, time, vout)
+        axis.plot((time[inside] - edge) * 1e6, vout[inside], linewidth=1)
+        for level in (final - band, final + band):
+            axis.axhline(level, color="grey", linewidth=0.6, linestyle="--")
+        axis.set_xlabel("time from the clock edge (us)")
+        axis.set_title(title, fontsize=10)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    figure.suptitle("Gain 1 into 20 pF, settling bench, tt; dashed: 0.5 LSB about the final value", fontsize=10)
     save(figure, "settling_tt.png")
 
 

@@ -155,7 +155,7 @@ The first VREF-last deck measured the final value at exactly its 30 us stop time
 ## Supply supervisor
 
 ### Timestep too small at the supervisor's transitions
-The first supervisor stopped ngspice with "timestep too small" in nearly every deck that held it, at a different event each time: the hysteresis snap, the first inverter on a timing capacitor, the logic resolving at a low park rail. The reported node (vn, vref, p0s) was never the cause, and a change anywhere in the netlist moved the failure to another time. Three causes were found and fixed. Nodes of the logic had almost no capacitance, so the fast edges behind a slow input had nothing to integrate; every internal node of the supervisor now carries a 3 fF wire and gate load, as the monitor's new gates do. Inverters of minimum length on slow inputs drew tens of uA of crowbar current from the park rail, whose output resistance at 0.1 uA is hundreds of kOhm, so the rail and every threshold moved with each edge; every slow node now goes through two skewed inverters whose long device (L = 8 um) limits that current under 1 uA. The supervisor bench's bias lines shared their names (vn, vp) with those of the coqladder_analog instance used for the headroom sweep, which ran unpowered during the transient. With these fixes the decks at trtol 7 ran through, but the supervisor bench (no XSPICE device, so ngspice's trtol stays at 7) and the supply-events bench still stopped at some corners. Both set trtol to 1, as ngspice does itself for the decks with the register. The VREF-last deck stopped at ss_cold at xtrtol 7 (20.68 us, as the output switch closes, twice) and is back at trtol 1, and the start-up deck went back from 20 ns to 10 ns steps after a stop at ff_cold during the VDD ramp. Steps of 10 ns forced through the VDD ramps alone (by the corners of a triangle source), with 20 ns elsewhere, stopped at tt at 4.85 us, so the whole run steps at 10 ns. The settling and ramp decks also stopped at ff_cold at xtrtol 7 (6.54 us, both, as the supervisor's code delay ends) and are back at trtol 1. A voltage tolerance of 10 uV instead of 1 uV let them run through there at trtol 7, but then the settling deck stopped at ff_cold at 7.75 us, the supply deck with the bias fault's patch at 6.69 us and the supply-events deck at ss_cold at 28 us, so that option was dropped. The supply-events deck at trtol 1 and 10 ns steps stopped at ss_cold at 9.0 us, as the supervisor released at power-up (CI run of 0021cfc); with steps of at most 5 ns it ran through there, where a charge tolerance of 1e-16 C instead of 1e-14 C had not finished in the time it took. The supply deck stopped at xtrtol 7 with the bias fault's patch applied (5.50 us, in the CI run of 0021cfc), so that the fault went uncaught, and it is back at trtol 1 too. This undoes four cuts of the second CI work order (section Cuts of the second CI work order below); the function deck stopped at ff_cold at xtrtol 2 (10.7 us) and is back at trtol 1 as well.
+The first supervisor stopped ngspice with "timestep too small" in nearly every deck that held it, at a different event each time: the hysteresis snap, the first inverter on a timing capacitor, the logic resolving at a low park rail. The reported node (vn, vref, p0s) was never the cause, and a change anywhere in the netlist moved the failure to another time. Three causes were found and fixed. Nodes of the logic had almost no capacitance, so the fast edges behind a slow input had nothing to integrate; every internal node of the supervisor now carries a 3 fF wire and gate load, as the monitor's new gates do. Inverters of minimum length on slow inputs drew tens of uA of crowbar current from the park rail, whose output resistance at 0.1 uA is hundreds of kOhm, so the rail and every threshold moved with each edge; every slow node now goes through two skewed inverters whose long device (L = 8 um) limits that current under 1 uA. The supervisor bench's bias lines shared their names (vn, vp) with those of the coqladder_analog instance used for the headroom sweep, which ran unpowered during the transient. With these fixes the decks at trtol 7 ran through, but the supervisor bench (no XSPICE device, so ngspice's trtol stays at 7) and the supply-events bench still stopped at some corners. Both set trtol to 1, as ngspice does itself for the decks with the register. The VREF-last deck stopped at ss_cold at xtrtol 7 (20.68 us, as the output switch closes, twice) and is back at trtol 1, and the start-up deck went back from 20 ns to 10 ns steps after a stop at ff_cold during the VDD ramp. Steps of 10 ns forced through the VDD ramps alone (by the corners of a triangle source), with 20 ns elsewhere, stopped at tt at 4.85 us, so the whole run steps at 10 ns. The settling and ramp decks also stopped at ff_cold at xtrtol 7 (6.54 us, both, as the supervisor's code delay ends) and are back at trtol 1. A voltage tolerance of 10 uV instead of 1 uV let them run through there at trtol 7, but then the settling deck stopped at ff_cold at 7.75 us, the supply deck with the bias fault's patch at 6.69 us and the supply-events deck at ss_cold at 28 us, so that option was dropped. The supply-events deck at trtol 1 and 10 ns steps stopped at ss_cold at 9.0 us, as the supervisor released at power-up (CI run of 0021cfc); with steps of at most 5 ns it ran through there, where a charge tolerance of 1e-16 C instead of 1e-14 C had not finished in the time it took. The joint-ramp deck at 10 ns steps stopped at ss_cold at 22.76 us, as the code hold ended, reported at the floor's QF2 (clean-clone CI run of commit 2769ba9), after it had run through there with the buffer's first pull-up control; with steps of at most 5 ns it runs through at every corner. The supply deck stopped at xtrtol 7 with the bias fault's patch applied (5.50 us, in the CI run of 0021cfc), so that the fault went uncaught, and it is back at trtol 1 too. This undoes four cuts of the second CI work order (section Cuts of the second CI work order below); the function deck stopped at ff_cold at xtrtol 2 (10.7 us) and is back at trtol 1 as well.
 
 ### Output overshoot when the switch first closed
 The first sequence released the park, let BUF settle at the loaded code with the switch open, and then closed the switch on VOUT at 0 V. BUF sagged as it charged the 20 pF and overshot by 0.9 to 3.7 LSB on recovery, in the DVDD-first order (start-up bench, tt and ss_cold). Fix: the supervisor keeps the monitor's HOLD (code 0, gain 1, park) through the track delay, closes the switch on BUF and VOUT both at 0 V, and loads the code about 1 us later (CODE_HOLD). The code then steps as any load does, and the overshoot reads at most 0.03 LSB at every corner.
