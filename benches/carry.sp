@@ -5,6 +5,9 @@
 .include stimulus/carry.spice
 
 .options klu
+* trtol 1 as in the register decks: at the default of 7 the run at ss_hot stopped with a
+* timestep too small at 5.31 us in the supervisor's floor cell (design notes).
+.options trtol=1
 
 * gain-1 codes 0 to 16, the carry both ways in each range and gain-2 code 255; the
 * step times are listed in the stimulus
