@@ -75,34 +75,35 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 
 ## Results
 
-The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commit 6b1f649 with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which exited 0 and took 36 min 56 s (19:24 to 20:01 UTC) and 243.8 CPU-minutes (user 241.6, sys 2.2). They are those of its `signoff run signoff/coqladder.toml`, which ends in SIGNOFF OPEN with the rows on signoff/pending open, and its `signoff run signoff/r2r_core.toml`, which ends in SIGNOFF PASS; both compared their lock. A second clean-clone run, of commit de6cc2f, which changes only documents and how benches/merged_run.py treats mismatch samples (none of its benches runs one), exited 0 in 31 min 5 s (20:07 to 20:38 UTC) and 200.3 CPU-minutes (user 198.4, sys 1.9) with the same values.csv for both configurations. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`; doc/design_notes.md (section Output switch) records that run.
+The figures come from a run of `.ci/run` on 2026-12-27 in a clean clone of commit 0a3f14c with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which exited 0 and took 35 min 36 s (11:05 to 11:41 UTC) and 228.2 CPU-minutes (user 225.7, sys 2.5). They are those of its `signoff run signoff/coqladder.toml`, which ends in SIGNOFF OPEN with the row on signoff/pending open, its `signoff run signoff/r2r_core.toml`, which ends in SIGNOFF PASS, and its `signoff run signoff/coqladder_crossings.toml`, which ends in SIGNOFF PASS; the first two compared their lock. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual, and the crossing of ss devices at 125 C and 2.7 V with low-corner resistors and capacitors for the supervisor's floor. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`, and the model yield by `make yield`; doc/design_notes.md (section Output switch) and doc/yield.md record those runs.
 
 | Row | Limit | Worst over the corners |
 |---|---|---|
 | INL, codes 16 to 255, both ranges | 0.5 LSB | 0.024 LSB |
-| INL, mismatch samples | 0.5 LSB | 0.100 LSB |
+| INL, mismatch samples | 0.5 LSB | 0.101 LSB |
 | DNL | 0.5 LSB | 0.010 LSB |
 | DNL, mismatch samples | 0.5 LSB | 0.149 LSB |
 | Monotonic, nominal and mismatch | 1 | 1 |
 | Slope ratio, gain 2 over gain 1 | 1.994 to 2.006 | 2.00001 (1.9994 to 2.0008 in mismatch) |
 | MSB switch on-resistance at ss_hot | 0.2% of R | 0.096% |
 | Full-scale drift, -40 to 125 C | 30 ppm/C | 0.13 ppm/C |
-| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 1.10 us |
-| Phase margin, 5 and 50 pF, codes 16 and 255, both ranges, output switch closed and open | 55 deg | 65.0 deg (ff_cold, 50 pF, switch closed) |
-| Supply current at tt | 360 uA | 236.7 uA |
-| PSRR at 10 kHz (stretch) | 40 dB | 63.9 dB |
-| Output noise, 10 Hz to 1 MHz, on the model (stretch) | 100 uV | 120.7 uV at ss_hot in gain 2, missed (96.7 uV at tt) |
-| Model against transistors, peak INL at tt | 0.1 LSB | 0.00036 LSB |
-| Model residual against the equal-unit model, 10 samples at tt | 0.5 | 0.095 |
+| Settling, 64-code steps into 20 pF, from the clock edge | 2 us | 0.90 us |
+| Settling, steps down to the bottom codes (64 to 0 in each range, 65 to 1 and 66 to 2 in gain 1) | 2 us | 1.16 us (ss_hot, gain-1 code 64 to 0) |
+| Phase margin, 5 and 50 pF, codes 16 and 255, both ranges, output switch closed and open | 55 deg | 65.2 deg (ff_cold, 50 pF) |
+| Supply current at tt | 360 uA | 261.1 uA |
+| PSRR at 10 kHz (stretch) | 40 dB | 64.0 dB |
+| Output noise, 10 Hz to 1 MHz, on the model (stretch) | 100 uV | 122.0 uV at ss_hot in gain 2, missed (97.6 uV at tt) |
+| Model against transistors, peak INL at tt | 0.1 LSB | 0.00019 LSB |
+| Model residual against the equal-unit model, 10 samples at tt | 0.5 | 0.082 |
 | Model yield, 1000 draws at each corner (`make yield`, doc/yield.md) | | 100% at every corner, worst INL 0.168 LSB, worst DNL 0.319 LSB; margins (limit - mean) / sigma of 8.8 (DNL) to 25.7 |
 | Noise check: rppd unit against 4kTR, hv switch against 4kT/Ron | 0.9 to 1.1, 0.5 to 2 | 0.99999 to 1.0, 1.0048 to 1.0124 |
 | Whole circuit through the register, tt | 1 LSB | 0.040 LSB |
 | Whole circuit through the register, every corner | 1 LSB | 0.059 LSB |
 | Whole circuit at ss, -40 C, VDD 3.6 V, DVDD 1.08 V | 1 LSB | 0.051 LSB |
-| Start-up, either supply order | 50 us | 7.78 us |
+| Start-up, either supply order | 50 us | 6.93 us |
 | VOUT above VSS until the park releases, VDD first | 4.7 mV | 0.75 mV |
-| Start-up with VREF last | 50 us | 6.41 us |
-| VOUT above its final value, VREF last | 0.5 LSB | 0.013 LSB |
+| Start-up with VREF last | 50 us | 6.22 us |
+| VOUT above its final value, VREF last | 0.5 LSB | 0.008 LSB |
 | Largest gate-source voltage, function and start-up runs | 3.3 V | 3.225 V (ff_cold) |
 | VDRV, highest over every run | 3.2 V | 3.123 V |
 | VDRV, lowest where VDD is 3.3 V or more | 3.0 V | 3.042 V |
@@ -111,64 +112,63 @@ The figures come from a run of `.ci/run` on 2026-12-26 in a clean clone of commi
 | DVS ramp, settling after BUSY falls (at the switch's close) | 2 us | 0.065 us |
 | DVS ramp, monotonic | 1 | 1: VOUT moves at most 0.17 LSB against the ramp (3.8 to 4.6 LSB before the output switch) |
 | Output switch on-resistance, 0 to 2.4 V | 2 kOhm | 1454 ohm (ss_hot) |
-| Carry steps on 5 pF, against each step (`make carry`, tt and ss_hot) | 0.5 LSB | 0.345 LSB |
-| Pedestal on 5 pF, gain-1 codes 16 to 0 and gain-2 code 255 included (`make carry`) | 0.25 LSB | 0.098 LSB |
-| BUF at the switch's close, gain-2 code 128 to 127, ss_hot (`make carry`) | 0.25 LSB | 0.150 LSB |
+| Carry steps on 5 pF, against each step (`make carry`, tt and ss_hot) | 0.5 LSB | 0.349 LSB |
+| Pedestal on 5 pF, gain-1 codes 16 to 0 and gain-2 code 255 included (`make carry`) | 0.25 LSB | 0.100 LSB |
+| BUF at the switch's close, gain-2 code 128 to 127, ss_hot (`make carry`) | 0.25 LSB | 0.149 LSB |
 | Logic bench failures, reset-test unknowns | 0 | 0 and 0 |
 | dac_ctrl flow: setup and hold slack, violations | 0 ns, 0 | 47.4 ns, 0.125 ns, 0 |
-| Supervisor rising level (slow ramp of the supervisor alone) | 2.65 V | 2.622 V |
-| Supervisor falling level above BUF's lowest VDD at gain-2 code 255 | 0.05 V at least | 0.151 V |
-| Supervisor VDD floor, without VREF | 2.1 to 2.6 V | 2.273 to 2.477 V |
-| Supervisor and park rail current at tt | 5 uA | 3.91 uA |
-| Park rail at VDD 3.6 V | 3.3 V | 2.883 V (ff_cold) |
-| VOUT above VSS until the output switch first closes: VDD first, DVDD first, VREF last, VDD with VREF | 4.7 mV | 1.06 mV |
-| VOUT above its final value from the switch's first close, every supply order | 0.5 LSB | 0.013 LSB |
-| VOUT against its code at READY's rise: VDD first, DVDD first, VREF last | 0.5 LSB | 0.025 LSB |
-| VOUT against its final value at READY's rise, VDD with VREF rising together | 0.5 LSB | 1.37 LSB at ff_cold, missed (0.021 LSB or less at the other corners) |
-| Brown-out (VDD to 2.0 V for 5 us, code 240 in gain 2): VOUT above its code | 0.5 LSB | 0.286 LSB (ff_cold) |
-| Brown-out: back within 0.5 LSB after VDD is back | 10 us | 7.00 us (ss_cold) |
-| Brown-out: READY low after VDD crosses the falling level | 1 us | 0.57 us (ss_hot) |
-| Brown-out: VDD crossing the falling level to the output switch opening | 200 ns | 244 ns (ss_hot; 196 ns at ff_cold), missed |
+| Supervisor rising level (slow ramp of the supervisor alone) | 2.65 V | 2.618 V |
+| Supervisor falling level above BUF's lowest VDD at gain-2 code 255 | 0.05 V at least | 0.154 V |
+| Supervisor VDD floor, without VREF, on a slow fall | 2.1 to 2.6 V | 2.311 to 2.345 V |
+| Supervisor VDD floor on a slow rise, ss devices, 125 C, low-corner resistors and capacitors | 2.7 V | 2.432 V |
+| READY with VDD held at 2.7 V at that crossing | 1 | 1 |
+| Supervisor and park rail current at tt | 5 uA | 4.53 uA |
+| Park rail at VDD 3.6 V | 3.3 V | 2.930 V (ff_cold) |
+| VOUT above VSS until the output switch first closes: VDD first, DVDD first, VREF last, VDD with VREF | 4.7 mV | 1.05 mV |
+| VOUT above its final value from the switch's first close, every supply order | 0.5 LSB | 0.008 LSB |
+| VOUT against its code at READY's rise: VDD first, DVDD first, VREF last | 0.5 LSB | 0.011 LSB |
+| VOUT against its final value at READY's rise, VDD with VREF rising together | 0.5 LSB | 0.431 LSB (ff_cold; 0.012 LSB or less at the other corners) |
+| Brown-out (VDD to 2.0 V for 5 us, code 240 in gain 2): VOUT above its code | 0.5 LSB | 0.239 LSB (ff_cold) |
+| Brown-out: back within 0.5 LSB after VDD is back | 10 us | 6.15 us (ss_cold) |
+| Brown-out: READY low after VDD crosses the falling level | 1 us | 0.48 us (ss_hot) |
+| Brown-out: VDD crossing the falling level to the output switch opening | 200 ns | 183 ns (ss_hot; 134 ns at ff_cold) |
 | VDD spike (0.6 V for 40 ns): no park, READY high | 1 | 1 |
-| VDD spike: VOUT against its code | 0.5 LSB | 12.9 LSB (ss_cold; 2.96 LSB at tt), missed |
-| VREF lost for 10 us: VOUT above VSS from 2 us after the fall | 4.7 mV | 4.7 uV (ss_hot) |
-| VREF lost: back within 0.5 LSB after VREF is back | 10 us | 6.14 us (ss_cold) |
-| VDRV and largest gate-source voltage through the supply events | 3.2 V, 3.3 V | 3.115 V and 3.223 V (tt) |
+| VDD spike: VOUT against its code | 0.5 LSB | 13.2 LSB (ss_cold; 1.95 LSB at tt), missed |
+| VREF lost for 10 us: VOUT above VSS from 2 us after the fall | 4.7 mV | 4.4 uV (ss_hot) |
+| VREF lost: back within 0.5 LSB after VREF is back | 10 us | 5.96 us (ss_cold) |
+| VDRV and largest gate-source voltage through the supply events | 3.2 V, 3.3 V | 3.115 V (tt) and 3.237 V (ff_cold) |
 | Core alone, INL of the unloaded ladder | 0.5 LSB | 0.022 LSB |
 | Worst strap and link path of a leg | 0.02% of R | 0.0136% (3.1 ohm) |
 
-The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same CI run, which ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 44 devices and 20 ports, the core bench at every corner, and its layout fault caught by LVS. The layout's make step also measures LU.b (8.0 um from a substrate tie, against 20 um) and the spacing beside its wide lines (0.020 um above the rule). The whole-circuit run ends in SIGNOFF OPEN: three rows of the supervisor's work order are missed and stand on signoff/pending with their figures (the VDD spike's error, the switch's opening time on a brown-out, and READY on the joint ramp at ff_cold). Its five faults (a divider slip, a halved bias resistor that moves the model's noise and INL figures, a ramp that swaps at an odd code, a hold of zero cycles, and the supervisor's comparator on a tap one unit low) are each caught, as is the drawn core's layout fault: six in all. The noise stretch goal is missed at ss_hot in gain 2 and stays on signoff/pending as `model_noise`. The crossings outside CI are recorded in doc/design_review.rst.
+The drawn core's rows come from `signoff run signoff/r2r_core.toml` in the same CI run, which ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match of 44 devices and 20 ports, the core bench at every corner, and its layout fault caught by LVS. The layout's make step also measures LU.b (8.0 um from a substrate tie, against 20 um) and the spacing beside its wide lines (0.020 um above the rule). The whole-circuit run ends in SIGNOFF OPEN: one row is missed and stands on signoff/pending with its figures (the VDD spike's error). Its five faults (a divider slip, a halved bias resistor that moves the model's noise and INL figures, a ramp that swaps at an odd code, a hold of zero cycles, and the supervisor's comparator on a tap one unit low) are each caught, as is the drawn core's layout fault: six in all. The noise stretch goal is missed at ss_hot in gain 2 and stays on signoff/pending as `model_noise`. The crossings configuration, which CI runs, holds the rows of the supervisor's floor at ss devices, 125 C and 2.7 V with low-corner resistors and capacitors; the other crossings of the specification's ranges run outside CI, and doc/design_review.rst records their last run.
 
 ### Simulation time
 
-CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. With the supervisor in, it does not: the run above took 243.8 CPU-minutes and 36 min 56 s, and the run of de6cc2f with the same benches 200.3 CPU-minutes and 31 min 5 s (a run's time varies by a fifth on this machine), against 118.6 CPU-minutes and 17 min 3 s for the run of commit f87adcb before the supervisor, which ran on another machine of this kind. Both breaches are open; signoff/pending does not hold them, since they are no row.
+CI must stay within 150 CPU-minutes, so that it finishes on a two-core machine, and within 22 minutes on eight cores. It does not: the run above took 228.2 CPU-minutes and 35 min 36 s. Both breaches are open; signoff/pending does not hold them, since they are no row. The clean-clone run of commit 6b1f649 took 243.8 CPU-minutes and 36 min 56 s on this machine and that of commit de6cc2f, with the same benches, 200.3 CPU-minutes and 31 min 5 s, so a run's time varies by a fifth here. The run of commit f87adcb, before the supervisor, took 118.6 CPU-minutes and 17 min 3 s on another machine of this kind, which ran the same linearity runs some 1.5 to 1.8 times faster.
 
-Part of the gap is the machine. The linearity bench has changed since f87adcb only by one device in bias_ref (the supervisor's cut in its reference current) and by how its measure reads its files: its 44 runs took 52.7 minutes of run time in the run above against 29.3 in that of f87adcb, and `signoff sim signoff/coqladder.toml linearity --corner tt --samples 10 -j 4` took 7.47 CPU-minutes here (448 s user) against 4.06 for the same runs of commit 0b108f6 in the earlier work order, with eight runs sharing the cores there and four here. In the run of de6cc2f the linearity runs took 44.9 minutes. This machine runs these decks some 1.5 to 1.8 times slower than that one.
+The supervisor adds about 160 devices and its transitions to each whole-circuit run, and each whole-circuit deck holds the trtol of 1 and the steps that its stops at some corner forced (doc/design_notes.md, sections Supply supervisor and CI over its budget with the supervisor in). The table gives the CPU-minutes of each bench, summed over its run folders from the first to the last file of each, with eight runs sharing the cores.
 
-The rest is the supervisor. With it in, every whole-circuit deck stopped somewhere with "timestep too small" at ngspice's looser settings, at a different event in each run and corner (doc/design_notes.md, section Supply supervisor). The decks that had been cut to trtol 7 or 2 (settling, ramp, function, VREF last, supply) are back at trtol 1, the start-up deck at 10 ns steps and the supply-events deck at 5 ns; each setting was chosen after a stop at some corner. The supervisor adds about 160 devices to each whole-circuit run and three decks. The clean-clone run of commit 0021cfc, the first with the supervisor and before the cuts below, took 211 CPU-minutes and 38 min 53 s, and that of commit 826ddc6, with the cuts, 242.6 CPU-minutes and 37 min 41 s on the machine of the run above.
+| Bench | Runs | CPU-minutes in all, run above | run of 6b1f649 | run of f87adcb |
+|---|---|---|---|---|
+| linearity | 44 | 52.1 | 52.7 | 29.3 |
+| startup | 5 | 32.3 | 37.4 | 19.9 |
+| supply_events | 4 | 25.7 | 29.9 | |
+| ramp | 4 | 23.7 | 28.4 | 16.4 |
+| settling | 4 | 22.5 | 16.3 | 9.8 |
+| function | 5 | 18.9 | 22.3 | 14.1 |
+| model | 14 | 17.8 | 16.5 | 9.3 |
+| startup_joint | 4 | 10.1 | 8.1 | |
+| startup_vref | 5 | 9.1 | 10.6 | 4.8 |
+| flow | 1 | 3.2 | 3.2 | 2.2 |
+| supply | 1 | 2.5 | 2.7 | 1.6 |
+| supervisor with its headroom deck | 4 | 1.8 | 1.8 | |
+| stability | 8 | 1.2 | 1.0 | 4.8 |
+| drift, psrr, switches | 9 | 0.5 | 0.6 | 1.6 |
+| out_switch_ron, noise_check, logic | 9 | 0.1 | under 0.05 | under 0.05 |
+| the five faults' runs | | 9.4 | 13.5 | 3.7 |
+| crossings (supervisor at ss_hot_bcs) and the drawn core's bench | 5 | 2.4 | 2.0 (core alone) | |
 
-Two cuts came with this work order, with the same figures (doc/design_notes.md, section CI over its budget with the supervisor in). The drawn ladder's extracted netlist holds its 16 switches as 511 fingers, in groups that share every net and size; benches/merged_run.py runs the whole-circuit, stability, PSRR and drift decks on the run's cells with such twins merged into one device of m = N (151 instead of 613 HV NMOS in the whole circuit), which is the same circuit. The settling bench at tt took 238 s instead of 344 s with the same six settling times to 1 ps, the stability bench 15 instead of 117 CPU-seconds with the same margins, and two start-up runs at tt 805 instead of 1308 CPU-seconds. In a mismatch sample, whose kit models draw each device's mismatch on its own, the script merges nothing; the linearity and model benches, which run the samples, do not use it. The supervisor bench kept an unpowered coqladder_analog in its 170 us transient for the headroom sweep before it; the sweep is now its own deck (benches/buffer_headroom.sp) and the bench took 26 s instead of 192 s at tt with the same levels. A third cut, the whole-circuit decks at trtol 3, took a sixth fewer time points on the settling deck at tt, but five runs of its clean-clone CI run (commit 53d0ddc) stopped with a timestep too small, so the decks stay at trtol 1.
-
-The table gives the CPU-minutes of each bench, from the first to the last file of each run folder, with eight runs sharing the cores, and the times at tt from `signoff sim` on this machine before the run above (several benches side by side, so with shared cores too). The new decks of the supervisor's work order (supply events, supervisor with its headroom deck, joint ramp) add 39.8 CPU-minutes in the run above, against the 12 that its work order allows.
-
-| Bench | Runs | CPU-minutes in all, run above | in all, run of 0021cfc | in all, run of f87adcb | at tt, `signoff sim` before CI |
-|---|---|---|---|---|---|
-| linearity | 44 | 52.7 | 31.2 | 29.3 | 7.47 for its 11 runs, four at a time |
-| startup | 5 | 37.4 | 40.8 | 19.9 | 13.4 for its two runs (21.8 with the fingers apart) |
-| supply_events (new) | 4 | 29.9 | 24.4 | | 10.9 minutes of run time, beside four other benches |
-| ramp | 4 | 28.4 | 29.9 | 16.4 | 6.5 |
-| function | 5 | 22.3 | 21.8 | 14.1 | 7.6 and 9.3 minutes of run time for its two runs, beside other benches |
-| model | 14 | 16.5 | 9.1 | 9.3 | |
-| settling | 4 | 16.3 | 14.7 | 9.8 | 4.0 (5.7 with the fingers apart) |
-| startup_vref | 5 | 10.6 | 12.6 | 4.8 | 5.5 and 7.5 minutes of run time for its two runs, beside other benches |
-| startup_joint (new) | 4 | 8.1 | 9.9 | | 5.5 minutes of run time, beside other benches |
-| flow | 1 | 3.2 | | 2.2 | |
-| supply | 1 | 2.7 | | 1.6 | 6.1 minutes of run time, beside other benches |
-| supervisor with its headroom deck (new) | 4 | 1.8 | 10.0 | | 0.44 (3.2 with the analog core in its transient) |
-| stability | 8 | 1.0 | | 4.8 | 0.26 for its two runs (1.95 with the fingers apart) |
-| drift, psrr, switches | 9 | 0.6 | | 1.6 | |
-| out_switch_ron, noise_check, logic | 9 | under 0.05 in all | | under 0.05 in all | |
-| the five faults' runs | | 13.5 (the supervisor fault's 2.6) | 17.9 | 3.7 | |
+The settling deck grew from 47 to 76 us of transient with the steps down to the bottom codes (row settling_bottom_codes); its runs took 6.2 CPU-minutes more than in the run of 6b1f649.
 
 The rest of this section is the earlier work order's, which brought CI from 160.2 to 118.6 CPU-minutes with the same figures. The CI run of commit f87adcb took 118.6 CPU-minutes and 17 min 3 s, against 160.2 CPU-minutes and 22 min 44 s for the clean-clone run of commit 1798c3a on this kind of machine. Two earlier clean-clone runs of the same benches here took 113.2 CPU-minutes and 17 min 6 s (commit 0b108f6, the rows in another order) and 107.9 CPU-minutes and 16 min 40 s (commit 53843b6, with the function deck at trtol 7), and a later one of commit 298df12, which changes only documents and how the linearity measure reads its files, took 114.7 CPU-minutes and 17 min 14 s with the same figures, so a run's CPU time varied by about 5% on that machine.
 

@@ -19,7 +19,7 @@ Fix: a small PMOS clamp from the gate node to VSS, its gate on the sink bias, ho
 ### Slow approach to the bottom codes
 Steps from gain-1 code 64 to 0, 65 to 1 and 66 to 2, and from gain-2 code 64 to 0, took 2.36 to 2.63 us at tt against 2 us (settling bench with those steps added, commit 204b138), and 2.1 to 2.9 us over the corners in the runs that found it. Near VSS the output NMOS MNO is in deep triode against MPO's constant 150 uA. Its gate X had to climb from 0.72 to 1.23 V while BUF crept from 14 mV to 5.5 mV at tt, driven by a few mV of input error into the 7.4 pF Miller capacitor. On the buffer block bench (`benches/blocks/buffer_amp_settle.sp` with those steps, 1.4 kOhm and 20 pF for the switch and load) each mV of BUF near code 0 cost some 50 mV of X, an approach with a time constant of about 4 us.
 
-Fix: MPO's gate gets its own diode MPD, fed by 10 uA, and a replica MXA of MNO at 1.4 times its density works against a 10 uA load MXL. Once X rises past its level at 150 uA, as MNO starts to sink near VSS, MXA's excess over MXL flows through a diode MXC, and MXS mirrors it 32 times into PG, where it outruns MPD's 10 uA and cuts MPO's current. MNO then holds BUF with little gate drive and X barely moves. In normal operation MXA carries about 7 uA, XA sits at VDD and MXS is off, so the loop is unchanged: the least phase margin reads 65.2 deg against 65.0 deg before (ff_cold, 50 pF, switch closed) and the loop gain at code 16 at ff_cold 84.0 dB against 84.6 dB (stability bench at the four corners). The bottom-code steps settle in 0.32 to 1.16 us and the 64-code steps in 0.23 to 0.90 us at the four corners (settling bench), code 0 reads within 10 uV of 0 V instead of 4 mV, and the supply current at tt rises from 236.7 to 261.1 uA (supply bench). These figures come from `signoff sim` of commit 466e1e5. MXS's gate-source voltage stays within 1.32 V (start-up bench at ss_cold).
+Fix: MPO's gate gets its own diode MPD, fed by 10 uA, and a replica MXA of MNO at 1.4 times its density works against a 10 uA load MXL. Once X rises past its level at 150 uA, as MNO starts to sink near VSS, MXA's excess over MXL flows through a diode MXC, and MXS mirrors it 32 times into PG, where it outruns MPD's 10 uA and cuts MPO's current. MNO then holds BUF with little gate drive and X barely moves. In normal operation MXA carries about 7 uA, XA sits at VDD and MXS is off, so the loop is unchanged: the least phase margin reads 65.2 deg against 65.0 deg before (ff_cold, 50 pF, switch closed) and the loop gain at code 16 at ff_cold 84.0 dB against 84.6 dB (stability bench at the four corners). The bottom-code steps settle in 0.32 to 1.16 us and the 64-code steps in 0.23 to 0.90 us at the four corners (settling bench), code 0 reads within 10 uV of 0 V instead of 4 mV, and the supply current at tt rises from 236.7 to 261.1 uA (supply bench). These figures come from `signoff sim` of commit 466e1e5. MXS's gate-source voltage stays within 1.32 V (start-up bench at ss_cold). The clean-clone CI run of commit 0a3f14c read the bottom-code steps at 0.32 to 1.16 us and the 64-code steps at 0.23 to 0.90 us, the least phase margin at 65.2 deg, PSRR at 64.0 dB or more, 261.1 uA at tt and every gate-source voltage within 3.237 V. Its noise rows read 97.6, 122.0, 86.9 and 78.7 uV at tt, ss_hot, ss_cold and ff_cold (gain 2, code 255, on the model), against 96.6, 120.6, 85.9 and 78.1 uV in the CI run of commit f87adcb, with the stretch goal still missed at ss_hot.
 
 The first form of the control drove MXS's gate straight from MXA's drain, which fell to near VSS whenever X sat high. The clean-clone CI run of commit a876285 then read 3.555 V of gate-source voltage on MXS in the start-up bench and 3.507 V in the function bench at ff_cold, and 3.538 V in the start-up run at ss_cold with VDD at 3.6 V, against 3.3 V. A PMOS clamp with its gate on VBN (as MCL clamps X) held XA above 1.5 V, but then MXS had too little drive at VDD 2.7 V, and on the block bench the bottom-code steps took up to 3.1 us at ss_hot and 2.6 us at ss_cold. Now MXT limits MXA to 30 uA, a diode MXC takes MXA's excess over MXL's 10 uA, so XA stays within a diode of VDD, and MXS mirrors that excess 32 times into PG; MXA sits at 1.4 times MNO's density to keep the steering as sharp as before.
 
@@ -119,15 +119,17 @@ Each switching of a level shifter costs the whole-circuit transient about 330 ti
 
 Once the supervisor held VOUT parked until some 6.5 us after power-up, the bench's first steps (from 3 us) read the park's release as 12.3 LSB against the ramp at tt, and its probe of BUF had gone with BUF's move to a port of coqladder_analog. The steps now start at 10 us, 33.6 us in all, and the probe reads v(xcore.buf).
 
-Record of `make carry` (`signoff sim benches/design.toml carry --corner tt,ss_hot`) on 2026-12-27, run on the working tree that became commit 511fd4c, with the buffer's pull-up control in (13 minutes a corner, two runs side by side with other benches):
+Record of `make carry` (`signoff sim benches/design.toml carry --corner tt,ss_hot`) on 2026-12-27, run on the working tree of commit 0a3f14c with the deck's trtol set to 1 (below), which the next commit holds; the two runs side by side, beside a run of the model yield's benches four at a time: 21 min 34 s, 40.3 CPU-minutes.
 
 | Row | Limit | tt | ss_hot | Verdict |
 |---|---|---|---|---|
-| carry_small_load, largest move against a step | at most 0.5 LSB | 0.345 (gain-2 code 255 to 254) | 0.204 (gain-2 code 254 to 255) | met |
-| carry_pedestal, largest pedestal | at most 0.25 LSB | 0.068 | 0.098 | met |
-| hold_settled, BUF at the close, gain-2 code 128 to 127 | at most 0.25 LSB | 0.068 | 0.149 | met |
+| carry_small_load, largest move against a step | at most 0.5 LSB | 0.349 (gain-2 code 255 to 254) | 0.202 (gain-2 code 254 to 255) | met |
+| carry_pedestal, largest pedestal | at most 0.25 LSB | 0.068 | 0.100 | met |
+| hold_settled, BUF at the close, gain-2 code 128 to 127 | at most 0.25 LSB | 0.067 | 0.149 | met |
 
-The glitch impulse, VOUT's area outside the band between its old and new values, reads at most 0.413 nV s at tt and 0.346 nV s at ss_hot. At the ends of the ranges the pedestal reads -0.036 to +0.024 LSB at gain-1 codes 16 to 0 and -0.062 to -0.068 LSB at gain-2 code 255 at tt (-0.044 to +0.003 and -0.025 to -0.027 LSB at ss_hot). The record of 2026-12-26 (commit a32c692, before the supervisor) read the same three rows to within 0.001 LSB.
+The glitch impulse, VOUT's area outside the band between its old and new values, reads at most 0.418 nV s at tt and 0.352 nV s at ss_hot. At the ends of the ranges the pedestal reads -0.036 to +0.004 LSB at gain-1 codes 16 to 0 and -0.062 to -0.068 LSB at gain-2 code 255 at tt (-0.048 to -0.007 and -0.024 to -0.025 LSB at ss_hot). The record on the working tree that became commit 511fd4c, with the buffer's first pull-up control and the old floor, read the same three rows to within 0.004 LSB. The record of 2026-12-26 (commit a32c692, before the supervisor) read the same three rows to within 0.001 LSB.
+
+The first `make carry` on commit 0a3f14c, at the deck's default trtol of 7, stopped at ss_hot with a timestep too small at 5.31 us, reported at the floor cell's QF1, and its tt run had not finished after 30 minutes beside a CI run. The deck now sets trtol to 1, as the whole-circuit decks do.
 
 ### A CI run over its budget
 A whole `signoff run signoff/coqladder.toml` of the working tree before the cuts below took 179 CPU-minutes and 27 min 14 s on 8 cores (2026-12-26, 05:15 to 05:43 UTC), against 150 CPU-minutes and 22 minutes for all of CI. Every row passed. The ramp deck then held its earlier sequence of 19 steps (code 125 to 131 at RATE 1, back to 126 at RATE 2, then gain-2 code 70 through the swap), and VOUT moved against the ramp by at most 0.169 LSB (ff_cold) and 0.059 to 0.169 LSB over the corners, where the landed design read 3.8 to 4.6 LSB. Its four runs took 666 to 766 s each, and started 10.6 minutes into the sign-off. Three changes brought CI back:
@@ -169,7 +171,7 @@ The first VDD floor compared a divider tap against one NMOS near its zero-TC den
 ### Floor above the supply's low end with low-corner resistors
 At ss devices, 125 C, VDD 2.7 V with bcs passives (crossing ss_hot_bcs) the floor of the section above turned true only at 2.789 V on the supervisor bench's slow rise, so READY stayed low and VOUT parked at 2.7 V (`signoff sim benches/crossings.toml supervisor --corner ss_hot_bcs`, commit c9d1bf4). Its NMOS (MFL) compared tap 19 against VN of the beta multiplier, whose overdrive goes as 1/(mu R): the low resistor corner and slow, hot devices both raise it, and the trip followed 2.74 x VN. The sign-off's slow corners pair ss with wcs resistors, which hid it, and the crossings had been run before the supervisor existed. The case is now two rows at that crossing in signoff/coqladder_crossings.toml (floor on a slow rise below 2.7 V, READY high at 2.7 V).
 
-Fix: a Brokaw bandgap cell replaces MFL. Tap 22 drives the bases of QF1 (4 units of npn13G2v) and QF2 (32 units), whose currents balance where the tap sits at a bandgap voltage set by the ratio of RF4 to RF3 (18 and 4 rhigh units), so neither the resistors' corner nor the bias current enters the level. The cell alone balances at 2.44 to 2.51 V of VDD at the four corners, ss_hot_bcs and ff_hot_lv (DC sweeps of the cell on the divider). Diode loads keep both collectors low-impedance and above the bases; copies of the two collector currents meet at FX, a one-Vth clamp on FX feeds M5F at 50 times its current, and 1/16 of QF1's current injected into RF3 while FLOOR_OK is high gives some 50 mV of hysteresis. The supervisor bench reads the floor at 2.311 to 2.345 V on a slow fall and 2.417 to 2.457 V on a slow rise at the four corners, and 2.432 V on a rise at ss_hot_bcs, where READY is now high at 2.7 V. In the 10 fixed mismatch seeds at ss, 125 C, 2.7 V the rise reads 2.335 to 2.495 V with typical resistors and 2.353 to 2.502 V with bcs ones, 0.2 V under 2.7 V, against 2.603 to 2.664 V for MFL with typical resistors. The supervisor draws 4.53 uA at tt instead of 3.91 uA. These figures come from `signoff sim` of the supervisor bench on commit 68bdc1f.
+Fix: a Brokaw bandgap cell replaces MFL. Tap 22 drives the bases of QF1 (4 units of npn13G2v) and QF2 (32 units), whose currents balance where the tap sits at a bandgap voltage set by the ratio of RF4 to RF3 (18 and 4 rhigh units), so neither the resistors' corner nor the bias current enters the level. The cell alone balances at 2.44 to 2.51 V of VDD at the four corners, ss_hot_bcs and ff_hot_lv (DC sweeps of the cell on the divider). Diode loads keep both collectors low-impedance and above the bases; copies of the two collector currents meet at FX, a one-Vth clamp on FX feeds M5F at 50 times its current, and 1/16 of QF1's current injected into RF3 while FLOOR_OK is high gives some 50 mV of hysteresis. The supervisor bench reads the floor at 2.311 to 2.345 V on a slow fall and 2.417 to 2.457 V on a slow rise at the four corners, and 2.432 V on a rise at ss_hot_bcs, where READY is now high at 2.7 V. In the 10 fixed mismatch seeds at ss, 125 C, 2.7 V the rise reads 2.335 to 2.495 V with typical resistors and 2.353 to 2.502 V with bcs ones, 0.2 V under 2.7 V, against 2.603 to 2.664 V for MFL with typical resistors. The supervisor draws 4.53 uA at tt instead of 3.91 uA. These figures come from `signoff sim` of the supervisor bench on commit 68bdc1f. The clean-clone CI run of commit 0a3f14c read the same levels and current, and its run of signoff/coqladder_crossings.toml read 2.432 V with READY high.
 
 Attempts on the way, each on the supervisor bench and decks of the supervisor alone:
 - One HBT against eight with mirrors of 2 x 8 um (PMOS) and 1 x 8 um (NMOS) met the rows, but over the fixed seeds at ss, 125 C the floor spread over 2.07 to 2.36 V (sigma 97 mV). The kit draws each HBT's area with a sigma of 10% whatever its size, and the small NMOS copy pair weighed as much again; hence four against 32 units and an NMOS pair of 32 um2.
@@ -201,13 +203,15 @@ The clean-clone CI run of commit 826ddc6, with both cuts, took 37 min 41 s and 2
 
 The clean-clone CI run of commit 6b1f649, with the ready delay back and the supply-events and ramp rows moved ahead of the supply orders, exited 0 in 36 min 56 s and 243.8 CPU-minutes (user 241.6, sys 2.2): SIGNOFF OPEN for coqladder with the three rows on signoff/pending failed and the rest met, its five faults caught, and SIGNOFF PASS for r2r_core. A second clean-clone run, of commit de6cc2f, which changes only documents and how benches/merged_run.py treats mismatch samples, exited 0 in 31 min 5 s and 200.3 CPU-minutes with the same values.csv for both configurations, so a run's time varies by a fifth on this machine. CI stays over its budget of 150 CPU-minutes and 22 minutes on this machine; the README (section Simulation time) gives each bench's share.
 
+The clean-clone CI run of commit 0a3f14c, with the bandgap floor, the buffer's pull-up control, the settling deck's steps down to the bottom codes and the crossings configuration, exited 0 in 35 min 36 s and 228.2 CPU-minutes (user 225.7, sys 2.5): SIGNOFF OPEN for coqladder with spike_error failed, as signoff/pending lists, and the rest met, its five faults caught, and SIGNOFF PASS for r2r_core and coqladder_crossings. The settling runs took 22.5 CPU-minutes against 16.3 in the run of 6b1f649.
+
 A third cut was tried and dropped. On the settling deck at tt with the merged cells, xtrtol 3 took 9639 time points, 28286 iterations and 142 s against 11686, 33988 and 185 s at trtol 1, with the six settling times within 0.5 ns. With the eight whole-circuit decks at trtol 3 (commit 53d0ddc), its clean-clone CI run stopped in five runs with a timestep too small: the function run at tt (10.27 us), the start-up runs at ff_cold (98.1 us) and ss_cold (6.05 us, trouble with node vref), and the VREF-last (19.82 us) and supply-events (24.01 us) runs at ss_cold, both at node vref. The run was stopped there and the decks are back at trtol 1.
 
 ### READY before VREF had finished rising
 With VDD and VREF rising together over 20 us, READY rose at 19.9 us at ff_cold while VREF was still rising, with VOUT 1.37 LSB under its final value (startup_joint bench, CI run of commit 5fb7847; 0.021 LSB or less at the other corners). VDD_OK trips at 2.62 V, 73% of the way up a ramp to 3.6 V, which leaves 5.4 us of the ramp, and the track, code and ready delays took about 5.2 us. First attempt: the ready delay's capacitor CT2 from 8 x 8 to 9.5 x 9.5 um, which lengthened the ready delay from 2.41 to 3.16 us at tt and to 3.22 us at ff_cold (supervisor bench). READY then rose at 20.98 us at ff_cold with VOUT 0.010 LSB from its final value (`signoff sim` of startup_joint at ff_cold), and the clean-clone CI run of commit 826ddc6 read 0.010 LSB or less at every corner where the deck ran through. But READY came later everywhere, past the windows of three benches at ss_cold: in the supply-events bench READY rose at 14.06 us, after the VDD spike at 14 us, so spike_held read 0; the VREF-last run with VDD at 3.6 V ended at 30 us before READY rose; and the start-up bench's DVDD-first order raised READY at 107.7 us of its 108. CT2 is back at 8 x 8 um and the row stands on signoff/pending. Widening those windows costs CPU time that CI does not have (section CI over its budget above).
 
 
-The bandgap floor closed the row. On the joint ramp the floor is the last condition to turn true, and READY now rises with VOUT 0.450 LSB from its final value at ff_cold and 0.0012 to 0.0035 LSB elsewhere (`signoff sim` of the startup_joint bench on commit 1b431f8), inside the 0.5 LSB limit but with little margin at ff_cold.
+The bandgap floor closed the row. On the joint ramp the floor is the last condition to turn true, and READY now rises with VOUT 0.450 LSB from its final value at ff_cold and 0.0012 to 0.0035 LSB elsewhere (`signoff sim` of the startup_joint bench on commit 1b431f8), inside the 0.5 LSB limit but with little margin at ff_cold. With the joint-ramp deck at steps of at most 5 ns and the buffer's pull-up control in, the clean-clone CI run of commit 0a3f14c read 0.431 LSB at ff_cold and 0.0011 to 0.012 LSB elsewhere.
 
 ## Error and noise model
 
@@ -219,6 +223,9 @@ ngspice's per-device noise total of an OSDI device counts its body noise twice, 
 
 ### Log lines cut by ngspice's notes
 ngspice's stderr notes landed inside printed lines and broke the parse. The bench now sends stderr to its own file.
+
+### Offset spread of ten samples
+The model yield's run on the netlists of commit 0a3f14c took a buffer offset sigma of 2.00 to 2.19 mV in gain 1 from the 10 mismatch samples at each corner, against 1.23 to 1.41 mV in its run on commit 079b862. At tt one sample (5) reads -4.17 mV and the others -2.64 to +2.21 mV. `signoff sim` of the model bench at tt with 10 samples on commit dafbdd5, before the buffer's pull-up control, read +4.17 mV in sample 6 and -0.76 to +2.00 mV in the others: the same fixed seeds hand different draws to the devices once the netlist holds more of them, and ten draws give a sigma only to within some 25%. Whether the pull-up control adds offset of its own was not isolated. The yield is the same to the digits given (100% at every corner, worst peak INL 0.168 LSB, worst peak DNL 0.319 LSB), since the endpoint fit removes the offset from INL and DNL.
 
 ### Threads of the numerical library
 Batched solves spread over every core of the busy machine and slowed to a crawl, so the bench, the yield script and the tests set one BLAS thread.

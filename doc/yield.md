@@ -9,16 +9,16 @@ divider ratio each have one. Straps, reference and the buffer's gain error stay 
 An instance passes when peak INL and peak DNL are at most 0.5 LSB over codes 16 to 255,
 every step rises, and the slope ratio lies between 1.994 and 2.006.
 
-The draws use seed 20261225. The draws were made on Sat Dec 26 06:20:00 UTC 2026.
+The draws use seed 20261225. The draws were made on Sun Dec 27 11:39:40 UTC 2026.
 
 ## Element spreads
 
 | Corner | Unit sigma (%) | Largest switch sigma (%) | Offset sigma, gain 1 (mV) | Divider ratio sigma (ppm) |
 |---|---|---|---|---|
-| tt | 0.0763 | 1.6356 | 1.3320 | 209.1 |
-| ss_hot | 0.0763 | 0.8444 | 1.4118 | 209.8 |
-| ss_cold | 0.0763 | 1.0170 | 1.2302 | 209.7 |
-| ff_cold | 0.0763 | 1.5596 | 1.2575 | 209.7 |
+| tt | 0.0763 | 1.6160 | 2.1156 | 209.7 |
+| ss_hot | 0.0763 | 0.8436 | 2.1870 | 209.8 |
+| ss_cold | 0.0763 | 1.0165 | 1.9984 | 209.7 |
+| ff_cold | 0.0763 | 1.5367 | 2.0293 | 209.7 |
 
 ## Yield
 
@@ -38,8 +38,8 @@ should not be turned into a failure rate through the normal tail.
 
 | Corner | INL (%) | INL margin (sigma) | DNL (%) | DNL margin (sigma) | Monotonic (%) | Monotonic margin (sigma) | Slope ratio (%) | Slope ratio margin (sigma) | All rows (%) | Worst INL (LSB) | Worst DNL (LSB) | Slope ratio range |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 100.0 | 19.8 | 100.0 | 9.8 | 100.0 | 23.3 | 100.0 | 14.0 | 100.0 | 0.1676 | 0.3185 | 1.99861 to 2.00102 |
-| ss_hot | 100.0 | 18.8 | 100.0 | 9.4 | 100.0 | 25.7 | 100.0 | 14.3 | 100.0 | 0.1668 | 0.2526 | 1.99876 to 2.00098 |
+| tt | 100.0 | 19.8 | 100.0 | 9.8 | 100.0 | 23.3 | 100.0 | 14.0 | 100.0 | 0.1676 | 0.3185 | 1.99861 to 2.00103 |
+| ss_hot | 100.0 | 18.8 | 100.0 | 9.4 | 100.0 | 25.7 | 100.0 | 14.3 | 100.0 | 0.1668 | 0.2526 | 1.99876 to 2.00099 |
 | ss_cold | 100.0 | 18.4 | 100.0 | 8.8 | 100.0 | 23.3 | 100.0 | 14.3 | 100.0 | 0.1648 | 0.3007 | 1.99846 to 2.00124 |
 | ff_cold | 100.0 | 19.1 | 100.0 | 9.1 | 100.0 | 21.2 | 100.0 | 13.9 | 100.0 | 0.1544 | 0.2812 | 1.99870 to 2.00161 |
 
@@ -49,8 +49,8 @@ No draw failed.
 
 ## Commands
 
-    signoff sim signoff/coqladder.toml model --corner tt --samples 10 -j 2 --out build/yield/tt
-    signoff sim signoff/coqladder.toml model --corner ss_hot --samples 10 -j 2 --out build/yield/ss_hot
-    signoff sim signoff/coqladder.toml model --corner ss_cold --samples 10 -j 2 --out build/yield/ss_cold
-    signoff sim signoff/coqladder.toml model --corner ff_cold --samples 10 -j 2 --out build/yield/ff_cold
+    signoff sim signoff/coqladder.toml model --corner tt --samples 10 -j 4 --out build/yield/tt
+    signoff sim signoff/coqladder.toml model --corner ss_hot --samples 10 -j 4 --out build/yield/ss_hot
+    signoff sim signoff/coqladder.toml model --corner ss_cold --samples 10 -j 4 --out build/yield/ss_cold
+    signoff sim signoff/coqladder.toml model --corner ff_cold --samples 10 -j 4 --out build/yield/ff_cold
     python3 -m coqladder.model_yield --draws 1000 --seed 20261225
