@@ -75,7 +75,7 @@ The picture is made by `make layout-plot` (layout/plot_layout.py) from the built
 
 ## Results
 
-The figures come from a run of `.ci/run` on 2026-12-27 in a clean clone of commit 0a3f14c with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which exited 0 and took 35 min 36 s (11:05 to 11:41 UTC) and 228.2 CPU-minutes (user 225.7, sys 2.5). They are those of its `signoff run signoff/coqladder.toml`, which ends in SIGNOFF OPEN with the row on signoff/pending open, its `signoff run signoff/r2r_core.toml`, which ends in SIGNOFF PASS, and its `signoff run signoff/coqladder_crossings.toml`, which ends in SIGNOFF PASS; the first two compared their lock. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual, and the crossing of ss devices at 125 C and 2.7 V with low-corner resistors and capacitors for the supervisor's floor. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`, and the model yield by `make yield`; doc/design_notes.md (section Output switch) and doc/yield.md record those runs.
+The figures come from a run of `.ci/run` on 2026-12-27 in a clean clone of commit 0a3f14c with an empty HOME, on 8 cores, with a copy of the specification's lock beside the clone, which exited 0 and took 35 min 36 s (11:03 to 11:39 UTC) and 228.2 CPU-minutes (user 225.7, sys 2.5). They are those of its `signoff run signoff/coqladder.toml`, which ends in SIGNOFF OPEN with the row on signoff/pending open, its `signoff run signoff/r2r_core.toml`, which ends in SIGNOFF PASS, and its `signoff run signoff/coqladder_crossings.toml`, which ends in SIGNOFF PASS; the first two compared their lock. r2r_core is simulated from its extracted layout with the layout script's strap and track network inserted, and every other block from its schematic with estimated wire loads. The runs cover the four corners of the specification (tt 3.3 V 27 C; ss 2.7 V 125 C; ss 2.7 V -40 C; ff 3.6 V -40 C), with 10 fixed-seed mismatch samples at each corner for the mismatch rows and at tt for the model's residual, and the crossing of ss devices at 125 C and 2.7 V with low-corner resistors and capacitors for the supervisor's floor. The datasheet's table of electrical characteristics gives every row with its minimum, tt and maximum value. The carry rows of the output switch on 5 pF run outside CI, by `make carry`, and the model yield by `make yield`; doc/design_notes.md (section Output switch) and doc/yield.md record those runs.
 
 | Row | Limit | Worst over the corners |
 |---|---|---|
