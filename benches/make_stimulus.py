@@ -32,10 +32,15 @@ SEQUENCES = {
 }
 
 
-def write(name, start, window, loads, running=False):
+def load_times(start, window, loads, **_):
+    """Data times and clock edges of a sequence's loads, and its window lengths."""
     windows = window if isinstance(window, list) else [window] * len(loads)
     data_times = [start + sum(windows[:index]) for index in range(len(loads))]
-    clock_times = [time + SETUP for time in data_times]
+    return data_times, [time + SETUP for time in data_times], windows
+
+
+def write(name, start, window, loads, running=False):
+    data_times, clock_times, windows = load_times(start, window, loads)
     lines = [f"* typed out by benches/make_stimulus.py for the {name} bench, do not edit by hand",
              "* LOAD TIMES (clock rising edges, s)"]
     lines += [f"* {clock:.4g} code {load[0]} gain {load[1] + 1}" + (f" rate {load[2]}" if len(load) > 2 else "")

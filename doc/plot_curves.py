@@ -16,6 +16,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from coqladder import linearity, ramp, stress  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import make_stimulus  # noqa: E402  (the settling bench's load times)
+
 CONFIG = "signoff/coqladder.toml"
 CORNER = "tt"
 OUTPUT = ROOT / "doc"
@@ -115,9 +118,10 @@ def plot_settling(folder):
     names, data = transient(folder / "settling.raw")
     time, vout = data[:, 0], vector(names, data, "v(vout)")
     band = 0.5 * 1.2 / 256
-    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1]))
-    # clock edges of the 64 to 128 and the 64 to 0 loads in gain 1
-    for axis, edge, title in ((axes[0], 17.05e-6, "code 64 to 128"), (axes[1], 71.05e-6, "code 64 to 0")):
+    figure, axes = plt.subplots(1, 2, figsize=SIZE)
+    # clock edges of the 64 to 128 and the 64 to 0 loads in gain 1, the second and last loads
+    _, edges, _ = make_stimulus.load_times(**make_stimulus.SEQUENCES["settling"])
+    for axis, edge, title in ((axes[0], edges[1], "code 64 to 128"), (axes[1], edges[-1], "code 64 to 0")):
         inside = (time >= edge - 0.2e-6) & (time <= edge + 2.5e-6)
         final = np.interp(edge + 4.9e-6, time, vout)
         axis.plot((time[inside] - edge) * 1e6, vout[inside], linewidth=1)
