@@ -296,6 +296,9 @@ A clean-clone CI run of commit 37e6802 took 220 CPU-minutes, about 110 minutes o
 ### Buffer nodes against nonphysical DC solutions
 The linearity deck writes every buffer_amp node at every point to `buffer_nodes.txt`, and the linearity measure refuses the sweep if any node lies more than 0.5 V outside VSS to VDD, naming the range, code and node. Every source in the deck lies within the rails, so a DC state of the buffer can leave them only by leakage, and the nonphysical solution met with KLU had X at -620 V. No point of the 44 runs of `signoff sim signoff/coqladder.toml linearity --corner tt,ss_hot,ss_cold,ff_cold` was refused. The nodes ranged from 0.239 V (FO, ss_cold sample 3, gain-2 code 255) to 0.493 V below VDD (PK, ss_cold sample 1, gain-2 code 255).
 
+### A linearity point that fell back to a transient
+In the clean-clone CI run of commit 2769ba9, with the buffer's pull-up control in, the linearity sweep of ss_cold mismatch sample 6 failed plain Newton, gmin stepping and source stepping at gain-1 code 128, after code 127, and fell back to a transient operating point, which the linearity measure refuses. Cause: the 50 Newton iterations that ngspice allows a DC sweep point (itl2) were too few for the step across the MSB carry with the new second-stage devices, and gmin stepping restarts from zero. Fix: itl2 of 100 in the linearity deck; the 10 samples at ss_cold then ran through by `signoff sim`, and so did all 44 runs in the clean-clone CI runs of commits 0a3f14c and 88a573c.
+
 ### Order of the runs
 signoff starts the runs of a configuration in the order of the rows that need them, and the specification's rows come first. The order of the [[bench]] tables makes no difference. The ramp deck, whose rows are the project's own, therefore starts after every run of the specification's rows has started. Its rows now head the project's rows, so that it starts before the other project rows' runs.
 
